@@ -1,0 +1,39 @@
+# ELKAR build, tests and sign-off
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PYTHONPATH := $(abspath .)
+
+CELLS := dac_seg dac_cascsw dac_unit
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venv build test signoff sizing clean
+
+all: venv build signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: venv $(GDS)
+
+build/gds/%.gds: layout/%.py cells/sizing.toml $(wildcard elkar/tech/sky130/*.py) | venv
+	$(PY) layout/$*.py
+
+test: venv
+	$(PY) -m pytest tests -q
+
+signoff: build
+	signoff run signoff/dac.toml
+
+# Rewrite cells/sizing.toml from fresh Monte Carlo and DC runs
+sizing: venv
+	$(PY) -m elkar.sizing
+
+clean:
+	rm -rf build/gds build/signoff build/extracted build/sizing build/tests

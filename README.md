@@ -1,0 +1,32 @@
+# ELKAR
+
+ELKAR (Element Layout Kit for Arrays and Rings) is a Python layout-primitive library for the SKY130 low-threshold devices, built on laygo2, together with the blocks that prove it. The central block is the feedback DAC of a delta-sigma converter: an 8-element thermometer current-steering DAC at 2 uA per unit, 1.2 V nominal and judged for yield at 1.08 V. Every unit is a cascoded LVT NMOS sink (a series stack of source segments, a cascode and a switch pair), so the library's first cells are that unit and its parts.
+
+## Cells
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `dac_seg` | one source segment with its substrate tap | `D G S VSS` |
+| `dac_cascsw` | the cascode and the switch pair, with substrate taps | `OUTP OUTN SWP SWN VCAS SRC VSS` |
+| `dac_unit` | the source segments in series, one `dac_cascsw`, substrate taps | `OUTP OUTN SWP SWN VCAS VBN VSS` |
+
+The sizes of every device come from `cells/sizing.toml`, which `make sizing` writes from fresh ngspice runs (`elkar/sizing/`). The SPICE schematics in `cells/` are written to the same numbers, and a test holds them equal. The layout generators in `layout/` read the file at run time and write `build/gds/<cell>.gds`.
+
+## Commands
+
+On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspice, Magic, Netgen, KLayout), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every cell. Then:
+
+| Command | What it does |
+|---|---|
+| `make` | sets up the virtual environment under `build/venv`, builds every layout, netlist and view (`make build`), and runs sign-off (`make signoff`) |
+| `make test` | sets up what is missing and runs the unit tests |
+| `make sizing` | runs the unit-cell sizing again and rewrites `cells/sizing.toml` |
+| `make clean` | removes built layouts, extraction and sign-off output |
+
+`elkar` is imported from the tree (`PYTHONPATH` is set by the Makefile) and is never installed into the environment, so a patched copy of the project imports its own code.
+
+## Sign-off
+
+`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
+
+`.ci/run` installs what it needs, runs `make test`, `make build` and sign-off, prints `signoff/pending` and the time of each stage.
