@@ -25,6 +25,9 @@ build: venv $(GDS)
 build/gds/%.gds: layout/%.py cells/sizing.toml $(wildcard elkar/tech/sky130/*.py) | venv
 	$(PY) layout/$*.py
 
+# the unit imports the generators of its parts
+build/gds/dac_unit.gds: layout/dac_seg.py layout/dac_cascsw.py
+
 test: venv
 	$(PY) -m pytest tests -q
 

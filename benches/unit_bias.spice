@@ -10,5 +10,5 @@ Xmirror1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 Xmirror2 VCAS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 
 * cascode gate diode
-Xdiode VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16
+Xdiode VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=14.5
 .ends

@@ -1,0 +1,3 @@
+# Unit-cell sizing
+
+from .errors import KitError, OutputError, SelectionError, SimulationError, SizingError

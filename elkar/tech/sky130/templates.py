@@ -1,0 +1,424 @@
+# SKY130 LVT templates on laygo2
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from . import rules
+from .rules import nm, snap_down, snap_up
+
+LIBRARY = "elkar_sky130"
+
+# Placement pitch: poly pitch across, two met1 tracks up
+PLACEMENT_X_NM = nm(rules.POLY_PITCH_UM)
+PLACEMENT_Y_NM = 2 * nm(rules.MET1_PITCH_UM)
+MET1_TRACK_NM = nm(rules.MET1_PITCH_UM)
+MET1_TRACK_OFFSET_NM = MET1_TRACK_NM // 2
+
+# Strap height that lands a via1 with the via.4a and via.5a enclosures
+STRAP_NM = nm(rules.VIA_1A_SIZE_UM + 2 * rules.VIA_4A_M1_ENCLOSURE_UM)
+
+CONTACT = nm(rules.LICON_1_SIZE_UM)
+CONTACT_PITCH = CONTACT + nm(rules.LICON_2_SPACE_UM)
+MCON = nm(rules.CT_1_SIZE_UM)
+MCON_PITCH = MCON + nm(rules.CT_2_SPACE_UM)
+EDGE_MARGIN = snap_up(nm(rules.DIFFTAP_3_SPACE_UM) / 2)
+METAL_MARGIN = snap_up(nm(rules.M1_2_SPACE_UM) / 2)
+
+
+class Shapes:
+    """Rectangles of one template, keyed by layer, in integer nm."""
+
+    def __init__(self):
+        self.rects = []
+
+    def add(self, layer, x0, y0, x1, y1):
+        box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        if any(value % rules.GRID_NM for value in box):
+            raise ValueError(f"{layer} rectangle {box} is off the {rules.GRID_UM} um grid")
+        if box[0] == box[2] or box[1] == box[3]:
+            raise ValueError(f"{layer} rectangle {box} has no area")
+        self.rects.append((layer, box))
+        return box
+
+    def shifted(self, dx, dy):
+        moved = Shapes()
+        for layer, (x0, y0, x1, y1) in self.rects:
+            moved.add(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        return moved
+
+
+def _count(span, size, pitch):
+    """How many cuts of size at pitch fit in span (at least one)."""
+    return max(1, (span - size) // pitch + 1)
+
+
+def _centred_row(center, count, size, pitch):
+    """Start coordinates of count cuts centred on center, on the 5 nm grid."""
+    span = (count - 1) * pitch + size
+    start = snap_down(center - span / 2)
+    return [start + index * pitch for index in range(count)]
+
+
+def _length_um(params, key, minimum=None, maximum=None):
+    if key not in params:
+        raise ValueError(f"{key} is missing")
+    try:
+        value = float(params[key])
+    except (TypeError, ValueError):
+        raise ValueError(f"{key} = {params[key]!r} is not a length in um") from None
+    if minimum is not None and value < minimum - 1e-9:
+        raise ValueError(f"{key} = {value:g} um is below the minimum of {minimum:g} um")
+    if maximum is not None and value > maximum + 1e-9:
+        raise ValueError(f"{key} = {value:g} um is above the maximum of {maximum:g} um")
+    try:
+        return nm(value)
+    except ValueError:
+        raise ValueError(f"{key} = {value:g} um is not on the {rules.GRID_UM} um grid") from None
+
+
+def _count_param(params, key, minimum, default=None):
+    value = params.get(key, default)
+    if value is None:
+        raise ValueError(f"{key} is missing")
+    whole = isinstance(value, (int, float)) and not isinstance(value, bool) and int(value) == value
+    if not whole or value < minimum:
+        raise ValueError(f"{key} = {value!r} must be a whole number of at least {minimum}")
+    return int(value)
+
+
+# LVT NMOS
+
+
+def nmos_lvt_parameters(params):
+    """Checked nmos_lvt parameters in nm and counts."""
+    return {
+        "finger_width": _length_um(params, "finger_width_um", minimum=rules.LVT_FINGER_WIDTH_MIN_UM),
+        "length": _length_um(params, "length_um", rules.LVT_LENGTH_MIN_UM, rules.LVT_LENGTH_MAX_UM),
+        "fingers": _count_param(params, "fingers", 1, default=1),
+        "stack": _count_param(params, "stack", 1, default=1),
+        "dummies": _count_param(params, "dummies", 0, default=0),
+    }
+
+
+def nmos_lvt_layout(params):
+    """Shapes, pins and size of an LVT NMOS with its S, D and G straps."""
+    p = nmos_lvt_parameters(params)
+    width, length = p["finger_width"], p["length"]
+    fingers, stack, dummies = p["fingers"], p["stack"], p["dummies"]
+
+    gate_space = nm(rules.LICON_11_GATE_SPACE_UM)
+    end_enclosure = nm(rules.LICON_5C_DIFF_ENCLOSURE_ONE_SIDE_UM)
+    stack_gap = max(nm(rules.POLY_2_SPACE_UM), nm(rules.POLY_7_DIFF_EXTENSION_UM))
+    li_end = nm(rules.LI_5_LICON_ENCLOSURE_ONE_SIDE_UM)
+    li_space = nm(rules.LI_3_SPACE_UM)
+    m1_side = nm(rules.M1_4_MCON_ENCLOSURE_UM)
+    m1_end = nm(rules.M1_5_MCON_ENCLOSURE_ONE_SIDE_UM)
+    m1_space = nm(rules.M1_2_SPACE_UM)
+    poly_end = nm(rules.LICON_8A_POLY_ENCLOSURE_ONE_SIDE_UM)
+    poly_side = nm(rules.LICON_8_POLY_ENCLOSURE_UM)
+    npc_enclosure = nm(rules.LICON_15_NPC_ENCLOSURE_UM)
+
+    # walk the diffusion from left to right
+    slots = ["dummy"] * dummies + ["finger"] * fingers + ["dummy"] * dummies
+    columns = [end_enclosure]
+    gates = []
+    x = end_enclosure + CONTACT + gate_space
+    for slot in slots:
+        count = stack if slot == "finger" else 1
+        for index in range(count):
+            gates.append((x, x + length, slot))
+            x += length + (stack_gap if index < count - 1 else 0)
+        columns.append(x + gate_space)
+        x += 2 * gate_space + CONTACT
+    diff_width = columns[-1] + CONTACT + end_enclosure
+
+    # give each contact column its net, the dummies that of their neighbour
+    first, last = dummies, dummies + fingers
+    nets = []
+    for index in range(len(columns)):
+        if index < first:
+            nets.append("S")
+        elif index > last:
+            nets.append(nets[last])
+        else:
+            nets.append("S" if (index - first) % 2 == 0 else "D")
+    tied_up = [index for index in range(len(columns)) if index < first or index > last]
+
+    # fit the diffusion contacts, li1 and mcon columns
+    contact_count = _count(width - 2 * nm(rules.LICON_5A_DIFF_ENCLOSURE_UM), CONTACT, CONTACT_PITCH)
+    contact_rows = _centred_row(width / 2, contact_count, CONTACT, CONTACT_PITCH)
+    li_bottom = contact_rows[0] - li_end
+    li_top = contact_rows[-1] + CONTACT + li_end
+    li_short = nm(2 * rules.LI_1_WIDTH_UM) - (li_top - li_bottom)
+    if li_short > 0:
+        li_bottom -= snap_up(li_short / 2)
+        li_top += snap_up(li_short / 2)
+    mcon_count = _count(li_top - li_bottom, MCON, MCON_PITCH)
+    mcon_rows = _centred_row((li_bottom + li_top) / 2, mcon_count, MCON, MCON_PITCH)
+    column_m1_bottom = mcon_rows[0] - m1_end
+    column_m1_top = mcon_rows[-1] + MCON + m1_end
+
+    # raise the poly contact row clear of the diffusion
+    contact_y0 = snap_up(max(width + nm(rules.LICON_14_POLY_CONTACT_DIFF_SPACE_UM), li_top + li_space,
+                             width + nm(rules.NPC_4_GATE_SPACE_UM) + npc_enclosure))
+    contact_y1 = contact_y0 + CONTACT
+    poly_top = contact_y1 + poly_end
+
+    # stack the straps on met1 tracks, S below, D and G above
+    source_top = column_m1_bottom - m1_space
+    source_center = source_top - STRAP_NM // 2
+    drain_center = source_center + snap_up(column_m1_top + m1_space + STRAP_NM // 2 - source_center, MET1_TRACK_NM)
+    gate_center = drain_center + snap_up(STRAP_NM + m1_space, MET1_TRACK_NM)
+    strap_y = {
+        "S": (source_center - STRAP_NM // 2, source_center + STRAP_NM // 2),
+        "D": (drain_center - STRAP_NM // 2, drain_center + STRAP_NM // 2),
+        "G": (gate_center - STRAP_NM // 2, gate_center + STRAP_NM // 2),
+    }
+
+    # fit the outline to the placement grid
+    bottom = source_center - STRAP_NM // 2 - METAL_MARGIN
+    bottom -= (MET1_TRACK_OFFSET_NM - (source_center - bottom)) % MET1_TRACK_NM
+    top = max(strap_y["G"][1] + METAL_MARGIN, poly_top + nm(rules.POLY_2_SPACE_UM) // 2)
+    cell_height = snap_up(top - bottom, PLACEMENT_Y_NM)
+    cell_width = snap_up(diff_width + 2 * EDGE_MARGIN, PLACEMENT_X_NM)
+    x0 = snap_down((cell_width - diff_width) / 2)
+
+    # draw the diffusion and implants
+    shapes = Shapes()
+    shapes.add("diff", x0, 0, x0 + diff_width, width)
+    enclosure = nm(rules.NSD_5A_DIFF_ENCLOSURE_UM)
+    shapes.add("nsdm", 0, -enclosure, cell_width, width + enclosure)
+    enclosure = nm(rules.LVTN_4B_GATE_ENCLOSURE_UM)
+    shapes.add("lvtn", 0, -enclosure, cell_width, width + enclosure)
+
+    # draw the gates and their contacts
+    contact_x = []
+    for gate_x0, gate_x1, slot in gates:
+        shapes.add("poly", x0 + gate_x0, -nm(rules.POLY_8_ENDCAP_UM), x0 + gate_x1, poly_top)
+        count = _count(length - 2 * poly_side, CONTACT, CONTACT_PITCH)
+        row = _centred_row((gate_x0 + gate_x1) / 2, count, CONTACT, CONTACT_PITCH)
+        for cx in row:
+            shapes.add("licon1", x0 + cx, contact_y0, x0 + cx + CONTACT, contact_y1)
+        contact_x.append((row[0], row[-1] + CONTACT, slot))
+    shapes.add("npc", x0 + contact_x[0][0] - npc_enclosure, contact_y0 - npc_enclosure,
+               x0 + contact_x[-1][1] + npc_enclosure, contact_y1 + npc_enclosure)
+
+    # join the active gates on li1, and each dummy group to its outer column
+    active = [(a, b) for a, b, slot in contact_x if slot == "finger"]
+    shapes.add("li1", x0 + active[0][0] - li_end, contact_y0, x0 + active[-1][1] + li_end, contact_y1)
+    if dummies:
+        left = contact_x[:dummies]
+        right = contact_x[-dummies:]
+        shapes.add("li1", x0 + columns[0], contact_y0, x0 + left[-1][1] + li_end, contact_y1)
+        shapes.add("li1", x0 + right[0][0] - li_end, contact_y0, x0 + columns[-1] + CONTACT, contact_y1)
+
+    # draw the contact columns down to S or up to D
+    for index, cx in enumerate(columns):
+        column_x0, column_x1 = x0 + cx, x0 + cx + CONTACT
+        for cy in contact_rows:
+            shapes.add("licon1", column_x0, cy, column_x1, cy + CONTACT)
+        shapes.add("li1", column_x0, li_bottom, column_x1, contact_y1 if index in tied_up else li_top)
+        for my in mcon_rows:
+            shapes.add("mcon", column_x0, my, column_x1, my + MCON)
+        if nets[index] == "S":
+            shapes.add("met1", column_x0 - m1_side, strap_y["S"][0], column_x1 + m1_side, column_m1_top)
+        else:
+            shapes.add("met1", column_x0 - m1_side, column_m1_bottom, column_x1 + m1_side, strap_y["D"][1])
+
+    # draw the straps
+    for name, (y0, y1) in strap_y.items():
+        shapes.add("met1", METAL_MARGIN, y0, cell_width - METAL_MARGIN, y1)
+
+    # run li1 from the gate bar up to the G strap
+    riser_x0 = x0 + active[0][0]
+    gate_mcon_y0 = gate_center - MCON // 2
+    shapes.add("li1", riser_x0, contact_y0, riser_x0 + MCON, gate_mcon_y0 + MCON)
+    shapes.add("mcon", riser_x0, gate_mcon_y0, riser_x0 + MCON, gate_mcon_y0 + MCON)
+
+    shapes = shapes.shifted(0, -bottom)
+    pins = {name: (METAL_MARGIN, y0 - bottom, cell_width - METAL_MARGIN, y1 - bottom) for name, (y0, y1) in strap_y.items()}
+    return {"shapes": shapes, "pins": pins, "size": (cell_width, cell_height)}
+
+
+def nmos_lvt_cellname(params):
+    p = nmos_lvt_parameters(params)
+    return (f"nmos_lvt_w{p['finger_width']}_l{p['length']}_nf{p['fingers']}"
+            f"_st{p['stack']}_dm{p['dummies']}")
+
+
+# Substrate tap
+
+
+def ptap_layout(params):
+    """Shapes, pins and size of a p+ substrate tap strip with a met1 rail."""
+    cell_width = _length_um(params, "width_um")
+    cell_height = _length_um(params, "height_um")
+    tap_enclosure = nm(rules.LICON_7_TAP_ENCLOSURE_ONE_SIDE_UM)
+    smallest = CONTACT + 2 * tap_enclosure + 2 * EDGE_MARGIN
+    for key, value in (("width_um", cell_width), ("height_um", cell_height)):
+        if value < smallest:
+            raise ValueError(f"{key} = {value / 1000:g} um is below the minimum of {smallest / 1000:g} um")
+
+    # draw the tap and its implant
+    tap = (EDGE_MARGIN, EDGE_MARGIN, cell_width - EDGE_MARGIN, cell_height - EDGE_MARGIN)
+    shapes = Shapes()
+    shapes.add("tap", *tap)
+    enclosure = nm(rules.NSD_5B_TAP_ENCLOSURE_UM)
+    shapes.add("psdm", 0, tap[1] - enclosure, cell_width, tap[3] + enclosure)
+
+    # contact the tap with the licon.7 enclosure on every side
+    columns = _centred_row(cell_width / 2, _count(tap[2] - tap[0] - 2 * tap_enclosure, CONTACT, CONTACT_PITCH),
+                           CONTACT, CONTACT_PITCH)
+    rows = _centred_row(cell_height / 2, _count(tap[3] - tap[1] - 2 * tap_enclosure, CONTACT, CONTACT_PITCH),
+                        CONTACT, CONTACT_PITCH)
+    for cx in columns:
+        for cy in rows:
+            shapes.add("licon1", cx, cy, cx + CONTACT, cy + CONTACT)
+    li_end = nm(rules.LI_5_LICON_ENCLOSURE_ONE_SIDE_UM)
+    li = shapes.add("li1", columns[0] - li_end, rows[0], columns[-1] + CONTACT + li_end, rows[-1] + CONTACT)
+
+    # strap the contacts to a met1 rail
+    mcon_columns = _centred_row(cell_width / 2, _count(li[2] - li[0], MCON, MCON_PITCH), MCON, MCON_PITCH)
+    mcon_rows = _centred_row(cell_height / 2, _count(li[3] - li[1], MCON, MCON_PITCH), MCON, MCON_PITCH)
+    for cx in mcon_columns:
+        for cy in mcon_rows:
+            shapes.add("mcon", cx, cy, cx + MCON, cy + MCON)
+    m1_end = nm(rules.M1_5_MCON_ENCLOSURE_ONE_SIDE_UM)
+    rail_side = (STRAP_NM - MCON) // 2
+    rail = shapes.add("met1", mcon_columns[0] - m1_end, mcon_rows[0] - rail_side,
+                      mcon_columns[-1] + MCON + m1_end, mcon_rows[-1] + MCON + rail_side)
+    return {"shapes": shapes, "pins": {"TAP": rail}, "size": (cell_width, cell_height)}
+
+
+def ptap_cellname(params):
+    return f"ptap_w{_length_um(params, 'width_um')}_h{_length_um(params, 'height_um')}"
+
+
+# Via stack
+
+# cut layer, cut size, cut space, (small, large) enclosure below, (small, large) enclosure above
+CUT_RULES = {
+    "li1": ("mcon", rules.CT_1_SIZE_UM, rules.CT_2_SPACE_UM, (rules.CT_4_LI_ENCLOSURE_UM,) * 2,
+            (rules.M1_4_MCON_ENCLOSURE_UM, rules.M1_5_MCON_ENCLOSURE_ONE_SIDE_UM)),
+    "met1": ("via", rules.VIA_1A_SIZE_UM, rules.VIA_2_SPACE_UM,
+             (rules.VIA_4A_M1_ENCLOSURE_UM, rules.VIA_5A_M1_ENCLOSURE_ONE_SIDE_UM),
+             (rules.M2_4_VIA_ENCLOSURE_UM, rules.M2_5_VIA_ENCLOSURE_ONE_SIDE_UM)),
+    "met2": ("via2", rules.VIA2_1A_SIZE_UM, rules.VIA2_2_SPACE_UM,
+             (rules.VIA2_4_M2_ENCLOSURE_UM, rules.VIA2_5_M2_ENCLOSURE_ONE_SIDE_UM),
+             (rules.M3_4_VIA2_ENCLOSURE_UM,) * 2),
+    "met3": ("via3", rules.VIA3_1_SIZE_UM, rules.VIA3_2_SPACE_UM,
+             (rules.VIA3_4_M3_ENCLOSURE_UM, rules.VIA3_5_M3_ENCLOSURE_ONE_SIDE_UM),
+             (rules.M4_3_VIA3_ENCLOSURE_UM,) * 2),
+}
+STACK = ("li1", "met1", "met2", "met3", "met4")
+VERTICAL = {"li1": True, "met1": False, "met2": True, "met3": False, "met4": True}
+MIN_AREA_UM2 = {"li1": rules.LI_6_AREA_UM2, "met1": rules.M1_6_AREA_UM2, "met2": rules.M2_6_AREA_UM2,
+                "met3": rules.M3_6_AREA_UM2, "met4": rules.M4_4A_AREA_UM2}
+
+
+def via_stack_parameters(params):
+    bottom, top = params.get("from_layer"), params.get("to_layer")
+    for key, value in (("from_layer", bottom), ("to_layer", top)):
+        if value not in STACK:
+            raise ValueError(f"{key} = {value!r} is not one of {', '.join(STACK)}")
+    if STACK.index(top) <= STACK.index(bottom):
+        raise ValueError(f"to_layer {top} must lie above from_layer {bottom}")
+    size = params.get("size", (1, 1))
+    if len(size) != 2 or any(not isinstance(count, int) or count < 1 for count in size):
+        raise ValueError(f"size = {size!r} must be (columns, rows) of at least one cut each")
+    return bottom, top, (int(size[0]), int(size[1]))
+
+
+def via_stack_layout(params):
+    """Cuts and landing pads from from_layer up to to_layer, centred on the origin."""
+    bottom, top, (columns, rows) = via_stack_parameters(params)
+    layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
+    # draw the cuts and find the landing each layer needs
+    shapes = Shapes()
+    half = {layer: [0, 0] for layer in layers}
+    for lower in layers[:-1]:
+        upper = STACK[STACK.index(lower) + 1]
+        cut, size_um, space_um, below, above = CUT_RULES[lower]
+        size, pitch = nm(size_um), nm(size_um) + nm(space_um)
+        xs = _centred_row(0, columns, size, pitch)
+        ys = _centred_row(0, rows, size, pitch)
+        for cx in xs:
+            for cy in ys:
+                shapes.add(cut, cx, cy, cx + size, cy + size)
+        extent = (xs[-1] + size, ys[-1] + size)
+        for layer, (small, large) in ((lower, below), (upper, above)):
+            along_x = nm(small if VERTICAL[layer] else large)
+            along_y = nm(large if VERTICAL[layer] else small)
+            half[layer][0] = max(half[layer][0], extent[0] + along_x)
+            half[layer][1] = max(half[layer][1], extent[1] + along_y)
+    # draw the landings, lengthened along the layer to meet its minimum area
+    for layer in layers:
+        half_x, half_y = half[layer]
+        needed = rules.nm2(MIN_AREA_UM2[layer])
+        if 4 * half_x * half_y <= needed:
+            if VERTICAL[layer]:
+                half_y = snap_up(needed / (4 * half_x) + 1)
+            else:
+                half_x = snap_up(needed / (4 * half_y) + 1)
+        shapes.add(layer, -half_x, -half_y, half_x, half_y)
+    pins = {"BOTTOM": _box_of(shapes, bottom), "TOP": _box_of(shapes, top)}
+    box = np.array([box for _, box in shapes.rects])
+    outline = (int(box[:, 0].min()), int(box[:, 1].min()), int(box[:, 2].max()), int(box[:, 3].max()))
+    return {"shapes": shapes, "pins": pins, "size": (outline[2] - outline[0], outline[3] - outline[1]),
+            "outline": outline}
+
+
+def _box_of(shapes, layer):
+    return next(box for name, box in shapes.rects if name == layer)
+
+
+def via_stack_cellname(params):
+    bottom, top, (columns, rows) = via_stack_parameters(params)
+    return f"via_{bottom}_{top}_{columns}x{rows}"
+
+
+# laygo2 templates
+
+PIN_LAYERS = {"nmos_lvt": "met1", "ptap": "met1"}
+
+
+def _template(template_name, layout, cellname, origin_at_zero=True):
+    # A via stack is drawn about its centre, so that a routing grid can drop
+    # it on a track crossing.
+    def bbox(params):
+        built = layout(params)
+        if origin_at_zero:
+            return np.array([[0, 0], list(built["size"])])
+        x0, y0, x1, y1 = built["outline"]
+        return np.array([[x0, y0], [x1, y1]])
+
+    def pins(params):
+        built = layout(params)
+        return {key: Pin(xy=np.array([[box[0], box[1]], [box[2], box[3]]]), layer=[_pin_layer(template_name, key, params), "pin"],
+                         netname=key, name=key)
+                for key, box in built["pins"].items()}
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", netmap=None, params=None):
+        built = layout(params)
+        elements = {}
+        for index, (layer, box) in enumerate(built["shapes"].rects):
+            elements[f"{layer}_{index}"] = Rect(xy=np.array([[box[0], box[1]], [box[2], box[3]]]),
+                                                layer=[layer, "drawing"])
+        return VirtualInstance(name=name, libname=LIBRARY, cellname=cellname(params), xy=np.array([0, 0]),
+                               native_elements=elements, shape=shape, pitch=pitch, transform=transform,
+                               unit_size=np.array(built["size"]), pins=pins(params), params=dict(params))
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=template_name)
+
+
+def _pin_layer(template, key, params):
+    if template == "via_stack":
+        bottom, top, _ = via_stack_parameters(params)
+        return bottom if key == "BOTTOM" else top
+    return PIN_LAYERS[template]
+
+
+nmos_lvt = _template("nmos_lvt", nmos_lvt_layout, nmos_lvt_cellname)
+ptap = _template("ptap", ptap_layout, ptap_cellname)
+via_stack = _template("via_stack", via_stack_layout, via_stack_cellname, origin_at_zero=False)

@@ -12,6 +12,10 @@ ELKAR (Element Layout Kit for Arrays and Rings) is a Python layout-primitive lib
 
 The sizes of every device come from `cells/sizing.toml`, which `make sizing` writes from fresh ngspice runs (`elkar/sizing/`). The SPICE schematics in `cells/` are written to the same numbers, and a test holds them equal. The layout generators in `layout/` read the file at run time and write `build/gds/<cell>.gds`.
 
+## Library
+
+`elkar/tech/sky130/` holds the kit's layer map, the rule numbers, the placement and routing grids and the templates `nmos_lvt`, `ptap` and `via_stack`, all written on laygo2's template, grid and database classes. laygo2's own GDS export needs gdspy, so the project writes GDS with `klayout.db` instead, keeping every placed cell as a named sub-cell.
+
 ## Commands
 
 On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspice, Magic, Netgen, KLayout), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every cell. Then:
