@@ -253,3 +253,23 @@ def test_gmid_sweep_agrees_with_device_operating_point():
            f"VGS {vgs_v:.4f} V, ID {raw.scalar(current) * 1e6:.4f} uA")
     assert raw.scalar(current) == pytest.approx(2e-6, rel=0.01)
     assert gmid_per_v == pytest.approx(point_gmid, rel=0.03)
+
+
+# headroom's vdsat against the square law
+
+def test_vdsat_agrees_with_square_law():
+    from elkar.sizing.spice import Deck, device_vector, kit_nfet
+    from elkar.sizing.targets import corner
+
+    # a long device well in strong inversion, where vdsat is close to VGS - VTH
+    gate_v = 0.75
+    _, section, _, temperature = corner("tt")
+    deck = Deck("ELKAR sizing test: vdsat against the square law", kit=find_kit(), section=section,
+                temperature_c=temperature)
+    deck.add(kit_nfet("Xcheck", "d", "g", "0", 8.0, 13.0), f"VG g 0 {gate_v:g}", "VD d 0 0.8")
+    threshold, vdsat = device_vector("Xcheck", "vth"), device_vector("Xcheck", "vdsat")
+    deck.save(threshold, vdsat)
+    raw = deck.run(empty_folder("vdsat_point"), "vdsat_point")
+    overdrive = gate_v - raw.scalar(threshold)
+    report(f"vdsat {raw.scalar(vdsat) * 1e3:.1f} mV against VGS - VTH {overdrive * 1e3:.1f} mV")
+    assert raw.scalar(vdsat) == pytest.approx(overdrive, rel=0.3)

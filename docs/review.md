@@ -5,7 +5,7 @@ Each finding of the design review of the architecture is listed with the test or
 | No. | Finding | Covered by | State |
 |---|---|---|---|
 | R1 | CI time was not budgeted by run count | `.ci/run` prints the elapsed time of every stage and the total. The sizing script puts all mismatch pairs in one deck and all Monte Carlo units in one deck (`elkar/sizing/`). | covered for the unit cell. The run-count table of the whole DAC is checked when `dac8` lands. |
-| R2 | The unit's mismatch was under-estimated at ff | `elkar/sizing/` sizes at ff, -40 C and confirms the chosen unit by Monte Carlo of at least 200 instances in one deck, for at most 0.30 %. `tests/test_sizing.py` holds the selection to that target (a 0.31 % candidate is refused) and refuses a confirmation from fewer than 200 instances. The committed sizing records 400 instances at 0.272 %. | covered |
+| R2 | The unit's mismatch was under-estimated at ff | `elkar/sizing/` sizes at ff, -40 C and confirms the chosen unit by Monte Carlo of at least 200 instances in one deck, for at most 0.30 %. `tests/test_sizing.py` holds the selection to that target (a 0.31 % candidate is refused) and refuses a confirmation from fewer than 200 instances. The committed `cells/sizing.toml`, written by `make sizing`, records 400 instances at 0.272 % (seed 2). | covered |
 | R3 | A full-size dummy ring does not fit the area | The unit is split into `dac_seg` segments, each a cell of its own, so the array can place segments. The area table and the segment dummy ring come with the array and `dac8`. | open, with the array |
 | R4 | The settling row could not see its 1 pF load | comes with the settling bench | open, with the dynamic benches |
 | R5 | The DAC was one work item | The work is split into issues: unit cell, primitives and rules, array and top, dynamic benches. | covered by the issue plan |
