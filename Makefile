@@ -6,10 +6,10 @@ PY := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath .)
 
-CELLS := dac_seg dac_cascsw dac_unit
+CELLS := dac_seg dac_cascsw dac_unit dac_array dac_bias dac_vcas
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv build test signoff sizing clean
+.PHONY: all venv build test rules signoff sizing clean
 
 all: venv build signoff
 
@@ -25,11 +25,17 @@ build: venv $(GDS)
 build/gds/%.gds: layout/%.py cells/sizing.toml $(wildcard elkar/tech/sky130/*.py) | venv
 	$(PY) layout/$*.py
 
-# the unit imports the generators of its parts
+# generators that import the primitives or the generators of their parts
 build/gds/dac_unit.gds: layout/dac_seg.py layout/dac_cascsw.py
+build/gds/dac_array.gds: layout/dac_seg.py
+build/gds/dac_unit.gds build/gds/dac_cascsw.gds build/gds/dac_array.gds build/gds/dac_bias.gds build/gds/dac_vcas.gds: $(wildcard elkar/primitives/*.py)
 
 test: venv
 	$(PY) -m pytest tests -q
+
+# Check every built GDS against the ELKAR ring and dummy rule
+rules:
+	$(PY) -m elkar.rules $(wildcard build/gds/*.gds)
 
 signoff: build
 	signoff run signoff/dac.toml

@@ -1,13 +1,12 @@
 unit current cell testbench
-.include unit_bias.spice
-
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd vbn 2u
 
 * reference unit, cascoded like the units, its on switch closing the diode
 Xref vbn vbn vdd 0 vcas vbn 0 dac_unit
-Xbias vdd vbn vcas 0 unit_bias
+Xbias vdd vbn vcas 0 dac_bias
+Xvcas vcas 0 dac_vcas
 
 * two units under test, outputs held at 0.6 V
 Vout1 out1 0 0.6

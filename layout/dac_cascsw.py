@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from laygo2.object.database import Design
 
+from elkar.primitives import switch_pair
 from elkar.tech import sky130
 from elkar.tech.sky130 import cells
 
@@ -34,15 +35,6 @@ def cascode_device(size, name="MCAS"):
     })
 
 
-def switch_device(size, name):
-    return sky130.nmos_lvt.generate(name=name, params={
-        "finger_width_um": size["width_um"],
-        "length_um": size["length_um"],
-        "fingers": size["fingers"],
-        "dummies": SWITCH_DUMMIES,
-    })
-
-
 def substrate_tap(width_nm, name="TAP1"):
     return sky130.ptap.generate(name=name, params={"width_um": width_nm / 1000, "height_um": TAP_HEIGHT_UM})
 
@@ -62,10 +54,10 @@ def build(sizing=None):
 
     # stack the tap strip, the cascode, a second tap strip and the switch pair
     cascode = cascode_device(sizing["cascode"])
-    switch_p = switch_device(sizing["switch"], "MSWP")
-    switch_n = switch_device(sizing["switch"], "MSWN")
     cascode_width = cascode.width + VCAS_LINK_LENGTH_NM + VCAS_PAD_WIDTH_NM + 2 * grid.width
-    width = max(switch_p.width + switch_n.width, sky130.rules.snap_up(cascode_width, grid.width))
+    switches = switch_pair(None, grid, [0, 0], sizing["switch"]["width_um"], sizing["switch"]["length_um"],
+                           fingers=sizing["switch"]["fingers"], dummies=SWITCH_DUMMIES, name="XSW")
+    width = max(switches.width, sky130.rules.snap_up(cascode_width, grid.width))
     tap = substrate_tap(width)
     design.place(tap, grid, [0, 0])
     design.place(cascode, grid, [0, tap.height // grid.height])
@@ -74,15 +66,13 @@ def build(sizing=None):
     middle_tap = substrate_tap(width, name="TAP2")
     design.place(middle_tap, grid, [0, (tap.height + cascode.height) // grid.height])
     switch_row = (tap.height + cascode.height + middle_tap.height) // grid.height
-    design.place(switch_p, grid, [0, switch_row])
-    design.place(switch_n, grid, [switch_p.width // grid.width, switch_row])
+    switches = switch_pair(design, grid, [0, switch_row], sizing["switch"]["width_um"], sizing["switch"]["length_um"],
+                           fingers=sizing["switch"]["fingers"], dummies=SWITCH_DUMMIES, name="XSW")
 
-    # join the switch sources and take COM down to the cascode drain on met2
-    p_source, n_source = cells.box_of(switch_p.pins["S"]), cells.box_of(switch_n.pins["S"])
-    cells.wire(design, "met1", (p_source[2], p_source[1], n_source[0], n_source[3]))
+    # take COM down to the cascode drain on met2
     routing = sky130.routing_grid("routing_12")
     drain_y = cells.center_of(cascode.pins["D"])[1]
-    source_y = cells.center_of(switch_p.pins["S"])[1]
+    source_y = cells.center_of(switches.pins["COM"])[1]
     bottom = cells.track(routing, COM_TRACK_NM, drain_y)
     top = cells.track(routing, COM_TRACK_NM, source_y)
     design.route(grid=routing, mn=[bottom, top], via_tag=[True, True])
@@ -97,10 +87,8 @@ def build(sizing=None):
     # label the ports
     cells.label(design, "VCAS", pad)
     cells.label(design, "SRC", cells.box_of(cascode.pins["S"]))
-    cells.label(design, "OUTP", cells.box_of(switch_p.pins["D"]))
-    cells.label(design, "OUTN", cells.box_of(switch_n.pins["D"]))
-    cells.label(design, "SWP", cells.box_of(switch_p.pins["G"]))
-    cells.label(design, "SWN", cells.box_of(switch_n.pins["G"]))
+    for net in ("OUTP", "OUTN", "SWP", "SWN"):
+        cells.label(design, net, cells.box_of(switches.pins[net]))
     cells.label(design, "VSS", cells.box_of(tap.pins["TAP"]))
     return design
 

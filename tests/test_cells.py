@@ -58,16 +58,23 @@ def test_unit_holds_the_sized_segments(sizing):
     assert sum(instance.model == "dac_cascsw" for instance in instances) == 1
 
 
-def test_bench_bias_matches_sizing(sizing):
-    print("checking the unit bench's bias devices")
-    _, devices = schematic.read(ROOT / "benches" / "unit_bias.spice")["unit_bias"]
-    copies = [instance for instance in devices if instance.model == MODEL and instance.nets[1] == "VBN"]
-    diodes = [instance for instance in devices if instance.model == MODEL and instance.nets[1] == "VCAS"]
-    assert len(copies) == sizing["source"]["segments"]
-    for instance in copies:
-        assert_size(instance, sizing["source"])
-    assert len(diodes) == 1
-    assert_size(diodes[0], sizing["cascode_bias"] | {"fingers": 1})
+def test_cascode_diode_matches_sizing(sizing):
+    print("checking dac_vcas against [cascode_bias]")
+    ports, devices = kit_devices("dac_vcas")
+    assert ports == ["VCAS", "VSS"]
+    assert len(devices) == 1 and devices[0].nets[:2] == ["VCAS", "VCAS"]
+    assert_size(devices[0], sizing["cascode_bias"] | {"fingers": 1})
+
+
+def test_reference_copy_keeps_the_source_ratio(sizing):
+    print("checking that the copy in dac_bias has the W/L of the source stack")
+    _, devices = kit_devices("dac_bias")
+    copies = [instance for instance in devices if instance.nets[1] == "VBN"]
+    source = sizing["source"]
+    stack_ratio = source["width_um"] / (source["length_um"] * source["segments"])
+    copy_ratio = schematic.length_um(copies[0].params["w"]) / sum(schematic.length_um(item.params["l"]) for item in copies)
+    assert all(item.params == copies[0].params for item in copies)
+    assert copy_ratio == pytest.approx(stack_ratio, rel=1e-9)
 
 
 def test_length_reader_takes_units():

@@ -15,27 +15,53 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LAYER_TABLE = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 
-def nmos(**overrides):
+def nmos(template="nmos_lvt", **overrides):
     params = {"finger_width_um": 1.0, "length_um": 0.5, "fingers": 1, "stack": 1, "dummies": 0}
     params.update(overrides)
-    return sky130.nmos_lvt.generate(name="M1", params=params)
+    return getattr(sky130, template).generate(name="M1", params=params)
 
 
+@pytest.mark.parametrize("template", ["nmos_lvt", "pmos_lvt"])
 @pytest.mark.parametrize("key, value, bound", [
     ("length_um", 0.34, "minimum of 0.35 um"),
     ("length_um", 20.3, "maximum of 20 um"),
     ("finger_width_um", 0.41, "minimum of 0.42 um"),
 ])
-def test_refuses_sizes_outside_the_lvt_range(key, value, bound):
-    print(f"asking for {key} = {value}")
+def test_refuses_sizes_outside_the_lvt_range(template, key, value, bound):
+    print(f"asking {template} for {key} = {value}")
     with pytest.raises(ValueError, match=rf"{key} = {value:g} um is .*{re.escape(bound)}"):
-        nmos(**{key: value})
+        nmos(template, **{key: value})
 
 
+@pytest.mark.parametrize("template", ["nmos_lvt", "pmos_lvt"])
 @pytest.mark.parametrize("key, value", [("length_um", 0.35), ("length_um", 20.0), ("finger_width_um", 0.42)])
-def test_accepts_sizes_at_the_limits(key, value):
-    print(f"asking for {key} = {value}")
-    assert nmos(**{key: value}).width > 0
+def test_accepts_sizes_at_the_limits(template, key, value):
+    print(f"asking {template} for {key} = {value}")
+    assert nmos(template, **{key: value}).width > 0
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"nets": ["S", "S"]}, "both sides of a finger"),
+    ({"nets": ["S", "D"], "gates": ["D"]}, "share a name"),
+    ({"nets": ["A", "D"]}, "source net 'S'"),
+    ({"nets": ["S", "D", "S"], "fingers": 3}, "must name 4 nets"),
+    ({"nets": "SD"}, "list of net names"),
+])
+def test_refuses_inconsistent_nets(params, message):
+    print(f"asking for {params}")
+    with pytest.raises(ValueError, match=message):
+        sky130.nmos_lvt.generate(name="M1", params={"finger_width_um": 1.0, "length_um": 0.5} | params)
+
+
+def test_pmos_sits_in_an_nwell_with_its_implant(tmp_path):
+    print("writing a pmos_lvt and checking its well and implant")
+    layout, top, gates = written_gates(tmp_path, nmos("pmos_lvt", fingers=2))
+    region = {name: kdb.Region(top.begin_shapes_rec(layout.layer(*layers.gds_layer(name)))).merged()
+              for name in ("nwell", "psdm", "nsdm", "diff")}
+    assert region["nsdm"].is_empty()
+    enclosure = round(sky130.rules.DIFFTAP_8_PDIFF_NWELL_ENCLOSURE_UM / layout.dbu)
+    assert (region["diff"].sized(enclosure) - region["nwell"]).is_empty()
+    assert (region["diff"] - region["psdm"]).is_empty()
 
 
 @pytest.mark.parametrize("params, message", [

@@ -12,6 +12,14 @@ DIFFTAP_1_WIDTH_UM = 0.15  # difftap.1
 DIFFTAP_2_CHANNEL_WIDTH_UM = 0.42  # difftap.2
 DIFFTAP_3_SPACE_UM = 0.27  # difftap.3
 
+# N-well
+NWELL_1_WIDTH_UM = 0.84  # nwell.1
+NWELL_2A_SPACE_UM = 1.27  # nwell.2a
+DIFFTAP_8_PDIFF_NWELL_ENCLOSURE_UM = 0.18  # difftap.8
+DIFFTAP_9_NDIFF_NWELL_SPACE_UM = 0.34  # difftap.9
+DIFFTAP_10_NTAP_NWELL_ENCLOSURE_UM = 0.18  # difftap.10
+DIFFTAP_11_PTAP_NWELL_SPACE_UM = 0.13  # difftap.11
+
 # Poly
 POLY_1A_WIDTH_UM = 0.15  # poly.1a
 POLY_1B_LVT_LENGTH_UM = 0.35  # poly.1b
@@ -48,6 +56,7 @@ LICON_5C_DIFF_ENCLOSURE_ONE_SIDE_UM = 0.06  # licon.5c
 LICON_7_TAP_ENCLOSURE_ONE_SIDE_UM = 0.12  # licon.7
 LICON_8_POLY_ENCLOSURE_UM = 0.05  # licon.8
 LICON_8A_POLY_ENCLOSURE_ONE_SIDE_UM = 0.08  # licon.8a
+LICON_9_PSDM_SPACE_UM = 0.11  # licon.9, poly contact to psdm
 LICON_11_GATE_SPACE_UM = 0.055  # licon.11
 LICON_13_NPC_SPACE_UM = 0.09  # licon.13
 LICON_14_POLY_CONTACT_DIFF_SPACE_UM = 0.19  # licon.14
@@ -119,6 +128,7 @@ MET4_PITCH_UM = 0.92
 
 # Latch-up
 LU_2_TAP_DISTANCE_UM = 15.0  # LU.2, N-diffusion to P-tap
+LU_3_TAP_DISTANCE_UM = 15.0  # LU.3, P-diffusion to N-tap
 
 # LVT device range of the ELKAR templates. The floor is poly.1b, which the
 # manual states for the LVT PMOS and the templates apply to both polarities.

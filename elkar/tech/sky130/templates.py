@@ -87,25 +87,59 @@ def _count_param(params, key, minimum, default=None):
     return int(value)
 
 
-# LVT NMOS
+# LVT MOS
+
+# Implant and well of each polarity
+POLARITIES = {
+    "n": {"implant": "nsdm", "well": None, "model": "sky130_fd_pr__nfet_01v8_lvt"},
+    "p": {"implant": "psdm", "well": "nwell", "model": "sky130_fd_pr__pfet_01v8_lvt"},
+}
 
 
-def nmos_lvt_parameters(params):
-    """Checked nmos_lvt parameters in nm and counts."""
-    return {
+def _net_list(params, key, count, default):
+    value = params.get(key)
+    if value is None:
+        return list(default)
+    if isinstance(value, str) or not all(isinstance(net, str) and net for net in value):
+        raise ValueError(f"{key} = {value!r} must be a list of net names")
+    if count is not None and len(value) != count:
+        raise ValueError(f"{key} = {value!r} must name {count} nets")
+    return list(value)
+
+
+def mos_lvt_parameters(params):
+    """Checked LVT MOS parameters in nm and counts, with the net of every column and gate."""
+    p = {
         "finger_width": _length_um(params, "finger_width_um", minimum=rules.LVT_FINGER_WIDTH_MIN_UM),
         "length": _length_um(params, "length_um", rules.LVT_LENGTH_MIN_UM, rules.LVT_LENGTH_MAX_UM),
-        "fingers": _count_param(params, "fingers", 1, default=1),
         "stack": _count_param(params, "stack", 1, default=1),
         "dummies": _count_param(params, "dummies", 0, default=0),
     }
+    nets = params.get("nets")
+    fingers = _count_param(params, "fingers", 1, default=1 if nets is None else max(1, len(nets) - 1))
+    nets = _net_list(params, "nets", fingers + 1, ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)])
+    gates = _net_list(params, "gates", fingers, ["G"] * fingers)
+    source = params.get("source", "S")
+    if source not in nets:
+        raise ValueError(f"source net {source!r} is not one of the column nets {nets}")
+    if any(left == right for left, right in zip(nets, nets[1:])):
+        raise ValueError(f"nets = {nets} put one net on both sides of a finger")
+    if set(gates) & set(nets):
+        raise ValueError(f"gates = {gates} share a name with the column nets {nets}")
+    p.update(fingers=fingers, nets=nets, gates=gates, source=source)
+    return p
 
 
-def nmos_lvt_layout(params):
-    """Shapes, pins and size of an LVT NMOS with its S, D and G straps."""
-    p = nmos_lvt_parameters(params)
+def _ordered(names):
+    return list(dict.fromkeys(names))
+
+
+def mos_lvt_layout(params, polarity):
+    """Shapes, pins and size of an LVT MOS row: the source strap below, other nets and gates above."""
+    p = mos_lvt_parameters(params)
     width, length = p["finger_width"], p["length"]
     fingers, stack, dummies = p["fingers"], p["stack"], p["dummies"]
+    source = p["source"]
 
     gate_space = nm(rules.LICON_11_GATE_SPACE_UM)
     end_enclosure = nm(rules.LICON_5C_DIFF_ENCLOSURE_ONE_SIDE_UM)
@@ -118,16 +152,20 @@ def nmos_lvt_layout(params):
     poly_end = nm(rules.LICON_8A_POLY_ENCLOSURE_ONE_SIDE_UM)
     poly_side = nm(rules.LICON_8_POLY_ENCLOSURE_UM)
     npc_enclosure = nm(rules.LICON_15_NPC_ENCLOSURE_UM)
+    via_half = nm(rules.VIA_1A_SIZE_UM) // 2
+    via_side = via_half + nm(rules.VIA_4A_M1_ENCLOSURE_UM)
+    via_end = via_half + nm(rules.VIA_5A_M1_ENCLOSURE_ONE_SIDE_UM)
 
     # walk the diffusion from left to right
     slots = ["dummy"] * dummies + ["finger"] * fingers + ["dummy"] * dummies
     columns = [end_enclosure]
     gates = []
     x = end_enclosure + CONTACT + gate_space
-    for slot in slots:
+    for slot_index, slot in enumerate(slots):
         count = stack if slot == "finger" else 1
+        net = p["gates"][slot_index - dummies] if slot == "finger" else None
         for index in range(count):
-            gates.append((x, x + length, slot))
+            gates.append((x, x + length, net))
             x += length + (stack_gap if index < count - 1 else 0)
         columns.append(x + gate_space)
         x += 2 * gate_space + CONTACT
@@ -135,15 +173,10 @@ def nmos_lvt_layout(params):
 
     # give each contact column its net, the dummies that of their neighbour
     first, last = dummies, dummies + fingers
-    nets = []
-    for index in range(len(columns)):
-        if index < first:
-            nets.append("S")
-        elif index > last:
-            nets.append(nets[last])
-        else:
-            nets.append("S" if (index - first) % 2 == 0 else "D")
+    nets = [p["nets"][min(max(index - first, 0), fingers)] for index in range(len(columns))]
     tied_up = [index for index in range(len(columns)) if index < first or index > last]
+    upper_nets = _ordered(net for net in nets if net != source)
+    gate_nets = _ordered(p["gates"])
 
     # fit the diffusion contacts, li1 and mcon columns
     contact_count = _count(width - 2 * nm(rules.LICON_5A_DIFF_ENCLOSURE_UM), CONTACT, CONTACT_PITCH)
@@ -160,60 +193,79 @@ def nmos_lvt_layout(params):
     column_m1_top = mcon_rows[-1] + MCON + m1_end
 
     # raise the poly contact row clear of the diffusion
-    contact_y0 = snap_up(max(width + nm(rules.LICON_14_POLY_CONTACT_DIFF_SPACE_UM), li_top + li_space,
-                             width + nm(rules.NPC_4_GATE_SPACE_UM) + npc_enclosure))
+    floors = [width + nm(rules.LICON_14_POLY_CONTACT_DIFF_SPACE_UM), li_top + li_space,
+              width + nm(rules.NPC_4_GATE_SPACE_UM) + npc_enclosure]
+    if polarity == "p":
+        floors.append(width + nm(rules.NSD_5A_DIFF_ENCLOSURE_UM) + nm(rules.LICON_9_PSDM_SPACE_UM))
+    contact_y0 = snap_up(max(floors))
     contact_y1 = contact_y0 + CONTACT
     poly_top = contact_y1 + poly_end
 
-    # stack the straps on met1 tracks, S below, D and G above
-    source_top = column_m1_bottom - m1_space
-    source_center = source_top - STRAP_NM // 2
-    drain_center = source_center + snap_up(column_m1_top + m1_space + STRAP_NM // 2 - source_center, MET1_TRACK_NM)
-    gate_center = drain_center + snap_up(STRAP_NM + m1_space, MET1_TRACK_NM)
-    strap_y = {
-        "S": (source_center - STRAP_NM // 2, source_center + STRAP_NM // 2),
-        "D": (drain_center - STRAP_NM // 2, drain_center + STRAP_NM // 2),
-        "G": (gate_center - STRAP_NM // 2, gate_center + STRAP_NM // 2),
-    }
+    # stack the straps on met1 tracks, the source below, the other nets and the gates above
+    source_center = column_m1_bottom - m1_space - STRAP_NM // 2
+    centers = {source: source_center}
+    center = source_center + snap_up(column_m1_top + m1_space + STRAP_NM // 2 - source_center, MET1_TRACK_NM)
+    for net in upper_nets + gate_nets:
+        centers[net] = center
+        center += snap_up(STRAP_NM + m1_space, MET1_TRACK_NM)
+    strap_y = {net: (y - STRAP_NM // 2, y + STRAP_NM // 2) for net, y in centers.items()}
+    top_strap = max(y1 for _, y1 in strap_y.values())
 
     # fit the outline to the placement grid
     bottom = source_center - STRAP_NM // 2 - METAL_MARGIN
     bottom -= (MET1_TRACK_OFFSET_NM - (source_center - bottom)) % MET1_TRACK_NM
-    top = max(strap_y["G"][1] + METAL_MARGIN, poly_top + nm(rules.POLY_2_SPACE_UM) // 2)
+    top = max(top_strap + METAL_MARGIN, poly_top + nm(rules.POLY_2_SPACE_UM) // 2)
     cell_height = snap_up(top - bottom, PLACEMENT_Y_NM)
     cell_width = snap_up(diff_width + 2 * EDGE_MARGIN, PLACEMENT_X_NM)
     x0 = snap_down((cell_width - diff_width) / 2)
 
-    # draw the diffusion and implants
+    # draw the diffusion, implants and well
     shapes = Shapes()
     shapes.add("diff", x0, 0, x0 + diff_width, width)
     enclosure = nm(rules.NSD_5A_DIFF_ENCLOSURE_UM)
-    shapes.add("nsdm", 0, -enclosure, cell_width, width + enclosure)
+    shapes.add(POLARITIES[polarity]["implant"], 0, -enclosure, cell_width, width + enclosure)
     enclosure = nm(rules.LVTN_4B_GATE_ENCLOSURE_UM)
     shapes.add("lvtn", 0, -enclosure, cell_width, width + enclosure)
+    if POLARITIES[polarity]["well"]:
+        enclosure = nm(rules.DIFFTAP_8_PDIFF_NWELL_ENCLOSURE_UM)
+        shapes.add("nwell", min(0, x0 - enclosure), bottom, max(cell_width, x0 + diff_width + enclosure), top)
 
     # draw the gates and their contacts
     contact_x = []
-    for gate_x0, gate_x1, slot in gates:
+    for gate_x0, gate_x1, net in gates:
         shapes.add("poly", x0 + gate_x0, -nm(rules.POLY_8_ENDCAP_UM), x0 + gate_x1, poly_top)
         count = _count(length - 2 * poly_side, CONTACT, CONTACT_PITCH)
         row = _centred_row((gate_x0 + gate_x1) / 2, count, CONTACT, CONTACT_PITCH)
         for cx in row:
             shapes.add("licon1", x0 + cx, contact_y0, x0 + cx + CONTACT, contact_y1)
-        contact_x.append((row[0], row[-1] + CONTACT, slot))
+        contact_x.append((row[0], row[-1] + CONTACT, net))
     shapes.add("npc", x0 + contact_x[0][0] - npc_enclosure, contact_y0 - npc_enclosure,
                x0 + contact_x[-1][1] + npc_enclosure, contact_y1 + npc_enclosure)
 
-    # join the active gates on li1, and each dummy group to its outer column
-    active = [(a, b) for a, b, slot in contact_x if slot == "finger"]
-    shapes.add("li1", x0 + active[0][0] - li_end, contact_y0, x0 + active[-1][1] + li_end, contact_y1)
+    # join each run of gates on one net with li1 and raise it to its strap
+    runs = []
+    for start, end, net in contact_x:
+        if net is not None and runs and runs[-1][2] == net and runs[-1][3]:
+            runs[-1][1] = end
+        else:
+            runs.append([start, end, net, net is not None])
+    for start, end, net, active in runs:
+        if not active:
+            continue
+        shapes.add("li1", x0 + start - li_end, contact_y0, x0 + end + li_end, contact_y1)
+        riser_x0 = x0 + start
+        mcon_y0 = centers[net] - MCON // 2
+        shapes.add("li1", riser_x0, contact_y0, riser_x0 + MCON, mcon_y0 + MCON)
+        shapes.add("mcon", riser_x0, mcon_y0, riser_x0 + MCON, mcon_y0 + MCON)
+
+    # tie each dummy group to its outer column
     if dummies:
         left = contact_x[:dummies]
         right = contact_x[-dummies:]
         shapes.add("li1", x0 + columns[0], contact_y0, x0 + left[-1][1] + li_end, contact_y1)
         shapes.add("li1", x0 + right[0][0] - li_end, contact_y0, x0 + columns[-1] + CONTACT, contact_y1)
 
-    # draw the contact columns down to S or up to D
+    # draw the contact columns down to the source strap or up to their own
     for index, cx in enumerate(columns):
         column_x0, column_x1 = x0 + cx, x0 + cx + CONTACT
         for cy in contact_rows:
@@ -221,37 +273,64 @@ def nmos_lvt_layout(params):
         shapes.add("li1", column_x0, li_bottom, column_x1, contact_y1 if index in tied_up else li_top)
         for my in mcon_rows:
             shapes.add("mcon", column_x0, my, column_x1, my + MCON)
-        if nets[index] == "S":
-            shapes.add("met1", column_x0 - m1_side, strap_y["S"][0], column_x1 + m1_side, column_m1_top)
+        net = nets[index]
+        if net == source:
+            shapes.add("met1", column_x0 - m1_side, strap_y[source][0], column_x1 + m1_side, column_m1_top)
+        elif net == upper_nets[0]:
+            shapes.add("met1", column_x0 - m1_side, column_m1_bottom, column_x1 + m1_side, strap_y[net][1])
         else:
-            shapes.add("met1", column_x0 - m1_side, column_m1_bottom, column_x1 + m1_side, strap_y["D"][1])
+            # jump over the lower straps on met2
+            middle = column_x0 + CONTACT // 2
+            via_y = column_m1_top - via_end
+            shapes.add("met1", column_x0 - m1_side, column_m1_bottom, column_x1 + m1_side, column_m1_top)
+            shapes.add("met1", middle - via_side, via_y - via_end, middle + via_side, via_y + via_end)
+            shapes.add("met2", middle - via_side, via_y - via_end, middle + via_side, centers[net] + via_end)
+            for y in (via_y, centers[net]):
+                shapes.add("via", middle - via_half, y - via_half, middle + via_half, y + via_half)
 
     # draw the straps
     for name, (y0, y1) in strap_y.items():
         shapes.add("met1", METAL_MARGIN, y0, cell_width - METAL_MARGIN, y1)
-
-    # run li1 from the gate bar up to the G strap
-    riser_x0 = x0 + active[0][0]
-    gate_mcon_y0 = gate_center - MCON // 2
-    shapes.add("li1", riser_x0, contact_y0, riser_x0 + MCON, gate_mcon_y0 + MCON)
-    shapes.add("mcon", riser_x0, gate_mcon_y0, riser_x0 + MCON, gate_mcon_y0 + MCON)
 
     shapes = shapes.shifted(0, -bottom)
     pins = {name: (METAL_MARGIN, y0 - bottom, cell_width - METAL_MARGIN, y1 - bottom) for name, (y0, y1) in strap_y.items()}
     return {"shapes": shapes, "pins": pins, "size": (cell_width, cell_height)}
 
 
-def nmos_lvt_cellname(params):
-    p = nmos_lvt_parameters(params)
-    return (f"nmos_lvt_w{p['finger_width']}_l{p['length']}_nf{p['fingers']}"
+def mos_lvt_cellname(params, polarity):
+    p = mos_lvt_parameters(params)
+    name = (f"{polarity}mos_lvt_w{p['finger_width']}_l{p['length']}_nf{p['fingers']}"
             f"_st{p['stack']}_dm{p['dummies']}")
+    plain = ["S" if index % 2 == 0 else "D" for index in range(p["fingers"] + 1)]
+    if (p["nets"], p["gates"], p["source"]) != (plain, ["G"] * p["fingers"], "S"):
+        name += "_" + "_".join(p["nets"]) + "__" + "_".join(p["gates"])
+    return name
 
 
-# Substrate tap
+def nmos_lvt_layout(params):
+    return mos_lvt_layout(params, "n")
 
 
-def ptap_layout(params):
-    """Shapes, pins and size of a p+ substrate tap strip with a met1 rail."""
+def pmos_lvt_layout(params):
+    return mos_lvt_layout(params, "p")
+
+
+def nmos_lvt_cellname(params):
+    return mos_lvt_cellname(params, "n")
+
+
+def pmos_lvt_cellname(params):
+    return mos_lvt_cellname(params, "p")
+
+
+# Substrate and well taps
+
+# Implant of each tap kind, and the well an n+ tap sits in
+TAP_KINDS = {"p": {"implant": "psdm", "well": None}, "n": {"implant": "nsdm", "well": "nwell"}}
+
+
+def tap_layout(params, kind):
+    """Shapes, pins and size of a tap strip with a met1 rail, p+ to the substrate or n+ in an n-well."""
     cell_width = _length_um(params, "width_um")
     cell_height = _length_um(params, "height_um")
     tap_enclosure = nm(rules.LICON_7_TAP_ENCLOSURE_ONE_SIDE_UM)
@@ -264,8 +343,11 @@ def ptap_layout(params):
     tap = (EDGE_MARGIN, EDGE_MARGIN, cell_width - EDGE_MARGIN, cell_height - EDGE_MARGIN)
     shapes = Shapes()
     shapes.add("tap", *tap)
-    enclosure = nm(rules.NSD_5B_TAP_ENCLOSURE_UM)
-    shapes.add("psdm", 0, tap[1] - enclosure, cell_width, tap[3] + enclosure)
+    shapes.add(TAP_KINDS[kind]["implant"], 0, 0, cell_width, cell_height)
+    if TAP_KINDS[kind]["well"]:
+        enclosure = nm(rules.DIFFTAP_10_NTAP_NWELL_ENCLOSURE_UM)
+        shapes.add("nwell", min(0, tap[0] - enclosure), min(0, tap[1] - enclosure),
+                   max(cell_width, tap[2] + enclosure), max(cell_height, tap[3] + enclosure))
 
     # contact the tap with the licon.7 enclosure on every side
     columns = _centred_row(cell_width / 2, _count(tap[2] - tap[0] - 2 * tap_enclosure, CONTACT, CONTACT_PITCH),
@@ -291,8 +373,20 @@ def ptap_layout(params):
     return {"shapes": shapes, "pins": {"TAP": rail}, "size": (cell_width, cell_height)}
 
 
+def ptap_layout(params):
+    return tap_layout(params, "p")
+
+
+def ntap_layout(params):
+    return tap_layout(params, "n")
+
+
 def ptap_cellname(params):
     return f"ptap_w{_length_um(params, 'width_um')}_h{_length_um(params, 'height_um')}"
+
+
+def ntap_cellname(params):
+    return f"ntap_w{_length_um(params, 'width_um')}_h{_length_um(params, 'height_um')}"
 
 
 # Via stack
@@ -380,10 +474,10 @@ def via_stack_cellname(params):
 
 # laygo2 templates
 
-PIN_LAYERS = {"nmos_lvt": "met1", "ptap": "met1"}
+PIN_LAYERS = {"nmos_lvt": "met1", "pmos_lvt": "met1", "ptap": "met1", "ntap": "met1"}
 
 
-def _template(template_name, layout, cellname, origin_at_zero=True):
+def make_template(template_name, layout, cellname, origin_at_zero=True):
     # A via stack is drawn about its centre, so that a routing grid can drop
     # it on a track crossing.
     def bbox(params):
@@ -416,9 +510,11 @@ def _pin_layer(template, key, params):
     if template == "via_stack":
         bottom, top, _ = via_stack_parameters(params)
         return bottom if key == "BOTTOM" else top
-    return PIN_LAYERS[template]
+    return PIN_LAYERS.get(template, "met1")
 
 
-nmos_lvt = _template("nmos_lvt", nmos_lvt_layout, nmos_lvt_cellname)
-ptap = _template("ptap", ptap_layout, ptap_cellname)
-via_stack = _template("via_stack", via_stack_layout, via_stack_cellname, origin_at_zero=False)
+nmos_lvt = make_template("nmos_lvt", nmos_lvt_layout, nmos_lvt_cellname)
+pmos_lvt = make_template("pmos_lvt", pmos_lvt_layout, pmos_lvt_cellname)
+ptap = make_template("ptap", ptap_layout, ptap_cellname)
+ntap = make_template("ntap", ntap_layout, ntap_cellname)
+via_stack = make_template("via_stack", via_stack_layout, via_stack_cellname, origin_at_zero=False)

@@ -1,0 +1,114 @@
+Design review
+=============
+
+Each finding of the architecture review is listed with its failing case, its severity, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, and medium where it costs time or clarity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - About 560 ngspice runs were never counted against the 60-minute CI budget on 2 cores.
+     - high
+     - ``.ci/run`` prints the time of every stage. The sizing script puts all mismatch pairs and all Monte Carlo units in one deck each.
+     - CI stage times in the closing note of every landing. The run count of the whole DAC is checked when ``dac8`` lands (open).
+   * - R2
+     - A 2 x L 13 um, W 6 um source measured 0.38 to 0.40 % at ff, -40 C, so a 40-sample estimate misses 0.4 % in a third of seed sets.
+     - high
+     - Sized at ff, -40 C for at most 0.30 %, confirmed by Monte Carlo of at least 200 instances: W 8 um, 3 x L 13 um, 0.272 % over 400 units.
+     - ``tests/test_sizing.py`` (a 0.31 % candidate is refused, fewer than 200 instances are refused), ``make sizing``.
+   * - R3
+     - A ring of whole dummy units does not fit the 15,000 um2 area.
+     - high
+     - Each unit is three ``dac_seg`` segments at separate array positions, and the dummy ring is made of segments. ``dac_array`` draws 27 segments and 28 dummies in 5 x 11 positions, 8,849 um2 with its guard ring.
+     - ``signoff run signoff/dac.toml`` (LVS area of ``dac_array``). The area table of ``dac8`` comes with ``dac8`` (open).
+   * - R4
+     - With an ideal source across the 1 pF, the settling figure cannot see the load, and a stuck output reads 0 ns.
+     - high
+     - The output is held at 0.6 V through 5 kohm, and a step outside 10 % of its ideal size fails the run.
+     - open, with the settling bench
+   * - R5
+     - The whole DAC as one work item does not fit a working session.
+     - medium
+     - The work is split into the unit cell, the primitives and rules, the array and top cell, and the dynamic benches.
+     - the issue list
+   * - R6
+     - A met row could be dropped from the pending list and added back unseen.
+     - medium
+     - The pending list is locked, and the project only drops or narrows rows.
+     - ``signoff run`` (the lock check compares ``signoff/pending`` with the locked list)
+   * - R7
+     - Cutting only some cascode gates passes compliance, and a floating gate can void the run.
+     - high
+     - The cut is the one link from the cascode bias to the cascode-gate rail, and the compliance figure is 100 x (max - min) / abs(I at 0.6 V).
+     - ``cascode_gate_open_lvs`` on ``dac_unit`` (caught by ``lvs:dac_unit``). The compliance and current entries come with ``dac8`` and the compliance bench (open).
+   * - R8
+     - Extraction would have been capacitance only.
+     - high
+     - ``parasitics = "rc"`` for the library, whose every cell holds MOS devices.
+     - ``signoff/dac.toml``
+   * - R9
+     - Widening one of a unit's series devices raises its current by 2.4 % only, an INL of 0.012 LSB, which passes.
+     - high
+     - The ``wide_unit`` patch widens every source device of element 4 by 5 %.
+     - open, with ``dac8`` and the static bench
+   * - R10
+     - CI ran sign-off on layouts it had not built, and scripts could import an unpatched ``elkar``.
+     - high
+     - ``.ci/run`` runs ``make build`` and ``make rules`` before sign-off, with the venv first on ``PATH``. ``elkar`` is imported from the tree.
+     - ``.ci/run``, and each fault copy rebuilds its own GDS
+   * - R11
+     - At 3.072 MHz and OSR 64 the band ends at 24 kHz, below the harmonics of the 20 kHz tone.
+     - medium
+     - The loop runs at 8.192 MHz, OSR 64, band 64 kHz.
+     - open, with the loop model
+   * - R12
+     - A rule that calls any sub-cell repeated on a grid an array flags the four vias of ``dac_unit``, and with the dummy ring deleted the 27 active segments still look like a complete grid.
+     - high
+     - ``elkar/rules.py`` finds arrays from extracted MOS gates of equal W and L on a regular grid of at least 3 x 3, and recognises a dummy by its gate, source and drain on the ring's tap net.
+     - ``tests/test_rules.py`` (a 3 x 9 grid of active devices fails, four vias and a one-row cell are not arrays), ``make rules`` in CI, faults ``guard_ring_deleted`` and ``dummy_ring_deleted``
+   * - R13
+     - With the link cut, the cascode-gate rail has no DC path and ngspice guesses its voltage.
+     - medium
+     - ``dac_vcas`` is a cell of its own, so that ``dac8`` can place the diode at the far end of the rail and the cut leaves the rail at 0 V.
+     - the cells are built and signed off here; the placement and its fault come with ``dac8`` (open)
+   * - R14
+     - Three ``signoff sim`` calls keep only the last corner, and a script would have to parse ngspice logs.
+     - medium
+     - ``make yield`` is one call over tt, ss and ff, and a script pools the command's own table.
+     - open, with ``make yield``
+
+Findings of the work on the primitives
+--------------------------------------
+
+These came up while the primitives were built and checked. They change no limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - The ring rule groups gates by W and L and finds grids of single gates, so an array whose unit holds two or more fingers splits into separate column groups and reports no array.
+     - medium
+     - None yet. Every ELKAR array unit is a single-gate segment, so no drawn array is missed today.
+     - listed as a miss in ``doc/primitives.rst``
+   * - P2
+     - The guard ring is placed from the enclosed cells' outlines, so it sits exactly at difftap.3 only where a template's diffusion lies at the edge margin of its outline, and farther out elsewhere.
+     - medium
+     - Every ELKAR template keeps diffusion and taps at least that margin inside its outline, so the ring is never closer than the rule.
+     - ``tests/test_primitives.py`` (ring at 0.27 um from a tap strip on every side), fault ``guard_ring_spacing`` (caught by ``drc:dac_array``)
+   * - P3
+     - A PMOS poly contact placed at the NMOS spacing lies within 0.235 um of the p+ diffusion (licon.9 with psd.5a).
+     - high
+     - ``pmos_lvt`` raises its poly contact row by the psdm enclosure and the licon.9 spacing.
+     - ``drc:dac_bias``

@@ -1,0 +1,139 @@
+# Guard ring primitive
+
+import numpy as np
+
+from elkar.tech.sky130 import rules
+from elkar.tech.sky130.rules import nm, snap_down
+from elkar.tech.sky130.templates import CONTACT, EDGE_MARGIN, MCON, Shapes, make_template
+
+# Every ELKAR template keeps its diffusion and taps EDGE_MARGIN inside its
+# outline, so a ring this far outside the outline sits at difftap.3 from them.
+RING_SPACE_NM = nm(rules.DIFFTAP_3_SPACE_UM) - EDGE_MARGIN
+TAP_ENCLOSURE_NM = nm(rules.LICON_7_TAP_ENCLOSURE_ONE_SIDE_UM)
+RING_WIDTH_NM = CONTACT + 2 * TAP_ENCLOSURE_NM
+RAIL_WIDTH_NM = MCON + 2 * nm(rules.M1_5_MCON_ENCLOSURE_ONE_SIDE_UM)
+
+# Contacts are spread a little wider than their minimum pitch, so that
+# rounding each one to the grid never closes a space below the rule.
+LICON_PITCH_NM = CONTACT + nm(rules.LICON_2_SPACE_UM) + rules.GRID_NM
+MCON_PITCH_NM = MCON + nm(rules.CT_2_SPACE_UM) + rules.GRID_NM
+
+KINDS = {
+    "p": {"implant": "psdm", "well": False},
+    "n": {"implant": "nsdm", "well": True},
+}
+
+
+def spread(start, end, pitch):
+    """Grid points from start to end inclusive, as many as fit at pitch or wider."""
+    intervals = max(1, (end - start) // pitch)
+    return [start + snap_down((end - start) * index / intervals) for index in range(intervals)] + [end]
+
+
+def _frame(shapes, layer, outer, inner):
+    """Four overlapping strips between an outer and an inner box."""
+    (x0, y0, x1, y1), (i0, j0, i1, j1) = outer, inner
+    shapes.add(layer, x0, y0, x1, j0)
+    shapes.add(layer, x0, j1, x1, y1)
+    shapes.add(layer, x0, y0, i0, y1)
+    shapes.add(layer, i1, y0, x1, y1)
+
+
+def _grow(box, by):
+    return box[0] - by, box[1] - by, box[2] + by, box[3] + by
+
+
+def guard_ring_parameters(params):
+    kind = params.get("kind")
+    if kind not in KINDS:
+        raise ValueError(f"kind = {kind!r} must be 'p' (p+ tap) or 'n' (n+ tap in n-well)")
+    sizes = []
+    for key in ("inner_width_um", "inner_height_um"):
+        try:
+            value = nm(float(params[key]))
+        except KeyError:
+            raise ValueError(f"{key} is missing") from None
+        except (TypeError, ValueError):
+            raise ValueError(f"{key} = {params[key]!r} is not a length on the {rules.GRID_UM} um grid") from None
+        if value <= 0:
+            raise ValueError(f"{key} = {params[key]!r} must be positive")
+        sizes.append(value)
+    return kind, sizes[0], sizes[1]
+
+
+def guard_ring_layout(params):
+    """A closed tap ring around the box (0, 0, width, height), contacted along every side."""
+    kind, width, height = guard_ring_parameters(params)
+    shapes = Shapes()
+
+    # draw the tap frame at the rule spacing, its implant reaching in to meet the templates' own
+    inner = _grow((0, 0, width, height), RING_SPACE_NM)
+    outer = _grow(inner, RING_WIDTH_NM)
+    _frame(shapes, "tap", outer, inner)
+    enclosure = nm(rules.NSD_5B_TAP_ENCLOSURE_UM)
+    _frame(shapes, KINDS[kind]["implant"], _grow(outer, enclosure), (0, 0, width, height))
+    if KINDS[kind]["well"]:
+        well = _grow(outer, nm(rules.DIFFTAP_10_NTAP_NWELL_ENCLOSURE_UM))
+        shapes.add("nwell", *well)
+
+    # place contacts on the centre line, over the corners and along every side
+    half = CONTACT // 2
+    left, bottom = outer[0] + RING_WIDTH_NM // 2, outer[1] + RING_WIDTH_NM // 2
+    right, top = outer[2] - RING_WIDTH_NM // 2, outer[3] - RING_WIDTH_NM // 2
+    for x in spread(left, right, LICON_PITCH_NM):
+        for y in (bottom, top):
+            shapes.add("licon1", x - half, y - half, x + half, y + half)
+    for y in spread(bottom, top, LICON_PITCH_NM)[1:-1]:
+        for x in (left, right):
+            shapes.add("licon1", x - half, y - half, x + half, y + half)
+
+    # run li1 over the contacts and strap it to a met1 rail
+    li_half = CONTACT // 2 + nm(rules.LI_5_LICON_ENCLOSURE_ONE_SIDE_UM)
+    _frame(shapes, "li1", (left - li_half, bottom - li_half, right + li_half, top + li_half),
+           (left + li_half, bottom + li_half, right - li_half, top - li_half))
+    half = MCON // 2
+    for x in spread(left, right, MCON_PITCH_NM):
+        for y in (bottom, top):
+            shapes.add("mcon", x - half, y - half, x + half, y + half)
+    for y in spread(bottom, top, MCON_PITCH_NM)[1:-1]:
+        for x in (left, right):
+            shapes.add("mcon", x - half, y - half, x + half, y + half)
+    rail = RAIL_WIDTH_NM // 2
+    _frame(shapes, "met1", (left - rail, bottom - rail, right + rail, top + rail),
+           (left + rail, bottom + rail, right - rail, top - rail))
+
+    pins = {
+        "TAP": (left - rail, bottom - rail, right + rail, bottom + rail),
+        "TAP_TOP": (left - rail, top - rail, right + rail, top + rail),
+        "TAP_LEFT": (left - rail, bottom - rail, left + rail, top + rail),
+        "TAP_RIGHT": (right - rail, bottom - rail, right + rail, top + rail),
+    }
+    well_outline = _grow(outer, nm(rules.DIFFTAP_10_NTAP_NWELL_ENCLOSURE_UM)) if KINDS[kind]["well"] else outer
+    size = (well_outline[2] - well_outline[0], well_outline[3] - well_outline[1])
+    return {"shapes": shapes, "pins": pins, "size": size, "outline": well_outline}
+
+
+def guard_ring_cellname(params):
+    kind, width, height = guard_ring_parameters(params)
+    return f"guard_ring_{kind}_w{width}_h{height}"
+
+
+guard_ring_template = make_template("guard_ring", guard_ring_layout, guard_ring_cellname, origin_at_zero=False)
+
+
+def ring_margin_nm(kind="p"):
+    """How far the ring's outline reaches beyond the box it encloses."""
+    margin = RING_SPACE_NM + RING_WIDTH_NM
+    if KINDS[kind]["well"]:
+        margin += nm(rules.DIFFTAP_10_NTAP_NWELL_ENCLOSURE_UM)
+    return margin
+
+
+def guard_ring(design, box, kind="p", name="RING"):
+    """Place a closed tap ring around box (x0, y0, x1, y1) in nm, and return the instance."""
+    x0, y0, x1, y1 = (int(value) for value in box)
+    instance = guard_ring_template.generate(name=name, params={
+        "kind": kind, "inner_width_um": (x1 - x0) / 1000, "inner_height_um": (y1 - y0) / 1000})
+    instance.xy = np.array([x0, y0])
+    design.append(instance)
+    return instance

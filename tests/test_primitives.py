@@ -1,0 +1,177 @@
+# Layout primitive tests
+
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+from laygo2.object.database import Design
+
+from elkar import rules as ring_rule
+from elkar.primitives import current_mirror, guard_ring, mirror_pattern, switch_pair
+from elkar.primitives.unit_array import (centroid_offsets, common_centroid_map, endpoint_inl_lsb, gradient_inl_lsb,
+                                         row_by_row_map)
+from elkar.tech import sky130
+from elkar.tech.sky130 import layers
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+
+def report(text):
+    print(f"test_primitives: {text}", flush=True)
+
+
+# Element maps and gradient INL
+
+def test_two_by_two_rows_against_hand_calculation():
+    report("2 x 2 map, element 0 on the bottom row and element 1 on the top row")
+    grid = [[0, 0], [1, 1]]
+    assert centroid_offsets(grid) == {0: (0.0, -0.5), 1: (0.0, 0.5)}
+    # the rows carry -0.5 % and +0.5 %, so code 1 reads 0.995 against an LSB of 1.000
+    assert gradient_inl_lsb(grid, "y", [0, 1]) == pytest.approx(0.005, abs=1e-12)
+    assert gradient_inl_lsb(grid, "x", [0, 1]) == pytest.approx(0.0, abs=1e-12)
+    report("same two elements crossed, which cancels both gradients")
+    crossed = [[0, 1], [1, 0]]
+    assert centroid_offsets(crossed) == {0: (0.0, 0.0), 1: (0.0, 0.0)}
+    assert gradient_inl_lsb(crossed, "y", [0, 1]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_row_by_row_three_by_nine_against_hand_calculation():
+    report("plain row-by-row map of 9 elements x 3 segments in 3 rows of 9")
+    grid = row_by_row_map(9, 3, 9)
+    assert grid[0] == [0, 0, 0, 1, 1, 1, 2, 2, 2]
+    offsets = centroid_offsets(grid)
+    assert offsets[0] == (-3.0, -1.0)
+    assert offsets[4] == (0.0, 0.0)
+    assert offsets[8] == (3.0, 1.0)
+
+    # along x the elements carry -a, 0, +a in turn with a = 0.375 %, worst at code 1: (7a/8) / (1 - a/8)
+    a = 0.01 * 3 / 8
+    assert gradient_inl_lsb(grid, "x", list(range(8))) == pytest.approx((7 * a / 8) / (1 - a / 8), rel=1e-9)
+
+    # along y rows carry -b, 0, +b with b = 0.5 %, worst at code 3: (21b/8) / (1 - b/8)
+    b = 0.005
+    assert gradient_inl_lsb(grid, "y", list(range(8))) == pytest.approx((21 * b / 8) / (1 - b / 8), rel=1e-9)
+
+
+def test_common_centroid_map_cancels_both_gradients():
+    report("common-centroid map of 9 elements x 3 segments")
+    grid = common_centroid_map(9, 3)
+    assert len(grid) == 9 and all(len(row) == 3 for row in grid)
+    assert all(sorted(row[column] for row in grid) == list(range(9)) for column in range(3))
+    assert all(dx == 0 and dy == 0 for dx, dy in centroid_offsets(grid).values())
+    for axis in ("x", "y"):
+        assert gradient_inl_lsb(grid, axis, list(range(8))) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("elements, segments", [(8, 2), (8, 4), (5, 3), (4, 3)])
+def test_common_centroid_map_holds_every_segment(elements, segments):
+    report(f"map of {elements} elements x {segments} segments")
+    grid = common_centroid_map(elements, segments)
+    placed = sorted(element for row in grid for element in row)
+    assert placed == sorted(list(range(elements)) * segments)
+
+
+@pytest.mark.parametrize("currents", [[1.0], [1.0, float("nan")], [[1.0, 1.0]], [1.0, -1.0]])
+def test_inl_refuses_garbled_currents(currents):
+    report(f"endpoint INL of {currents}")
+    with pytest.raises(ValueError):
+        endpoint_inl_lsb(currents)
+
+
+# Mirror and switch rows
+
+@pytest.mark.parametrize("reference, output, pattern", [(2, 2, "ABBA"), (1, 2, "BAB"), (2, 1, "ABA"), (2, 4, "ABBBBA")])
+def test_mirror_pattern(reference, output, pattern):
+    report(f"mirror of {reference}:{output} units")
+    assert mirror_pattern(reference, output) == pattern
+    centre = (len(pattern) - 1) / 2
+    for letter in "AB":
+        places = [index for index, value in enumerate(pattern) if value == letter]
+        assert sum(places) / len(places) == pytest.approx(centre)
+
+
+def test_mirror_refuses_an_empty_side():
+    with pytest.raises(ValueError, match="at least one unit"):
+        mirror_pattern(0, 2)
+
+
+def test_mirror_row_has_both_drains_and_one_gate():
+    report("placing a PMOS mirror row")
+    design = Design(name="mirror", libname="test")
+    row = current_mirror(design, sky130.placement_grid(), [0, 0], "p", 1.0, 2.0, reference_net="PB",
+                         output_net="OUT", gate_net="PBG", source_net="VDD")
+    assert sorted(row.pins) == ["OUT", "PB", "PBG", "VDD"]
+    assert row.params["nets"] == ["VDD", "PB", "VDD", "OUT", "VDD", "OUT", "VDD", "PB", "VDD"]
+
+
+@pytest.mark.parametrize("fingers, nets", [
+    (1, ["OUTP", "COM", "OUTN"]),
+    (2, ["COM", "OUTP", "COM", "OUTN", "COM"]),
+])
+def test_switch_pair_shares_its_source(fingers, nets):
+    report(f"switch pair of {fingers} finger(s) per switch")
+    row = switch_pair(None, sky130.placement_grid(), [0, 0], 1.5, 0.35, fingers=fingers)
+    assert row.params["nets"] == nets
+    assert row.params["gates"] == ["SWP"] * fingers + ["SWN"] * fingers
+
+
+# Guard ring
+
+def test_guard_ring_sits_at_the_diffusion_spacing(tmp_path):
+    report("p+ ring around a tap strip, whose tap keeps the templates' edge margin on every side")
+    design = Design(name="ringed", libname="test")
+    strip = sky130.ptap.generate(name="TAP", params={"width_um": 4.6, "height_um": 1.36})
+    design.place(strip, sky130.placement_grid(), [0, 0])
+    box = tuple(int(value) for value in strip.bbox.flatten())
+    guard_ring(design, box, "p")
+    path = sky130.write_gds(tmp_path / "ringed.gds", design)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    taps = list(kdb.Region(top.begin_shapes_rec(layout.layer(*layers.gds_layer("tap")))).merged().each())
+    ring = next(polygon for polygon in taps if polygon.holes() == 1)
+    inner = kdb.Box()
+    for point in ring.each_point_hole(0):
+        inner += point
+    enclosed = next(polygon for polygon in taps if polygon.holes() == 0).bbox()
+    gaps = [enclosed.left - inner.left, inner.right - enclosed.right, enclosed.bottom - inner.bottom, inner.top - enclosed.top]
+    report(f"enclosed tap to ring tap: {gaps} nm")
+    assert all(gap * layout.dbu == pytest.approx(sky130.rules.DIFFTAP_3_SPACE_UM) for gap in gaps)
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"kind": "x", "inner_width_um": 1, "inner_height_um": 1}, "kind"),
+    ({"kind": "p", "inner_width_um": 1}, "inner_height_um is missing"),
+    ({"kind": "n", "inner_width_um": 0.0012, "inner_height_um": 1}, "not a length on the"),
+])
+def test_guard_ring_refuses_bad_parameters(params, message):
+    from elkar.primitives.guard_ring import guard_ring_template
+    with pytest.raises(ValueError, match=message):
+        guard_ring_template.generate(params=params)
+
+
+# The array that proves them
+
+def test_rule_counts_match_the_array_map(tmp_path):
+    import dac_array
+    from elkar.tech.sky130 import cells
+
+    report("building dac_array and checking it with the ring rule")
+    design, parts = dac_array.build()
+    path = cells.write_cell(tmp_path / "dac_array.gds", design, *parts)
+    grid = common_centroid_map(len(dac_array.ELEMENTS), 3)
+    actives = sum(element is not None for row in grid for element in row)
+    columns, rows = len(grid[0]) + 2, len(grid) + 2
+    perimeter = 2 * (columns + rows) - 4
+
+    result = ring_rule.check_file(path)
+    for line in ring_rule.report(result):
+        print(line)
+    assert result.passed
+    assert len(result.arrays) == 1
+    array = result.arrays[0]
+    assert (array.columns, array.rows) == (columns, rows)
+    assert (array.actives, array.dummies, array.empty) == (actives, perimeter, 0)
+    assert (actives, perimeter) == (27, 28)

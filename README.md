@@ -9,12 +9,26 @@ ELKAR (Element Layout Kit for Arrays and Rings) is a Python layout-primitive lib
 | `dac_seg` | one source segment with its substrate tap | `D G S VSS` |
 | `dac_cascsw` | the cascode and the switch pair, with substrate taps | `OUTP OUTN SWP SWN VCAS SRC VSS` |
 | `dac_unit` | the source segments in series, one `dac_cascsw`, substrate taps | `OUTP OUTN SWP SWN VCAS VBN VSS` |
+| `dac_array` | the 27 source segments of the eight units and the reference in one common-centroid map, a ring of 28 dummy segments and a p+ guard ring | `TOP1` to `TOP8`, `TOPREF`, `VBN`, `VSS` |
+| `dac_bias` | a copy of the reference current and the PMOS mirror of the cascode-gate branch, in p+ and n-well guard rings | `VDD VBN VCAS VSS` |
+| `dac_vcas` | the long NMOS diode that closes the cascode-gate branch, in a p+ guard ring | `VCAS VSS` |
 
-The sizes of every device come from `cells/sizing.toml`, which `make sizing` writes from fresh ngspice runs (`elkar/sizing/`). The SPICE schematics in `cells/` are written to the same numbers, and a test holds them equal. The layout generators in `layout/` read the file at run time and write `build/gds/<cell>.gds`.
+The sizes of the unit come from `cells/sizing.toml`, which `make sizing` writes from fresh ngspice runs (`elkar/sizing/`). The SPICE schematics in `cells/` are written to the same numbers, and a test holds them equal. The layout generators in `layout/` read the file at run time and write `build/gds/<cell>.gds`.
 
 ## Library
 
-`elkar/tech/sky130/` holds the kit's layer map, the rule numbers, the placement and routing grids and the templates `nmos_lvt`, `ptap` and `via_stack`, all written on laygo2's template, grid and database classes. laygo2's own GDS export needs gdspy, so the project writes GDS with `klayout.db` instead, keeping every placed cell as a named sub-cell.
+`elkar/tech/sky130/` holds the kit's layer map, the rule numbers, the placement and routing grids and the templates `nmos_lvt`, `pmos_lvt`, `ptap`, `ntap` and `via_stack`, all written on laygo2's template, grid and database classes. laygo2's own GDS export needs gdspy, so the project writes GDS with `klayout.db` instead, keeping every placed cell as a named sub-cell.
+
+`elkar/primitives/` draws from those templates:
+
+| Primitive | What it places |
+|---|---|
+| `current_mirror` | reference and output units interleaved on one diffusion in a mirrored pattern, with dummy fingers at both ends |
+| `switch_pair` | two matched switches on one diffusion sharing their source column, with dummy fingers |
+| `unit_array` | a unit cell in a common-centroid map of elements by segments, a full ring of dummy units, the series chain of each element and the gate and source rails |
+| `guard_ring` | a closed tap ring around a box, p+ or n+ in an n-well, contacted along every side and strapped to met1 |
+
+`elkar/rules.py` is the ELKAR ring rule, which extraction cannot replace: every array of equal gates must sit in a closed, contacted tap ring of the right type, with a dummy on every perimeter position. `doc/` holds the user guide to the cells, the primitives and the design review.
 
 ## Commands
 
@@ -24,6 +38,7 @@ On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspi
 |---|---|
 | `make` | sets up the virtual environment under `build/venv`, builds every layout, netlist and view (`make build`), and runs sign-off (`make signoff`) |
 | `make test` | sets up what is missing and runs the unit tests |
+| `make rules` | checks every GDS under `build/gds` against the ELKAR ring rule |
 | `make sizing` | runs the unit-cell sizing again and rewrites `cells/sizing.toml` |
 | `make clean` | removes built layouts, extraction and sign-off output |
 
@@ -33,4 +48,4 @@ On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspi
 
 `signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
 
-`.ci/run` installs what it needs, runs `make test`, `make build` and sign-off, prints `signoff/pending` and the time of each stage.
+`.ci/run` installs what it needs, runs `make test`, `make build`, `make rules` and sign-off, prints `signoff/pending` and the time of each stage.
