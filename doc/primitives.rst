@@ -1,0 +1,167 @@
+Layout primitives and the array cells
+=====================================
+
+Every ELKAR block is drawn from a few templates and four primitives, all on laygo2. The DAC's sub-cells ``dac_array``, ``dac_bias``, ``dac_vcas`` and ``dac_cascsw`` use each of them and are signed off on their own, so a fault in a primitive shows up in a small cell before ``dac8`` places it.
+
+Templates
+---------
+
+``nmos_lvt`` and ``pmos_lvt`` draw one diffusion row of LVT fingers with their straps on met1 tracks. Both refuse a length below 0.35 um or above 20 um and a finger width below 0.42 um. A longer channel is drawn as a series ``stack`` on the same diffusion.
+
+By default the contact columns alternate between ``S`` and ``D`` and every gate is ``G``. You can name the net of every contact column (``nets``) and of every finger (``gates``), which is how a mirror puts two drains on one diffusion and a switch pair two gates. The ``source`` net runs down to the strap below the diffusion. Every other column net gets a strap above it, the first reached on met1 and the others through a met2 jumper, and the gate straps come last. A gate net may not share a name with a column net, so a diode is closed by the generator with a wire. Dummy fingers at the row ends are tied to the outer column.
+
+``pmos_lvt`` adds psdm over the row and an n-well 0.18 um around the diffusion (difftap.8), and raises its poly contacts so that they stay 0.235 um from the p+ diffusion (licon.9 with psd.5a). ``ptap`` and ``ntap`` are contacted tap strips with a met1 rail, ``ntap`` inside its own n-well. Every template keeps its diffusion and taps at least 0.135 um inside its outline, half of difftap.3, and its implants reach the outline, so that templates abut cleanly.
+
+Primitives
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Primitive
+     - What it places
+   * - ``current_mirror``
+     - Reference (A) and output (B) units of two fingers around one drain column, in a pattern mirrored about the row's centre, with dummy fingers at both ends. A 2:2 mirror is ``ABBA``, 1:2 is ``BAB``. The pattern is printed.
+   * - ``switch_pair``
+     - Two switches on one diffusion sharing the source column between them, with dummy fingers. With one finger per switch the row reads dummy, ``OUTP``, ``COM``, ``OUTN``, dummy.
+   * - ``unit_array``
+     - A unit cell in a common-centroid map of E elements by S segments, a full ring of dummy units of the same cell with every terminal on the source rail, the series chain of each element and the gate and source rails.
+   * - ``guard_ring``
+     - A closed tap ring around a box, p+ or n+ in an n-well, drawn as four overlapping strips, with contacts over the corners and along every side at 0.345 um or a little more, li1 and a met1 rail.
+
+``unit_array`` puts segment k of every element in column k, so each element has one segment in every column and its centroid lies on the array's centre in x. The rows are chosen so that they also average to the centre. For an odd count of elements and three segments, the rows of element e are e, (e + 4) mod 9 and 12 minus those two, and further columns come in mirrored pairs. The chain of each element runs from segment 1 (source on ``VSS``) to the last segment, whose drain is the element's port. Each chain node takes its own met2 track in the two columns it joins and its own met3 track between them, so no two nets share a track. The gate rail is one met2 track per column joined by a met3 bus over the bottom dummy row, and the source rail is one met2 track per column, tied to every tap strip, every dummy terminal and the guard ring.
+
+``guard_ring`` sits 0.135 um outside the box it is given, which puts its tap exactly at difftap.3 (0.27 um) from a template diffusion or tap that lies at the 0.135 um edge margin. Where a template's diffusion lies deeper inside its outline, the ring is farther from it than the rule.
+
+The array cell
+--------------
+
+``dac_array`` holds the 27 source segments of the eight units and the reference (9 elements by 3 segments) in 3 columns by 9 rows, with 28 dummy segments around them, 5 x 11 positions in all, inside a p+ guard ring. Its ports are the top node of each element's chain (``TOP1`` to ``TOP8``, ``TOPREF``), the gate rail ``VBN`` and ``VSS``, all on met2 below the ring except ``VSS``, which is the ring's met1 rail.
+
+``python layout/dac_array.py`` prints the map, top row first, with each element's centroid offset and the endpoint INL of elements 1 to 8 under a linear current gradient of 1 % from the first to the last active position. The same script prints a plain row-by-row fill of the same grid for comparison. Both tables below are that script's output.
+
+.. code-block:: text
+
+   common-centroid map          row-by-row map
+   D D D D D                    D D D D D
+   D R 5 1 D                    D R R R D
+   D 8 4 6 D                    D 8 8 8 D
+   D 7 3 2 D                    D 7 7 7 D
+   D 6 2 7 D                    D 6 6 6 D
+   D 5 1 3 D                    D 5 5 5 D
+   D 4 R 8 D                    D 4 4 4 D
+   D 3 8 4 D                    D 3 3 3 D
+   D 2 7 R D                    D 2 2 2 D
+   D 1 6 5 D                    D 1 1 1 D
+   D D D D D                    D D D D D
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Common-centroid map
+     - Row-by-row map
+   * - centroid offset in x, every element (pitches)
+     - 0
+     - 0
+   * - centroid offset in y (pitches)
+     - 0 for every element
+     - -4 (element 1) to +4 (reference), one pitch per element
+   * - endpoint INL, 1 % gradient along x (LSB)
+     - 0
+     - 0
+   * - endpoint INL, 1 % gradient along y (LSB)
+     - 0
+     - 0.0100
+
+A gradient of 1 % across the row-by-row array already spends half of the 0.02 LSB INL limit. The common-centroid map cancels any linear gradient, and what is left for the static bench is random mismatch and curvature.
+
+The bias cells
+--------------
+
+``dac_bias`` holds the copy of the reference current and the PMOS mirror of the ``VCAS`` branch. The copy is a stack of three LVT NMOS of W 4 um and L 6.5 um on one diffusion, the W/L of the 8 um by 3 x 13 um source stack at a quarter of its gate area, inside a p+ ring. Its drain feeds a ``current_mirror`` of LVT PMOS, 1 um by 2 um fingers in the pattern ``ABBA`` (W 4 um a side), inside an n-well ring tied to ``VDD``. ``dac_vcas`` is the 2 um by 14.5 um diode that turns the mirrored 2 uA into ``VCAS``, in a p+ ring of its own so that ``dac8`` can place it at the far end of the cascode-gate rail.
+
+Before the layout, a schematic operating point compared this copy and mirror with the bench bias it replaces (three 8 um by 13 um devices and a 2 um by 2 um PMOS pair). ``VCAS`` came out 7 to 10 mV lower at tt, ss, ff and both crossings, the unit current at a 0.4 V output changed by less than 0.02 %, and the copy's drain rose from 0.19 V to 0.26 V at ss, -40 C, because the wider PMOS needs less gate drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Extent (um)
+     - Area from LVS (um2)
+   * - ``dac_array``
+     - 72.39 x 121.11
+     - 8,848.6
+   * - ``dac_bias``
+     - 24.91 x 15.05
+     - 373.53
+   * - ``dac_vcas``
+     - 16.73 x 5.85
+     - 103.58
+
+The extents are printed by the generators and the areas by ``signoff run signoff/dac.toml``.
+
+The ELKAR ring rule
+-------------------
+
+Extraction cannot see a missing guard ring or a missing dummy, so ``make rules`` runs ``elkar/rules.py`` on every GDS under ``build/gds``. CI runs it after ``make build``.
+
+The rule flattens the top cell and extracts its MOS devices with KLayout. An array is a group of gates of one polarity, W and L whose centres lie on a regular grid of at least 3 x 3 positions, so vias and one-row cells such as the switch row never count. A dummy is a device whose gate, source and drain are all on the net of the ring's tap. For each array the rule requires a closed rectangular tap ring around its diffusion, p+ for NMOS and n+ in an n-well for PMOS, with tap contacts no more than 0.51 um apart (1.5 contact pitches) along every side, and a dummy on every perimeter position. It prints what it found for each array and a ``FAIL`` line naming the cell and what is missing. A missing, garbled or empty GDS, or one with more than one top cell, is an error.
+
+On ``dac_array`` the rule finds one array of 5 x 11 ``nfet`` W 8 L 13 um gates on a 14.26 by 10.88 um pitch, 27 active and 28 dummies, in a p+ ring with 1,112 contacts and a largest gap of 0.35 um. The other cells hold no array.
+
+Known misses
+~~~~~~~~~~~~
+
+An array whose unit holds two or more fingers does not form a regular grid of single gates, so the rule reports no array for it and passes. ``tests/test_rules.py`` keeps this case as an expected failure. Every ELKAR array unit is a single-gate segment today.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted
+     - Caught by
+   * - ``guard_ring_spacing``
+     - the ring primitive sits one 5 nm step inside difftap.3
+     - ``drc:dac_array`` (difftap.3)
+   * - ``guard_ring_deleted``
+     - ``dac_array`` is drawn without its ring
+     - ``make rules``: no closed guard ring
+   * - ``dummy_ring_deleted``
+     - ``unit_array`` leaves out the dummy ring and the schematic drops the dummies, so LVS still matches
+     - ``make rules``: perimeter positions hold active devices
+
+Corner crossings
+----------------
+
+The unit bench was run once outside CI at the crossings that the corner ranges allow, with ``benches/crossings.toml``, a configuration that holds only those corners and the ``unit`` bench. The command was ``signoff sim benches/crossings.toml unit --corner ss_cold,ff_hot --samples 40`` on commit 295e140, plus the same without mismatch for the nominal figures. Both crossings are at 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - ss, -40 C, R and C low
+     - ff, 85 C, R and C high
+   * - unit current at 0.6 V (uA)
+     - 1.9 to 2.1
+     - 1.9999
+     - 1.9999
+   * - current change, 0.4 V to 0.8 V (%)
+     - at most 1
+     - 0.066 (worst sample 0.104)
+     - 0.173 (worst sample 0.218)
+   * - unit sigma(dI/I), 40 samples
+     - at most 0.004
+     - 0.0036
+     - 0.0022
+   * - ``VCAS`` (V)
+     -
+     - 0.778
+     - 0.747
+
+Every row holds at both crossings, so no corner was added. The ss, -40 C sigma is the largest seen on this bench so far, 0.0036 against the 0.004 limit. It comes from 40 samples of two units, whose own estimate spreads by about 11 %, so the array's static bench at that crossing is worth running when ``dac8`` lands.
