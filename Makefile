@@ -6,10 +6,10 @@ PY := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath .)
 
-CELLS := dac_seg dac_cascsw dac_unit dac_array dac_bias dac_vcas
+CELLS := dac_seg dac_cascsw dac_unit dac_array dac_bias dac_vcas dac_drv dac8
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv build test rules signoff sizing clean
+.PHONY: all venv build test rules signoff yield sizing clean
 
 all: venv build signoff
 
@@ -27,8 +27,9 @@ build/gds/%.gds: layout/%.py cells/sizing.toml $(wildcard elkar/tech/sky130/*.py
 
 # generators that import the primitives or the generators of their parts
 build/gds/dac_unit.gds: layout/dac_seg.py layout/dac_cascsw.py
-build/gds/dac_array.gds: layout/dac_seg.py
-build/gds/dac_unit.gds build/gds/dac_cascsw.gds build/gds/dac_array.gds build/gds/dac_bias.gds build/gds/dac_vcas.gds: $(wildcard elkar/primitives/*.py)
+build/gds/dac_array.gds: layout/dac_seg.py layout/dac8_floorplan.py
+build/gds/dac8.gds: $(wildcard layout/*.py)
+build/gds/dac_unit.gds build/gds/dac_cascsw.gds build/gds/dac_array.gds build/gds/dac_bias.gds build/gds/dac_vcas.gds build/gds/dac8.gds: $(wildcard elkar/primitives/*.py)
 
 test: venv
 	$(PY) -m pytest tests -q
@@ -39,6 +40,13 @@ rules:
 
 signoff: build
 	signoff run signoff/dac.toml
+
+# Run the static bench on 500 samples at every corner in one call, then pool the element sigmas
+YIELD_SAMPLES ?= 500
+JOBS ?= $(shell nproc)
+yield: build
+	signoff sim signoff/dac.toml static --corner tt,ss,ff --samples $(YIELD_SAMPLES) -j $(JOBS) --out build/yield
+	$(PY) -m elkar.yield_table build/yield/spec/values.csv
 
 # Rewrite cells/sizing.toml from fresh Monte Carlo and DC runs
 sizing: venv

@@ -16,7 +16,7 @@ Each finding of the architecture review is listed with its failing case, its sev
      - About 560 ngspice runs were never counted against the 60-minute CI budget on 2 cores.
      - high
      - ``.ci/run`` prints the time of every stage. The sizing script puts all mismatch pairs and all Monte Carlo units in one deck each.
-     - CI stage times in the closing note of every landing. The run count of the whole DAC is checked when ``dac8`` lands (open).
+     - CI stage times in the closing note of every landing, and a run under ``taskset -c 0,1`` for the 2-core estimate. ``signoff run`` gets ``-j $(nproc)``. The static bench on the RC-extracted ``dac8`` was cut from 28 s to 3.5 s a run with the KLU solver and a node set (``doc/dac8.rst``).
    * - R2
      - A 2 x L 13 um, W 6 um source measured 0.38 to 0.40 % at ff, -40 C, so a 40-sample estimate misses 0.4 % in a third of seed sets.
      - high
@@ -26,7 +26,7 @@ Each finding of the architecture review is listed with its failing case, its sev
      - A ring of whole dummy units does not fit the 15,000 um2 area.
      - high
      - Each unit is three ``dac_seg`` segments at separate array positions, and the dummy ring is made of segments. ``dac_array`` draws 27 segments and 28 dummies in 5 x 11 positions, 8,849 um2 with its guard ring.
-     - ``signoff run signoff/dac.toml`` (LVS area of ``dac_array``). The area table of ``dac8`` comes with ``dac8`` (open).
+     - ``signoff run signoff/dac.toml`` (row ``area``: ``dac8`` at 12,652 um2), the area table in ``doc/dac8.rst``
    * - R4
      - With an ideal source across the 1 pF, the settling figure cannot see the load, and a stuck output reads 0 ns.
      - high
@@ -46,7 +46,7 @@ Each finding of the architecture review is listed with its failing case, its sev
      - Cutting only some cascode gates passes compliance, and a floating gate can void the run.
      - high
      - The cut is the one link from the cascode bias to the cascode-gate rail, and the compliance figure is 100 x (max - min) / abs(I at 0.6 V).
-     - ``cascode_gate_open_lvs`` on ``dac_unit`` (caught by ``lvs:dac_unit``). The compliance and current entries come with ``dac8`` and the compliance bench (open).
+     - ``cascode_gate_open_lvs`` (``lvs:dac8``) and ``cascode_gate_open_current`` (``spec:unit_current``, with no singular matrix in the runs' logs) cut ``vcas_link`` in ``dac8``; ``cascode_gate_open_lvs_unit`` keeps the cut on ``dac_unit``. The compliance entry comes with the compliance bench (open).
    * - R8
      - Extraction would have been capacitance only.
      - high
@@ -56,7 +56,7 @@ Each finding of the architecture review is listed with its failing case, its sev
      - Widening one of a unit's series devices raises its current by 2.4 % only, an INL of 0.012 LSB, which passes.
      - high
      - The ``wide_unit`` patch widens every source device of element 4 by 5 %.
-     - open, with ``dac8`` and the static bench
+     - ``wide_unit`` (``tests/faults/wide_unit.patch``), caught by ``spec:inl_yield``
    * - R10
      - CI ran sign-off on layouts it had not built, and scripts could import an unpatched ``elkar``.
      - high
@@ -76,12 +76,12 @@ Each finding of the architecture review is listed with its failing case, its sev
      - With the link cut, the cascode-gate rail has no DC path and ngspice guesses its voltage.
      - medium
      - ``dac_vcas`` is a cell of its own, so that ``dac8`` can place the diode at the far end of the rail and the cut leaves the rail at 0 V.
-     - the cells are built and signed off here; the placement and its fault come with ``dac8`` (open)
+     - ``dac8`` places the diode at the far end of the rail, and ``cascode_gate_open_current`` reads pA unit currents with a regular DC solution
    * - R14
      - Three ``signoff sim`` calls keep only the last corner, and a script would have to parse ngspice logs.
      - medium
      - ``make yield`` is one call over tt, ss and ff, and a script pools the command's own table.
-     - open, with ``make yield``
+     - ``make yield`` and ``elkar/yield_table.py``, with ``tests/test_yield_table.py``
 
 Findings of the work on the primitives
 --------------------------------------
@@ -112,3 +112,31 @@ These came up while the primitives were built and checked. They change no limit.
      - high
      - ``pmos_lvt`` raises its poly contact row by the psdm enclosure and the licon.9 spacing.
      - ``drc:dac_bias``
+
+Findings of the work on the top cell
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - Nine operating points on the RC-extracted ``dac8`` took 28 s a sample, each one with gmin stepping, which would put the static rows and the ``wide_unit`` fault over the CI budget on 2 cores.
+     - high
+     - KLU for every simulation, and a node set on ``IREF`` and ``VCAS`` with reltol 1e-6 in the static deck: 3.5 s a sample, with the levels equal to 1e-15 A.
+     - CI stage times; the comparison is recorded in ``doc/dac8.rst``
+   * - T2
+     - On a falling ``D`` the driver's common node still dips 24 mV (schematic) to 40 mV (extracted), because the switch gates feed charge through as they move, although the gates cross above 1.07 V.
+     - medium
+     - None in this landing. The settling bench, which comes with the dynamic benches, decides whether it matters.
+     - ``benches/dip.sp``
+   * - T3
+     - The array's ports came down where the array's chains ended, not above the cells that take them.
+     - medium
+     - ``unit_array`` moves each port along its own met3 track over the bottom dummy row to a free met2 track in a window that the top cell gives (``layout/dac8_floorplan.py``).
+     - ``lvs:dac8``, ``make rules``

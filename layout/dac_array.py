@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from laygo2.object.database import Design
 
+import dac8_floorplan
 import dac_seg
 from elkar.primitives import guard_ring, ring_margin_nm, unit_array
 from elkar.primitives.unit_array import map_report, row_by_row_map
@@ -35,7 +36,8 @@ def build(sizing=None):
     # place the array with its dummy ring, ports below the guard ring
     exit_y = -ring_margin_nm("p") - PORT_DROP_NM
     array = unit_array(design, segment, grid, len(ELEMENTS), sizing["source"]["segments"], ELEMENTS, top_nets(),
-                       exit_y, order=list(range(len(ELEMENTS) - 1)))
+                       exit_y, order=list(range(len(ELEMENTS) - 1)),
+                       port_windows=dac8_floorplan.array_port_windows())
 
     # close a p+ guard ring around it and tie the source rail of every column to it
     ring = guard_ring(design, array.box, "p")

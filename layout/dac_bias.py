@@ -61,7 +61,7 @@ def build():
 
     # label the ports
     cells.label(design, "VSS", cells.box_of(copy_ring.pins["TAP"]))
-    cells.label(design, "VDD", cells.box_of(mirror_ring.pins["TAP_TOP"]))
+    cells.label(design, "VDD", cells.box_of(mirror_ring.pins["TAP"]))
     cells.label(design, "VBN", cells.box_of(copy.pins["G"]))
     cells.label(design, "VCAS", cells.box_of(mirror.pins["VCAS"]))
     return design

@@ -97,3 +97,18 @@ def test_garbled_schematic_fails():
 def test_unterminated_subcircuit_fails():
     with pytest.raises(schematic.SchematicError, match="has no .ends"):
         schematic.read(CASES / "unterminated_cell.spice")
+
+
+def test_top_cell_ports_and_parts():
+    print("checking dac8's ports, its nine cascode cells and the reference held on")
+    ports, instances = schematic.read(ROOT / "cells" / "dac8.spice")["dac8"]
+    assert ports == ["VDD", "VSS", "IREF"] + [f"D{index}" for index in range(8)] + ["OUTP", "OUTN"]
+    cascodes = [instance for instance in instances if instance.model == "dac_cascsw"]
+    drivers = [instance for instance in instances if instance.model == "dac_drv"]
+    assert len(cascodes) == 9 and len(drivers) == 8
+    reference = [instance for instance in cascodes if instance.nets[5] == "TOPREF"]
+    assert len(reference) == 1
+    assert reference[0].nets[:4] == ["IREF", "IREF", "VDD", "VSS"]
+    assert {instance.nets[4] for instance in cascodes} == {"VCAS"}
+    array = next(instance for instance in instances if instance.model == "dac_array")
+    assert array.nets[-2:] == ["IREF", "VSS"]

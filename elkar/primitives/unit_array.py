@@ -188,14 +188,17 @@ def _nearest_free(y, taken, lowest, highest):
 
 
 def unit_array(design, unit, placement, elements, segments, names, top_nets, exit_y, order,
-               gate_net="VBN", pins=("S", "D", "G", "VSS")):
+               gate_net="VBN", pins=("S", "D", "G", "VSS"), port_windows=None):
     """Place a unit template in the map with a ring of dummies, and route every chain and rail.
 
     Segment k of every element sits in column k, with its source on the
     drain of segment k - 1 and segment 0's source on the source rail. The
     last segment's drain is the element's port, taken down on met2 to
     exit_y and labelled there with top_nets[element], as is the gate rail.
-    The gradient INL is printed for the elements in `order`.
+    With port_windows ({net: (x0, x1)}) each port is moved along a met3
+    track over the bottom dummy row to a free met2 track between x0 and x1,
+    where the block below needs it. The gradient INL is printed for the
+    elements in `order`.
     """
     source_pin, drain_pin, gate_pin, rail_pin = pins
     element_map = common_centroid_map(elements, segments)
@@ -279,16 +282,47 @@ def unit_array(design, unit, placement, elements, segments, names, top_nets, exi
         x = _track_x(segments * unit_width, next_track[segments - 1])
         next_track[segments - 1] += 1
         drain_y = center_of(last.pins[drain_pin])[1]
-        _met2(design, x, exit_y, drain_y)
         via(design, x, drain_y)
-        placed.ports[top_nets[element]] = x
+        placed.ports[top_nets[element]] = (x, drain_y)
+    placed.ports[gate_net] = (gate_xs[0], bus_y)
 
-    # bring the gate rail down to the port row
-    _met2(design, gate_xs[0], exit_y, bus_y)
-    placed.ports[gate_net] = gate_xs[0]
+    # pick a free met2 track for each moved port, clear of every rail and chain above it
+    port_windows = port_windows or {}
+    taken = set(placed.vss_tracks) | set(gate_xs) | {x for x, _ in placed.ports.values()}
+    port_x = {}
+    for net, (low, high) in port_windows.items():
+        free = [x for x in range(low + MET2_PITCH_NM // 2, high, MET2_PITCH_NM) if (x - MET2_PITCH_NM // 2) % MET2_PITCH_NM == 0
+                and all(abs(x - other) >= MET2_PITCH_NM for other in taken)]
+        if not free:
+            raise ValueError(f"no free met2 track for port {net} between {low} and {high} nm")
+        port_x[net] = free[0]
+        taken.add(free[0])
+
+    # move the ports over the bottom dummy row, each on its own met3 track
+    jog_tracks = [track for track in range(unit_height // MET3_PITCH_NM) if track != bus_y // MET3_PITCH_NM]
+    jog_tracks.sort(key=lambda track: abs(track - bus_y // MET3_PITCH_NM), reverse=True)
+    if len(port_x) > len(jog_tracks):
+        raise ValueError(f"{len(port_x)} ports to move but the bottom dummy row has {len(jog_tracks)} free met3 tracks")
+    for net, (x, y) in list(placed.ports.items()):
+        if net not in port_x:
+            _met2(design, x, exit_y, y)
+            continue
+        if net == gate_net:
+            jog_y = bus_y
+        else:
+            jog_y = MET3_PITCH_NM // 2 + jog_tracks.pop() * MET3_PITCH_NM
+            _met2(design, x, jog_y, y)
+            via(design, x, jog_y, "met2", "met3")
+        _met3(design, jog_y, x, port_x[net])
+        via(design, port_x[net], jog_y, "met2", "met3")
+        _met2(design, port_x[net], exit_y, jog_y)
+        placed.ports[net] = (port_x[net], y)
+
+    # label the ports at the bottom
     half = MET2_WIDTH_NM // 2
-    for net, x in placed.ports.items():
+    for net, (x, _) in placed.ports.items():
         label(design, net, (x - half, exit_y, x + half, exit_y + 2 * MET2_PITCH_NM), layer="met2")
+    placed.ports = {net: x for net, (x, _) in placed.ports.items()}
     if max(next_track.values()) >= unit_width // MET2_PITCH_NM:
         raise ValueError(f"the chains need {max(next_track.values())} met2 tracks in a column of {unit_width // MET2_PITCH_NM}")
     return placed

@@ -60,3 +60,13 @@ def write_cell(path, design, *parts):
     placed = f", with {', '.join(part.cellname for part in parts)}" if parts else ""
     print(f"wrote {written}: {design.cellname}, {width:.2f} um x {height:.2f} um{placed}")
     return written
+
+
+def extent(design, *parts):
+    """(x0, y0, x1, y1) in nm of everything a design draws, on every layer."""
+    from .gds import GdsWriter
+
+    writer = GdsWriter()
+    writer.add(design, *parts)
+    box = writer.cells[design.cellname].bbox()
+    return box.left, box.bottom, box.right, box.top

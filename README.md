@@ -12,6 +12,8 @@ ELKAR (Element Layout Kit for Arrays and Rings) is a Python layout-primitive lib
 | `dac_array` | the 27 source segments of the eight units and the reference in one common-centroid map, a ring of 28 dummy segments and a p+ guard ring | `TOP1` to `TOP8`, `TOPREF`, `VBN`, `VSS` |
 | `dac_bias` | a copy of the reference current and the PMOS mirror of the cascode-gate branch, in p+ and n-well guard rings | `VDD VBN VCAS VSS` |
 | `dac_vcas` | the long NMOS diode that closes the cascode-gate branch, in a p+ guard ring | `VCAS VSS` |
+| `dac_drv` | the make-before-break driver of one switch pair | `D SWP SWN VDD VSS` |
+| `dac8` | the DAC: `dac_array`, nine `dac_cascsw` (the reference's switch held on), eight `dac_drv`, `dac_bias` and `dac_vcas` in one guard ring | `VDD VSS IREF D0`...`D7 OUTP OUTN` |
 
 The sizes of the unit come from `cells/sizing.toml`, which `make sizing` writes from fresh ngspice runs (`elkar/sizing/`). The SPICE schematics in `cells/` are written to the same numbers, and a test holds them equal. The layout generators in `layout/` read the file at run time and write `build/gds/<cell>.gds`.
 
@@ -39,6 +41,7 @@ On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspi
 | `make` | sets up the virtual environment under `build/venv`, builds every layout, netlist and view (`make build`), and runs sign-off (`make signoff`) |
 | `make test` | sets up what is missing and runs the unit tests |
 | `make rules` | checks every GDS under `build/gds` against the ELKAR ring rule |
+| `make yield` | runs the static bench of `dac8` on 500 samples at tt, ss and ff in one `signoff sim` call and pools the element sigmas (`elkar/yield_table.py`); about 15 minutes on 6 cores |
 | `make sizing` | runs the unit-cell sizing again and rewrites `cells/sizing.toml` |
 | `make clean` | removes built layouts, extraction and sign-off output |
 
