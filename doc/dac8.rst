@@ -98,14 +98,88 @@ Static bench
 
 ``benches/static.sp`` holds both outputs at 0.6 V, feeds 2 uA into ``IREF`` and runs one operating point for each thermometer code from 0 to 8. The deck writes the nine ``OUTP`` levels, and ``benches/static.py`` turns them into the figures of the specification: the mean unit current, each element's current and its deviation from the mean (scaled by sqrt(8/7)), and the endpoint INL over codes 0 to 8. The INL limit travels from the corner into the data file and is checked against the corner's value. Each operating point starts from a node set on ``IREF`` and ``VCAS``, and the deck tightens reltol to 1e-6. The levels then agree with a run that starts from zero to about 1e-15 A, and a run takes about 3.5 s on the extracted block instead of 6 s. The KLU solver, set for every simulation in ``signoff/dac.toml``, cut it from 28 s before that.
 
-STATIC_RESULTS
+The rows below are from ``.ci/run`` on commit 7c7d7b5 in a fresh clone with an empty ``HOME``, pinned to two cores with ``taskset -c 0,1`` (40 Monte Carlo samples at each corner on the extracted block, all at 1.08 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+     - Status
+   * - ``unit_sigma``
+     - at most 0.004
+     - 0.00261
+     - 0.00233
+     - 0.00317
+     - met
+   * - ``inl_yield``
+     - at least 0.95
+     - 1.00
+     - 1.00
+     - 1.00
+     - met
+   * - worst endpoint INL of 40 samples (LSB)
+     - 0.02 per sample
+     - 0.0094
+     - 0.0084
+     - 0.0115
+     - met
+   * - ``unit_current`` (uA)
+     - 1.9 to 2.1
+     - 1.99982
+     - 1.99980
+     - 1.99980
+     - met
+   * - ``area`` (um2)
+     - at most 15,000
+     - 12,652
+     -
+     -
+     - met
 
 Yield
 -----
 
 ``make yield`` runs the static bench on 500 samples at every corner in one call (sample k has seed k, so the first 40 are the samples of CI) and then ``elkar/yield_table.py``, which reads the command's own table and pools the eight element sigmas as the square root of the mean of their squares.
 
-YIELD_RESULTS
+The table below is the output of ``make yield JOBS=6`` on commit 7c7d7b5, which took 15 minutes on 6 cores for 1,503 runs on the extracted block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Pooled sigma(dI/I), eight elements
+     - unit_sigma (element 1)
+     - INL yield
+     - Worst endpoint INL (LSB)
+     - Unit current, nominal (uA)
+   * - tt, 27 C
+     - 500
+     - 0.00237
+     - 0.00240
+     - 1.000
+     - 0.0114 (sample 74)
+     - 1.99982
+   * - ss, 85 C
+     - 500
+     - 0.00210
+     - 0.00213
+     - 1.000
+     - 0.0102 (sample 74)
+     - 1.99980
+   * - ff, -40 C
+     - 500
+     - 0.00286
+     - 0.00290
+     - 1.000
+     - 0.0139 (sample 74)
+     - 1.99980
+
+No sample of the 1,500 exceeds the 0.02 LSB INL limit. The element sigmas lie between 0.0019 and 0.0030 across the corners and differ little from element to element. The pooled ff figure, 0.286 %, is 5 % above the 0.272 % of the sizing run's 400 units at ff, -40 C, about one standard error of the two estimates together. Without mismatch the element deviations reach -0.00071 to +0.00067 at ff, elements 1 and 2 high and 5 and 6 low, which gives 0.0010 to 0.0014 LSB of INL before any mismatch. The cause lies in the extracted wiring of the chains and rails and was not separated further.
 
 Corner crossings
 ----------------
@@ -160,4 +234,4 @@ Planted faults
      - the link from the ``VCAS`` pad to the cascode gate is deleted in ``dac_cascsw``
      - ``lvs:dac_unit``
 
-FAULT_RESULTS
+``signoff run signoff/dac.toml --only faults -j 6 -v`` on commit 7c7d7b5 caught every fault. Under ``wide_unit`` the INL yield fell to 0.10 to 0.25 across the corners (0.10 at ss), against 1.00 without it. Under the cut of ``vcas_link`` the unit current read 1.9 pA (ff) to 106 pA (ss), and the three runs' logs hold no singular matrix: tt and ff converged without stepping and ss through gmin stepping. ``lvs:dac8`` found the ``VCAS`` net split in two, the reference's cascode gate with the mirror output on one side and the eight cascode gates with the diode on the other, as the floorplan intends.
