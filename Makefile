@@ -9,7 +9,7 @@ export PYTHONPATH := $(abspath .)
 CELLS := dac_seg dac_cascsw dac_unit dac_array dac_bias dac_vcas dac_drv dac8
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv build test rules signoff yield sizing clean
+.PHONY: all venv build test rtl rules signoff yield sizing clean
 
 all: venv build signoff
 
@@ -31,8 +31,32 @@ build/gds/dac_array.gds: layout/dac_seg.py layout/dac8_floorplan.py
 build/gds/dac8.gds: $(wildcard layout/*.py)
 build/gds/dac_unit.gds build/gds/dac_cascsw.gds build/gds/dac_array.gds build/gds/dac_bias.gds build/gds/dac_vcas.gds build/gds/dac8.gds: $(wildcard elkar/primitives/*.py)
 
-test: venv
+test: venv rtl
 	$(PY) -m pytest tests -q
+
+# Synthesise the DWA selector, then simulate it on each count sequence and compare with the reference
+RTL := build/rtl
+RTL_SOURCES := rtl/dwa_selector.v rtl/dwa_selector_tb.v
+
+define rtl_case
+	vvp -n $(RTL)/dwa_selector_tb.vvp +counts=$(RTL)/$(1)_counts.txt +selections=$(RTL)/$(1)_selections.txt
+	$(PY) -m elkar.dem.compare $(RTL)/$(1)_counts.txt $(RTL)/$(1)_selections.txt $(2)
+endef
+
+# check -assert passes a latch, so the synthesis also asserts that no latch cell is left. Older Yosys releases
+# print the cell count as "Number of cells: N" and newer ones as "N cells", and the awk reads either.
+# rtl leaves the venv to test and to you, because a planted fault runs it in a copy whose timestamps can look stale
+rtl:
+	@mkdir -p $(RTL)
+	yosys -q -p "read_verilog rtl/dwa_selector.v; synth -top dwa_selector; check -assert; \
+		select -assert-none t:\$$_DLATCH* t:\$$_SR_*; tee -q -o $(RTL)/dwa_selector_stat.txt stat"
+	@awk '/Number of cells:/ {print "dwa_selector: " $$NF " cells after synthesis"; exit} \
+		/^ *[0-9]+ +cells$$/ {print "dwa_selector: " $$1 " cells after synthesis"; exit}' $(RTL)/dwa_selector_stat.txt
+	iverilog -g2005 -Wall -o $(RTL)/dwa_selector_tb.vvp $(RTL_SOURCES)
+	$(PY) -m elkar.dem.sequences $(RTL)
+	$(call rtl_case,paper)
+	$(call rtl_case,random)
+	$(call rtl_case,overrange,--clamp)
 
 # Check every built GDS against the ELKAR ring and dummy rule
 rules:
@@ -53,4 +77,4 @@ sizing: venv
 	$(PY) -m elkar.sizing
 
 clean:
-	rm -rf build/gds build/signoff build/extracted build/sizing build/tests
+	rm -rf build/gds build/signoff build/extracted build/sizing build/tests build/rtl build/yield

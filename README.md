@@ -30,17 +30,18 @@ The sizes of the unit come from `cells/sizing.toml`, which `make sizing` writes 
 | `unit_array` | a unit cell in a common-centroid map of elements by segments, a full ring of dummy units, the series chain of each element and the gate and source rails |
 | `guard_ring` | a closed tap ring around a box, p+ or n+ in an n-well, contacted along every side and strapped to met1 |
 
-`elkar/rules.py` is the ELKAR ring rule, which extraction cannot replace: every array of equal gates must sit in a closed, contacted tap ring of the right type, with a dummy on every perimeter position. `doc/` holds the user guide to the cells, the primitives and the design review.
+`elkar/rules.py` is the ELKAR ring rule, which extraction cannot replace: every array of equal gates must sit in a closed, contacted tap ring of the right type, with a dummy on every perimeter position. `elkar/dem/` holds the models of the four dynamic element matching methods of the reference paper (DER, CLA, ILA by rotation and by addition, DWA) and the checks of its tables. `doc/` holds the user guide to the cells, the primitives, the DEM work and the design review.
 
 ## Commands
 
-On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspice, Magic, Netgen, KLayout), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every cell. Then:
+On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every cell. Then:
 
 | Command | What it does |
 |---|---|
 | `make` | sets up the virtual environment under `build/venv`, builds every layout, netlist and view (`make build`), and runs sign-off (`make signoff`) |
 | `make test` | sets up what is missing and runs the unit tests |
 | `make rules` | checks every GDS under `build/gds` against the ELKAR ring rule |
+| `make rtl` | synthesises the DWA selector `rtl/dwa_selector.v` with Yosys, simulates it with Icarus Verilog on the paper's sequence and a 10,000-cycle random one, and compares every cycle with the Python model in `elkar/dem/`; `make test` runs it first |
 | `make yield` | runs the static bench of `dac8` on 500 samples at tt, ss and ff in one `signoff sim` call and pools the element sigmas (`elkar/yield_table.py`); about 15 minutes on 6 cores |
 | `make sizing` | runs the unit-cell sizing again and rewrites `cells/sizing.toml` |
 | `make clean` | removes built layouts, extraction and sign-off output |
