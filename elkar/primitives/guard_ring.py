@@ -30,6 +30,16 @@ def spread(start, end, pitch):
     return [start + snap_down((end - start) * index / intervals) for index in range(intervals)] + [end]
 
 
+def _cuts(shapes, layer, size, pitch, centre_line):
+    """Square cuts over the corners and along every side of a rectangular centre line."""
+    left, bottom, right, top = centre_line
+    half = size // 2
+    places = [(x, y) for x in spread(left, right, pitch) for y in (bottom, top)]
+    places += [(x, y) for y in spread(bottom, top, pitch)[1:-1] for x in (left, right)]
+    for x, y in places:
+        shapes.add(layer, x - half, y - half, x + half, y + half)
+
+
 def _frame(shapes, layer, outer, inner):
     """Four overlapping strips between an outer and an inner box."""
     (x0, y0, x1, y1), (i0, j0, i1, j1) = outer, inner
@@ -77,27 +87,15 @@ def guard_ring_layout(params):
         shapes.add("nwell", *well)
 
     # place contacts on the centre line, over the corners and along every side
-    half = CONTACT // 2
     left, bottom = outer[0] + RING_WIDTH_NM // 2, outer[1] + RING_WIDTH_NM // 2
     right, top = outer[2] - RING_WIDTH_NM // 2, outer[3] - RING_WIDTH_NM // 2
-    for x in spread(left, right, LICON_PITCH_NM):
-        for y in (bottom, top):
-            shapes.add("licon1", x - half, y - half, x + half, y + half)
-    for y in spread(bottom, top, LICON_PITCH_NM)[1:-1]:
-        for x in (left, right):
-            shapes.add("licon1", x - half, y - half, x + half, y + half)
+    _cuts(shapes, "licon1", CONTACT, LICON_PITCH_NM, (left, bottom, right, top))
 
     # run li1 over the contacts and strap it to a met1 rail
     li_half = CONTACT // 2 + nm(rules.LI_5_LICON_ENCLOSURE_ONE_SIDE_UM)
     _frame(shapes, "li1", (left - li_half, bottom - li_half, right + li_half, top + li_half),
            (left + li_half, bottom + li_half, right - li_half, top - li_half))
-    half = MCON // 2
-    for x in spread(left, right, MCON_PITCH_NM):
-        for y in (bottom, top):
-            shapes.add("mcon", x - half, y - half, x + half, y + half)
-    for y in spread(bottom, top, MCON_PITCH_NM)[1:-1]:
-        for x in (left, right):
-            shapes.add("mcon", x - half, y - half, x + half, y + half)
+    _cuts(shapes, "mcon", MCON, MCON_PITCH_NM, (left, bottom, right, top))
     rail = RAIL_WIDTH_NM // 2
     _frame(shapes, "met1", (left - rail, bottom - rail, right + rail, top + rail),
            (left + rail, bottom + rail, right - rail, top - rail))
