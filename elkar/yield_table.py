@@ -125,6 +125,11 @@ def read_table(path):
         missing = [row for row in ELEMENT_ROWS if row not in corner.element_sigmas]
         if missing:
             raise TableError(f"corner {corner.name} lacks {', '.join(missing)}")
+        absent = [name for name, value in (("unit_sigma", corner.unit_sigma), ("inl_yield", corner.inl_yield),
+                                           ("worst_inl", corner.worst_inl), ("unit_current", corner.unit_current))
+                  if value is None]
+        if absent:
+            raise TableError(f"corner {corner.name} lacks {', '.join(absent)}")
         if len(corner.element_samples) != 1:
             counts = ", ".join(str(count) for count in sorted(corner.element_samples))
             raise TableError(f"corner {corner.name} mixes sample counts {counts} in its element rows")

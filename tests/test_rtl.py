@@ -129,3 +129,12 @@ def test_count_above_8_needs_clamp(tmp_path, capsys):
     assert code == 1
     assert "cycle 2: count 12 is outside 0 to 8" in error
     assert run(tmp_path, counts, lines, capsys, "--clamp") == (0, "")
+
+
+def test_empty_count_file_fails(tmp_path, capsys):
+    counts = tmp_path / "counts.txt"
+    counts.write_text("")
+    code, error = run(tmp_path, counts, [], capsys)
+    report(f"empty count file: {error.strip()}")
+    assert code == 1
+    assert "holds no counts" in error

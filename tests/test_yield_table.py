@@ -96,6 +96,10 @@ def test_missing_table(tmp_path, capsys):
      "corner ss lacks element5_sigma"),
     ("garbled value", lambda rows: [row.replace(",0.003,", ",0.00x3,") for row in rows], "garbled value '0.00x3'"),
     ("duplicated row", lambda rows: rows + rows[2:3], "appears twice"),
+    ("missing yield row", lambda rows: [row for row in rows if not row.startswith("inl_yield,\"tt")],
+     "corner tt lacks inl_yield"),
+    ("missing worst samples", lambda rows: [row for row in rows if not row.startswith("worst_inl,ss")],
+     "corner ss lacks worst_inl"),
 ])
 def test_bad_table_refused(tmp_path, capsys, name, spoil, message):
     path = write_table(tmp_path / "values.csv", spoil(corner_rows("tt", SIGMAS) + corner_rows("ss", SIGMAS)))

@@ -82,6 +82,8 @@ def main(argv=None):
         if not args.selections.is_file():
             raise Mismatch("the file does not exist")
         counts = read_counts(args.counts)
+        if not counts:
+            raise Mismatch(f"the count file {args.counts} holds no counts")
         lines = args.selections.read_text().splitlines()
         compare(counts, lines, clamp=args.clamp)
     except Mismatch as error:
