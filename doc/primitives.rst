@@ -138,7 +138,7 @@ Planted faults
 Corner crossings
 ----------------
 
-The unit bench was run once outside CI at the crossings that the corner ranges allow, with ``benches/crossings.toml``, a configuration that holds only those corners and the ``unit`` bench. The command was ``signoff sim benches/crossings.toml unit --corner ss_cold,ff_hot --samples 40`` on commit 295e140, plus the same without mismatch for the nominal figures. Both crossings are at 1.08 V.
+The unit bench was run once outside CI at the crossings that the corner ranges allow, with ``benches/crossings.toml``, a configuration that held only those corners and the ``unit`` bench. The command was ``signoff sim benches/crossings.toml unit --corner ss_cold,ff_hot --samples 40`` on commit 295e140, plus the same without mismatch for the nominal figures. Both crossings are at 1.08 V. That configuration has since become ``benches/design.toml``, which holds the same two crossings beside the corners of the specification, and ``signoff sim benches/design.toml unit --corner ss_cold,ff_hot --samples 40`` runs the same bench; it was not run again for this table.
 
 .. list-table::
    :header-rows: 1
