@@ -112,6 +112,11 @@ These came up while the primitives were built and checked. They change no limit.
      - high
      - ``pmos_lvt`` raises its poly contact row by the psdm enclosure and the licon.9 spacing.
      - ``drc:dac_bias``
+   * - P4
+     - The rule links gates to their nearest neighbours along rows and columns, so a channel wider than the pitch between two groups of columns (or rows) splits the array in two. Where each part holds fewer than three columns, the rule finds no array: a 4 x 4 array with a 1.5-pitch channel between its column pairs, no ring and no dummies passes.
+     - medium
+     - None yet. Found by reasoning over the clustering and confirmed with a drawn case. Every ELKAR array has one pitch in each direction today.
+     - ``tests/test_rules.py`` (expected failure), listed as a miss in ``doc/primitives.rst``
 
 Findings of the work on the top cell
 ------------------------------------

@@ -116,6 +116,8 @@ Known misses
 
 An array whose unit holds two or more fingers does not form a regular grid of single gates, so the rule reports no array for it and passes. ``tests/test_rules.py`` keeps this case as an expected failure. Every ELKAR array unit is a single-gate segment today.
 
+An array split by a channel wider than its pitch, between two groups of columns or of rows, falls apart into two groups, and where each holds fewer than three columns or rows neither counts, so a 4 x 4 array with a 1.5-pitch channel between its column pairs, no ring and no dummies reports no array and passes. ``tests/test_rules.py`` keeps this case as an expected failure too. Every ELKAR array has one pitch in each direction today.
+
 Planted faults
 --------------
 

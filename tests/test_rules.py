@@ -345,3 +345,14 @@ def test_two_finger_units_without_a_ring_fail(tmp_path):
                 drawing.device(column * 2 * PITCH_UM + finger, row * PITCH_UM)
     result = check(drawing.write(tmp_path / "fingers.gds"))
     assert not result.passed
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss P4: a routing channel of uneven width breaks the regular grid")
+def test_array_with_an_uneven_channel_without_a_ring_fails(tmp_path):
+    print("checking a 4 x 4 array split by a 1.5-pitch channel between its two column pairs, with neither ring nor dummies")
+    drawing = Drawing("channel")
+    for x in (0.0, PITCH_UM, 2.5 * PITCH_UM, 3.5 * PITCH_UM):
+        for row in range(4):
+            drawing.device(x, row * PITCH_UM)
+    result = check(drawing.write(tmp_path / "channel.gds"))
+    assert not result.passed
