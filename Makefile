@@ -9,7 +9,7 @@ export PYTHONPATH := $(abspath .)
 CELLS := dac_seg dac_cascsw dac_unit dac_array dac_bias dac_vcas dac_drv dac8
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv build test rtl rules signoff yield sizing clean
+.PHONY: all venv build test rtl rules signoff yield sizing stimulus clean
 
 all: venv build signoff
 
@@ -71,6 +71,10 @@ JOBS ?= $(shell nproc)
 yield: build
 	signoff sim signoff/dac.toml static --corner tt,ss,ff --samples $(YIELD_SAMPLES) -j $(JOBS) --out build/yield
 	$(PY) -m elkar.yield_table build/yield/spec/values.csv
+
+# Rewrite the supply bench's DWA input sequence; a test holds the committed file equal to it
+stimulus: venv
+	$(PY) -m elkar.dem.supply_stimulus benches/supply_inputs.inc
 
 # Rewrite cells/sizing.toml from fresh Monte Carlo and DC runs
 sizing: venv

@@ -8,7 +8,7 @@ from pathlib import Path
 DATA_FILE = "static_levels.txt"
 CODES = 9
 ELEMENTS = CODES - 1
-COLUMNS = ("code", "level", "limit")
+COLUMNS = ("code", "level", "outn", "limit")
 LIMIT_TOLERANCE = 1e-6
 
 
@@ -35,17 +35,19 @@ def read_levels(path):
 
     # read each row
     levels = []
+    complements = []
     limits = []
     for number, row in enumerate(rows):
         if len(row) != len(COLUMNS):
             raise InputError(f"{path} row {number + 1} has {len(row)} columns, not {len(COLUMNS)}")
         try:
-            code, level, limit = (float(field) for field in row)
+            code, level, complement, limit = (float(field) for field in row)
         except ValueError:
             raise InputError(f"{path} row {number + 1} holds a garbled number: {' '.join(row)}") from None
         if code != number:
             raise InputError(f"{path} row {number + 1} is code {row[0]}, not {number}")
         levels.append(level)
+        complements.append(complement)
         limits.append(limit)
 
     # check the limit column
@@ -53,15 +55,16 @@ def read_levels(path):
         raise InputError(f"{path} holds a non-finite limit")
     if max(limits) - min(limits) > LIMIT_TOLERANCE * abs(limits[0]):
         raise InputError(f"{path} holds differing limits {min(limits)} and {max(limits)}")
-    return levels, limits[0]
+    return levels, complements, limits[0]
 
 
-def figures(levels, limit):
-    if len(levels) != CODES:
-        raise InputError(f"{len(levels)} levels, not {CODES}")
-    for code, level in enumerate(levels):
-        if not math.isfinite(level):
-            raise InputError(f"the level at code {code} is not finite: {level}")
+def figures(levels, complements, limit):
+    for name, values in (("OUTP", levels), ("OUTN", complements)):
+        if len(values) != CODES:
+            raise InputError(f"{len(values)} {name} levels, not {CODES}")
+        for code, level in enumerate(values):
+            if not math.isfinite(level):
+                raise InputError(f"the {name} level at code {code} is not finite: {level}")
     if not (math.isfinite(limit) and limit > 0):
         raise InputError(f"the INL limit {limit} is not a positive number")
 
@@ -84,6 +87,13 @@ def figures(levels, limit):
         result[f"level{k}_ua"] = levels[k] * 1e6
     result["max_inl_lsb"] = max_inl
     result["inl_pass"] = 1 if max_inl <= limit else 0
+
+    # the sum of both outputs against its mean, as a share of the OUTP full scale
+    for k in range(CODES):
+        result[f"outn_level{k}_ua"] = complements[k] * 1e6
+    sums = [levels[k] + complements[k] for k in range(CODES)]
+    mean_sum = sum(sums) / CODES
+    result["complement_error_pct"] = 100 * max(abs(total - mean_sum) for total in sums) / (levels[-1] - levels[0])
     return result
 
 
@@ -105,14 +115,14 @@ def main(environment=None):
             raise InputError("SIGNOFF_DIR is not set")
         path = Path(folder) / DATA_FILE
         report(f"reading {path}")
-        levels, limit = read_levels(path)
+        levels, complements, limit = read_levels(path)
 
         # check the limit against the corner's
         wanted = expected_limit(environment)
         if wanted is not None and abs(limit - wanted) > LIMIT_TOLERANCE * abs(wanted):
             raise InputError(f"the deck's limit {limit} disagrees with SIGNOFF_INL_LIMIT_LSB {wanted}")
 
-        result = figures(levels, limit)
+        result = figures(levels, complements, limit)
     except InputError as error:
         print(f"static: error: {error}", file=sys.stderr, flush=True)
         return 1

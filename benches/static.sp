@@ -32,6 +32,7 @@ Xdac vdd 0 iref d0 d1 d2 d3 d4 d5 d6 d7 outp outn dac8
 * and only the constant plot stays in reach from all of them.
 let step = 0
 let current = vector(9)
+let complement = vector(9)
 let threshold = 0
 
 * run code 0
@@ -43,6 +44,7 @@ let threshold = v(limit)
 * raise one input per code
 foreach source vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
   let current[step] = -i(voutp)
+  let complement[step] = -i(voutn)
   setplot const
   let step = step + 1
   alter $source dc = $supply
@@ -50,17 +52,19 @@ foreach source vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
   echo "static: code $&step"
 end
 let current[step] = -i(voutp)
+let complement[step] = -i(voutn)
 
 * write nine rows for the post script
 * The code vector comes first so that it becomes the plot's scale and the
-* first column, leaving level and limit as plain columns.
+* first column, leaving the levels and the limit as plain columns.
 setplot new
 let code = vector(9)
 let level = const.current
+let outn = const.complement
 let limit = level * 0 + const.threshold
 set wr_vecnames
 set wr_singlescale
-wrdata static_levels.txt level limit
+wrdata static_levels.txt level outn limit
 echo "static: wrote static_levels.txt"
 .endc
 .end
