@@ -21,6 +21,10 @@ Xdac vdd 0 iref d0 d1 d2 d3 d4 d5 d6 d7 outp outn dac8
 
 .nodeset v(iref)=0.71 v(xdac.vcas)=0.77
 
+* Integrate with Gear's method. The trapezoid rule rings from sample to sample
+* on the current of an ideal source that holds a capacitive node, by 0.5 uA here.
+.option method=gear
+
 .control
 * The second pulse is measured: input crossings at 142.1203125 ns (rise),
 * 203.15546875 ns (fall) and 264.190625 ns (next rise).
@@ -59,7 +63,8 @@ foreach tag 6 4 8
   let com_dip_fall_mv_p$tag = 1000 * (com_high - com_min_fall)
   let com_dip_rise_mv_p$tag = 1000 * (com_low - com_min_rise)
   let rail_swing_mv_p$tag = 1000 * (rail_max - rail_min)
-  print step_ua_p$tag rise_fc_p$tag fall_fc_p$tag pulse_fc_p$tag com_dip_rise_mv_p$tag com_dip_fall_mv_p$tag rail_swing_mv_p$tag
+  print step_ua_p$tag rise_fc_p$tag fall_fc_p$tag pulse_fc_p$tag
+  print com_dip_rise_mv_p$tag com_dip_fall_mv_p$tag rail_swing_mv_p$tag
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the architecture review is listed with its failing case, its severity, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, and medium where it costs time or clarity.
+The reviews of the architecture found thirty faults in the plan and in the built top cell, most of them ways in which a failing block could pass its checks or CI could overrun. The table gives each one with its failing case, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, medium where it costs time or clarity, and low where it leaves a figure unmeasured.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ Each finding of the architecture review is listed with its failing case, its sev
    * - R4
      - With an ideal source across the 1 pF, the settling figure cannot see the load, and a stuck output reads 0 ns.
      - high
-     - The output is held at 0.6 V through 5 kohm, and a step outside 10 % of its ideal size fails the run.
-     - open, with the settling bench
+     - The output is held at 0.6 V through 5 kohm with the 1 pF at the pin, a step outside 10 % of its ideal size fails the run, and so does a current that never stays inside the band.
+     - ``tests/test_settle.py`` (an ideal 16 uA step into 1 pF gives 26.5 ns by hand and by an ngspice run of the bench's own load, 0 pF gives 0.05 ns, a flat output and a step 15 % short are refused), row ``settling`` in ``signoff run``
    * - R5
      - The whole DAC as one work item does not fit a working session.
      - medium
@@ -46,7 +46,7 @@ Each finding of the architecture review is listed with its failing case, its sev
      - Cutting only some cascode gates passes compliance, and a floating gate can void the run.
      - high
      - The cut is the one link from the cascode bias to the cascode-gate rail, and the compliance figure is 100 x (max - min) / abs(I at 0.6 V).
-     - ``cascode_gate_open_lvs`` (``lvs:dac8``) and ``cascode_gate_open_current`` (``spec:unit_current``, with no singular matrix in the runs' logs) cut ``vcas_link`` in ``dac8``; ``cascode_gate_open_lvs_unit`` keeps the cut on ``dac_unit``. The compliance entry comes with the compliance bench (open).
+     - ``cascode_gate_open_lvs`` (``lvs:dac8``), ``cascode_gate_open_current`` (``spec:unit_current``) and ``cascode_gate_open_compliance`` (``spec:compliance``, 16 to 64 % against the 1 % limit) cut ``vcas_link`` in ``dac8``, with no singular matrix in the runs' logs. ``cascode_gate_open_lvs_unit`` keeps the cut on ``dac_unit``. ``tests/test_compliance.py`` holds a pA sweep to a figure.
    * - R8
      - Extraction would have been capacitance only.
      - high
@@ -82,6 +82,46 @@ Each finding of the architecture review is listed with its failing case, its sev
      - medium
      - ``make yield`` is one call over tt, ss and ff, and a script pools the command's own table.
      - ``make yield`` and ``elkar/yield_table.py``, with ``tests/test_yield_table.py``
+   * - R15
+     - At ff, 85 C and 1.2 V the block draws more than at any locked corner, and 1.08 V logic on the ``D`` inputs leaves the drivers' PMOS partly on.
+     - medium
+     - The supply bench drives ``D`` at the block's own ``VDD`` from the DWA model. It was run once at ff, 85 C and 1.2 V. The input levels go into the datasheet.
+     - ``benches/supply.sp`` and ``tests/test_supply.py``, row ``supply_current``. The ff, 85 C run read 27.6 uA against 30 uA (``doc/dac8.rst``). The datasheet part is open, with the views.
+   * - R16
+     - The triode switches settle slower at 1.2 V than at 1.08 V, where the locked row is judged.
+     - medium
+     - A project row ``settling_nominal`` on the same figure at 1.2 V with the same 50 ns bound.
+     - row ``settling_nominal`` in ``signoff/dac.toml``
+   * - R17
+     - The static bench read only ``OUTP``.
+     - low
+     - The static bench writes the ``OUTN`` levels and ``complement_error_pct``, with a project row at 0.1 %.
+     - row ``complement_error``, ``tests/test_static.py``
+   * - R18
+     - With the outputs held 0.4 V apart, one element's charge error per up-down pulse grows about tenfold, and no bench switches with split outputs.
+     - low
+     - Measured with ``benches/glitch.sp`` at the corners and crossings and recorded in the cell notes. The loop study must name it as an error it does not model.
+     - ``doc/dac8.rst`` (switching charge). The loop study is open.
+   * - R19
+     - The kit's decks do not check the NPC enclosure of a poly contact outside the core (licon.15).
+     - medium
+     - A ``tool:`` row and a project check of licon.15 on every built GDS.
+     - open, with the repairs of the third review
+   * - R20
+     - The cascode bias leaves the source stack short of saturation at ss, -40 C, where the unit sigma reads 0.34 %.
+     - medium
+     - Raise ``VCAS`` where the threshold is highest while the cascode stays saturated at a 0.4 V output.
+     - open, with the cascode bias margin
+   * - R21 to R25
+     - The ring oscillator: the first supply compensation overcorrects, a source-follower supply has no headroom, the bench passes a clock that is not full swing or regular, the runs overrun CI, and larger starving devices do not bring the spread under 2 %.
+     - high and medium
+     - Given in the plan's clock-source section.
+     - open, with the ring oscillator
+   * - R26 to R30
+     - The relaxation oscillator: the reset switch makes the frequency follow VDD, the spread misses 1.5 %, the comparator tail has no headroom, the corners miss the frequency extremes, and the start time can pass without a start.
+     - high and medium
+     - Given in the plan's clock-source section.
+     - open, with the relaxation oscillator
 
 Findings of the work on the primitives
 --------------------------------------
@@ -138,8 +178,8 @@ Findings of the work on the top cell
    * - T2
      - On a falling ``D`` the driver's common node still dips 24 mV (schematic) to 40 mV (extracted), because the switch gates feed charge through as they move, although the gates cross above 1.07 V.
      - medium
-     - None in this landing. The settling bench, which comes with the dynamic benches, decides whether it matters.
-     - ``benches/dip.sp``
+     - None needed. In ``dac8`` the dip is 25 to 28 mV at 1.08 V, and the settling rows hold with 12 ns of margin or more at every corner and crossing.
+     - ``benches/dip.sp``, ``benches/glitch.sp``, rows ``settling`` and ``settling_nominal``
    * - T3
      - The array's ports came down where the array's chains ended, not above the cells that take them.
      - medium

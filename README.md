@@ -17,6 +17,20 @@ ELKAR (Element Layout Kit for Arrays and Rings) is a Python layout-primitive lib
 
 The sizes of the unit come from `cells/sizing.toml`, which `make sizing` writes from fresh ngspice runs (`elkar/sizing/`). The SPICE schematics in `cells/` are written to the same numbers, and a test holds them equal. The layout generators in `layout/` read the file at run time and write `build/gds/<cell>.gds`.
 
+## Benches
+
+Each bench is an ngspice deck in `benches/` with a Python post script beside it where the figures need more than a measure. `signoff/dac.toml` runs them on the extracted cells at tt, ss and ff, and `benches/design.toml` holds the same corners with the two crossings (ss at -40 C, ff at 85 C) for runs while designing.
+
+| Bench | Cell | Stimulus and figures |
+|---|---|---|
+| `unit` | `dac_unit` | two units against a cascoded reference: unit current, mismatch and output compliance |
+| `static` | `dac8` | codes 0 to 8 with both outputs at 0.6 V: unit current, element deviations, endpoint INL, and the complement error of `OUTP + OUTN` |
+| `compliance` | `dac8` | all elements on one output swept from 0.4 V to 0.8 V, then on the other: the worse change of current |
+| `settle` | `dac8` | code steps 0 to 8, 8 to 0 and 3 to 5 into 1 pF held at 0.6 V through 5 kohm: the worst time to within 80 nA |
+| `supply` | `dac8` | DWA selections clocked at 8.192 MHz at 1.2 V: the average current out of `VSS` |
+| `dip` | `dac_unit` | one unit on `dac_drv` and one on plain inverters: the switch common-node dip (design only) |
+| `glitch` | `dac8` | one element pulsed at 8.192 MHz with the outputs at 0.6 V and 0.4 V apart: charge error per edge and per pulse (design only) |
+
 ## Library
 
 `elkar/tech/sky130/` holds the kit's layer map, the rule numbers, the placement and routing grids and the templates `nmos_lvt`, `pmos_lvt`, `ptap`, `ntap` and `via_stack`, all written on laygo2's template, grid and database classes. laygo2's own GDS export needs gdspy, so the project writes GDS with `klayout.db` instead, keeping every placed cell as a named sub-cell.
@@ -44,6 +58,7 @@ On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspi
 | `make rtl` | synthesises the DWA selector `rtl/dwa_selector.v` with Yosys, simulates it with Icarus Verilog on the paper's sequence and a 10,000-cycle random one, and compares every cycle with the Python model in `elkar/dem/`; `make test` runs it first |
 | `make yield` | runs the static bench of `dac8` on 500 samples at tt, ss and ff in one `signoff sim` call and pools the element sigmas (`elkar/yield_table.py`); about 15 minutes on 6 cores |
 | `make sizing` | runs the unit-cell sizing again and rewrites `cells/sizing.toml` |
+| `make stimulus` | rewrites `benches/supply_inputs.inc`, the DWA input sequence of the supply bench, from `elkar/dem/supply_stimulus.py` |
 | `make clean` | removes built layouts, extraction and sign-off output |
 
 `elkar` is imported from the tree (`PYTHONPATH` is set by the Makefile) and is never installed into the environment, so a patched copy of the project imports its own code.
