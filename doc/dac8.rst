@@ -96,9 +96,14 @@ The band came out larger than estimated because each driver is a column of six d
 Static bench
 ------------
 
-``benches/static.sp`` holds both outputs at 0.6 V, feeds 2 uA into ``IREF`` and runs one operating point for each thermometer code from 0 to 8. The deck writes the nine ``OUTP`` levels, and ``benches/static.py`` turns them into the figures of the specification: the mean unit current, each element's current and its deviation from the mean (scaled by sqrt(8/7)), and the endpoint INL over codes 0 to 8. The INL limit travels from the corner into the data file and is checked against the corner's value. Each operating point starts from a node set on ``IREF`` and ``VCAS``, and the deck tightens reltol to 1e-6. The levels then agree with a run that starts from zero to about 1e-15 A, and a run takes about 3.5 s on the extracted block instead of 6 s. The KLU solver, set for every simulation in ``signoff/dac.toml``, cut it from 28 s before that.
+``benches/static.sp`` holds both outputs at 0.6 V, feeds 2 uA into ``IREF`` and runs one operating point for each thermometer code from 0 to 8. The deck writes the nine levels of ``OUTP`` and of ``OUTN``, and ``benches/static.py`` turns them into the figures of the specification: the mean unit current, each element's current and its deviation from the mean (scaled by sqrt(8/7)), and the endpoint INL over codes 0 to 8. The INL limit travels from the corner into the data file and is checked against the corner's value. Each operating point starts from a node set on ``IREF`` and ``VCAS`` with reltol at 1e-6, so that Newton converges without gmin stepping and the levels agree with a run that starts from zero to about 1e-15 A. A run takes 3.4 s on one core.
 
-The rows below are from ``.ci/run`` on commit 7c7d7b5 in a fresh clone with an empty ``HOME``, pinned to two cores with ``taskset -c 0,1`` (40 Monte Carlo samples at each corner on the extracted block, all at 1.08 V).
+The complementary output is judged by ``complement_error_pct``, the largest departure of ``OUTP + OUTN`` from its mean over the nine codes as a share of the ``OUTP`` full scale, with the project row ``complement_error`` at 0.1 %. Every element's current leaves through one output or the other, so the sum moves only with the small difference between the two switch paths. It reads 2e-7 to 5e-7 % at the corners and at most 1.5e-5 % at the crossings. The row is there to catch a defect on the ``OUTN`` side, such as a switch that leaks or a broken strap, which the ``OUTP`` levels cannot show.
+
+Sign-off rows
+-------------
+
+The rows below are from ``.ci/run`` on commit 2baf97b in a fresh clone with an empty ``HOME`` on 8 cores (40 Monte Carlo samples at each corner for the two matching rows, the rest without mismatch, all on the RC-extracted block). The static rows equal those of the earlier run on commit 7c7d7b5, because sample k keeps seed k.
 
 .. list-table::
    :header-rows: 1
@@ -133,12 +138,124 @@ The rows below are from ``.ci/run`` on commit 7c7d7b5 in a fresh clone with an e
      - 1.99980
      - 1.99980
      - met
+   * - ``compliance`` (%)
+     - at most 1
+     - 0.114
+     - 0.172
+     - 0.093
+     - met
+   * - ``settling`` (ns), 1.08 V
+     - at most 50
+     - 32.0
+     - 33.6
+     - 30.5
+     - met
+   * - ``settling_nominal`` (ns), 1.2 V
+     - at most 50
+     - 36.8
+     - 37.8
+     - 35.7
+     - met
+   * - ``supply_current`` (uA), 1.2 V
+     - at most 30
+     - 22.82
+     - 22.82
+     - 22.81
+     - met
+   * - ``complement_error`` (%)
+     - at most 0.1
+     - 3.1e-7
+     - 4.7e-7
+     - 2.0e-7
+     - met
    * - ``area`` (um2)
      - at most 15,000
      - 12,652
      -
      -
      - met
+
+Compliance bench
+----------------
+
+``benches/compliance.sp`` steers all eight elements to ``OUTP`` and sweeps it from 0.4 V to 0.8 V in 10 mV steps with ``OUTN`` at 0.6 V, then steers them to ``OUTN`` and sweeps that output the same way. ``benches/compliance.py`` reads both sweeps and gives each output's change, 100 x (max - min) / abs(I at 0.6 V), and ``unit_change_pct`` is the worse of the two. The two outputs agree to 1e-4 %, as the symmetric switch pairs should. A run takes 23 s on one core, most of it gmin stepping at up to a quarter of the 82 points (21 at tt, none at ff). The same deck runs in 4.5 s without the HSPICE-compatible mode that ``signoff`` sets in ngspice, and neither higher iteration limits nor a looser reltol removed the stepping.
+
+With the cascode-gate link cut (``cascode_gate_open_compliance``) the units carry 30 pA (ff) to 880 pA (ss) of full scale and the change reads 16 % (ss) to 64 % (ff), from a regular DC solution. The three runs' logs hold no singular matrix and no source stepping.
+
+Settling bench
+--------------
+
+``benches/settle.sp`` steps the code 0, 8, 0, 3, 5, one code every 100 ns with 100 ps input edges. Each output has 1 pF to ground at its pin and is held at 0.6 V through 5 kohm, and the deck writes the current into each hold source with the inputs. ``benches/settle.py`` finds the code changes from the inputs' mid-supply crossings and judges the steps 0 to 8, 8 to 0 and 3 to 5 on both outputs. The final value of a step is the mean over the last 10 ns before the next input edge (less 1 ns, because the edge feeds through before its mid crossing), and the settling time runs from the input crossing until the current last enters the band of 80 nA around that value. A run fails if a step is more than 10 % from its ideal size (two units per code, with ``OUTN`` moving against ``OUTP``), or if the current still moves by more than the band over the last 10 ns. ``settle_ns`` is the worst of the six. The deck limits the time step to 0.2 ns, which gives the figure within 0.05 ns of a 50 ps run in a third of the time, and a run takes 18 s at 1.08 V and 20 s at 1.2 V on one core.
+
+The worst case is the output that takes the current on the 0 to 8 step at ss and 1.2 V, 37.8 ns. The waveforms of the corner run (``signoff sim benches/design.toml compliance settle supply glitch --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 -j 5`` in a clone of commit 1136a7a) show the following.
+
+- The output that lets go of the current settles with a single pole of 5.3 ns at every corner and supply, the 5 ns of the load with about 0.06 pF of output rail, so it reaches the band in 28 to 30 ns.
+- The output that takes the current settles with 6.0 ns (tt, 1.08 V) to 7.5 ns (ss and ff at 85 C, 1.2 V), read from the fall of its error between 10 and 30 ns after the edge. Its switches conduct in triode and tie the common nodes to the pin. At 1.2 V the common node sits 40 mV under a 0.6 V output, against 130 mV at 1.08 V, where the switch is nearer saturation and screens the node better. This is why the 1.2 V row is the binding one.
+- From 60 ns after an edge the current moves by at most 3.7 nA, which is what is left of the main pole, so the waveforms show no slower tail inside the 100 ns window. A tail slower than the window would not be seen by this bench, and ``tests/test_settle.py`` keeps such a case as an expected failure (D1 in the design review).
+- After a falling input the common node of the switched element dips 23 to 27 mV with both outputs at 0.6 V (the driver's dip, T2 in the design review), and by 1.6 to 10 mV after a rising input. The cascode-gate rail moves by 1.5 to 2.6 mV at each edge.
+- Against an ideal step at the input crossing, the switching moves -5.1 to -8.6 fC on a rising input and +2.9 to +7.4 fC on a falling one with both outputs at 0.6 V (``benches/glitch.sp``), -6.4 fC and +4.2 fC at ss and 1.2 V. Most of it flows in the first 1.5 ns, while the common node is pushed up by the rising gate and falls back.
+
+Switching charge
+----------------
+
+``benches/glitch.sp`` pulses element 1 up and down at 8.192 MHz, half a clock each way, with the outputs held by ideal sources, and integrates the differential output current of the second pulse against an ideal step at each input crossing. It runs with the outputs at 0.6 V and 0.6 V, at 0.4 V and 0.8 V, and at 0.8 V and 0.4 V. The deck integrates with Gear's method, because the trapezoid rule rings on the current of an ideal source at a capacitive node. At tt with both outputs at 0.6 V the charges agree within 0.3 fC between step sizes of 0.02 to 0.1 ns and the two methods, and ``tests/test_glitch.py`` runs the deck on an ideal block with a 2 ns delay, which must give -8 fC, +8 fC and 0 fC.
+
+A clock at one unit carries 488 fC of differential charge (4 uA for 122 ns). The table gives the charge error per up-down pulse from the same corner run.
+
+.. list-table:: Charge error per pulse in fC
+   :header-rows: 1
+
+   * - Corner
+     - 0.6 / 0.6 V, 1.08 V
+     - 0.4 / 0.8 V, 1.08 V
+     - 0.8 / 0.4 V, 1.08 V
+     - 0.6 / 0.6 V, 1.2 V
+     - 0.4 / 0.8 V, 1.2 V
+     - 0.8 / 0.4 V, 1.2 V
+   * - tt, 27 C
+     - -1.7
+     - -20.7
+     - +11.4
+     - -2.3
+     - -48.0
+     - +32.3
+   * - ss, 85 C
+     - -1.7
+     - -23.6
+     - +14.2
+     - -2.2
+     - -52.3
+     - +37.9
+   * - ff, -40 C
+     - -1.9
+     - -17.6
+     - +8.3
+     - -2.3
+     - -42.0
+     - +25.2
+   * - ss, -40 C
+     - -1.2
+     - -11.4
+     - +5.9
+     - -1.1
+     - -34.5
+     - +22.1
+   * - ff, 85 C
+     - -1.7
+     - -29.0
+     - +18.1
+     - -2.5
+     - -56.9
+     - +41.0
+
+With both outputs at 0.6 V the error is 0.2 to 0.5 % of a clock's charge. With the outputs held 0.4 V apart it is 1.2 to 6.0 % at 1.08 V and 4.5 to 11.6 % at 1.2 V, and it changes sign with the sense of the split. The common node of a switch sits 5 to 12 mV under a 0.4 V output, but under a 0.8 V output it stops where the switch's gate holds it, 0.48 V at 1.08 V and 0.58 V at 1.2 V, so it swings by 88 mV and 184 mV at tt as the element moves between the outputs. Its capacitance is charged from the output that takes the element each time. The static and compliance benches cannot see this, and the loop study must list it as a dynamic error that it does not model. A load that holds both outputs near the same voltage, as the modulator's integrator does, keeps it near the 0.6 V figures.
+
+Supply bench
+------------
+
+``benches/supply.sp`` drives the eight inputs with the DWA model's selections of a fixed sequence of 18 counts, at full swing of the block's own supply and clocked at 8.192 MHz, with both outputs at 0.6 V and the block's ground returned through a 0 V source. The sequence (``benches/supply_inputs.inc``, written by ``elkar/dem/supply_stimulus.py`` and checked against it by ``tests/test_supply.py``) holds the counts 0 and 8 and 83 input toggles. ``benches/supply.py`` averages the current out of ``VSS`` over the 16 whole clock periods after two of start-up and refuses a window that is not a whole number of periods. A run takes 41 s on one core. Its trapezoid integration gives 22.825 uA at tt and 1.2 V against 22.827 uA with a 0.1 ns step.
+
+The current out of ``VSS`` is the sum of the eight units (16 uA), the reference (2 uA), the copy of the reference in ``dac_bias`` and the cascode-gate diode (2 uA each), 22 uA by hand before the drivers. A copy of the tt, 1.2 V deck with every input held at ``VDD``, run once and not kept, gave 21.76 uA, because the two bias branches carry 1.88 uA each at 1.2 V. The 1.07 uA above that in the clocked run is the drivers' switching charge, 2.1 pC over the 77 toggles of the 16 measured clocks, or 27 fC a toggle. At ff and 85 C the block draws 27.6 uA at 1.2 V, 4.8 uA more than at ff and -40 C. The cause was not separated here, and the design review (R15) finds most of a similar excess in the drivers' leakage. The figures at the five corners and crossings are in the next section.
 
 Yield
 -----
@@ -210,7 +327,93 @@ The static bench was run once outside CI at the crossings, with ``signoff sim be
      - 0.0134
      - 0.0076
 
-Every row holds at both crossings, so no corner was added. The ss, -40 C sigma is the largest of all the corners and crossings, 13 % under the limit.
+The compliance, settling and supply benches were run at all three corners and both crossings, at 1.08 V and at 1.2 V, with ``signoff sim benches/design.toml compliance settle supply glitch --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 -j 5`` in a clone of commit 1136a7a. The corner columns repeat the sign-off figures. The complement error at the crossings came from ``signoff sim benches/design.toml static --corner ss_cold,ff_hot --at vdd=1.08,1.2 --samples 0`` in the same clone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss, 85 C
+     - ff, -40 C
+     - ss, -40 C
+     - ff, 85 C
+   * - compliance (%), 1.08 V
+     - at most 1
+     - 0.114
+     - 0.172
+     - 0.093
+     - 0.066
+     - 0.174
+   * - compliance (%), 1.2 V
+     - (at most 1)
+     - 0.183
+     - 0.229
+     - 0.178
+     - 0.181
+     - 0.216
+   * - settling (ns), 1.08 V
+     - at most 50
+     - 32.0
+     - 33.6
+     - 30.5
+     - 30.5
+     - 35.2
+   * - settling (ns), 1.2 V
+     - at most 50
+     - 36.8
+     - 37.8
+     - 35.7
+     - 34.3
+     - 37.3
+   * - supply (uA), 1.08 V
+     - (at most 30)
+     - 22.66
+     - 22.65
+     - 22.66
+     - 22.48
+     - 27.08
+   * - supply (uA), 1.2 V
+     - at most 30
+     - 22.82
+     - 22.82
+     - 22.81
+     - 22.64
+     - 27.62
+   * - complement error (%), 1.08 V
+     - at most 0.1
+     - 3.1e-7
+     - 4.7e-7
+     - 2.0e-7
+     - 2.1e-7
+     - 1.4e-5
+
+Every figure holds at both crossings, so no corner was added. The ss, -40 C sigma is the largest of all the corners and crossings, 13 % under the limit. The supply at ff, 85 C and 1.2 V is the highest of all, 2.4 uA under its limit. The compliance of 0.23 % at ss and 1.2 V is the largest, and the row is stated at 1.08 V only.
+
+Run times
+---------
+
+One run of each bench on the RC-extracted block, on one core, copied from the run folders of the sign-off run on commit 2baf97b and timed alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in ``signoff run``
+     - Time of one run
+   * - ``static``
+     - 120 samples and 3 nominal
+     - 3.4 s
+   * - ``compliance``
+     - 3, and 3 under the cascode fault
+     - 23 s
+   * - ``settle``
+     - 3 at 1.08 V and 3 at 1.2 V
+     - 18 s and 20 s
+   * - ``supply``
+     - 3 at 1.2 V
+     - 41 s
 
 Planted faults
 --------------
@@ -230,8 +433,11 @@ Planted faults
    * - ``cascode_gate_open_current``
      - the same cut
      - ``spec:unit_current``, on a regular DC solution
+   * - ``cascode_gate_open_compliance``
+     - the same cut
+     - ``spec:compliance``, by the figure on a regular DC solution
    * - ``cascode_gate_open_lvs_unit``
      - the link from the ``VCAS`` pad to the cascode gate is deleted in ``dac_cascsw``
      - ``lvs:dac_unit``
 
-``signoff run signoff/dac.toml --only faults -j 6 -v`` on commit 7c7d7b5 caught every fault. Under ``wide_unit`` the INL yield fell to 0.10 to 0.25 across the corners (0.10 at ss), against 1.00 without it. Under the cut of ``vcas_link`` the unit current read 1.9 pA (ff) to 106 pA (ss), and the three runs' logs hold no singular matrix: tt and ff converged without stepping and ss through gmin stepping. ``lvs:dac8`` found the ``VCAS`` net split in two, the reference's cascode gate with the mirror output on one side and the eight cascode gates with the diode on the other, as the floorplan intends.
+``signoff run signoff/dac.toml --only faults -j 6 -v`` on commit 7c7d7b5 caught every fault then listed, and ``.ci/run`` on commit 2baf97b caught all nine faults of ``signoff/dac.toml``, the earlier ones with the same figures. Under ``wide_unit`` the INL yield fell to 0.10 to 0.25 across the corners (0.10 at ss), against 1.00 without it. Under the cut of ``vcas_link`` the unit current read 1.9 pA (ff) to 106 pA (ss), and the three runs' logs hold no singular matrix: tt and ff converged without stepping and ss through gmin stepping. Under the same cut the compliance figure read 16 % (ss) to 64 % (ff) from currents of 30 to 880 pA, with no singular matrix and no source stepping in the logs. ``lvs:dac8`` found the ``VCAS`` net split in two, the reference's cascode gate with the mirror output on one side and the eight cascode gates with the diode on the other, as the floorplan intends.

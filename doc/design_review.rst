@@ -185,3 +185,31 @@ Findings of the work on the top cell
      - medium
      - ``unit_array`` moves each port along its own met3 track over the bottom dummy row to a free met2 track in a window that the top cell gives (``layout/dac8_floorplan.py``).
      - ``lvs:dac8``, ``make rules``
+
+Findings of the work on the dynamic benches
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The settling bench takes each step's final value from the last 10 ns of its 100 ns code, so a tail much slower than the window (300 nA over 2 us) passes although the current would leave the 80 nA band after it.
+     - medium
+     - None. Found by reasoning over the bench. The waveforms at every corner and crossing move by at most 3.7 nA from 60 ns after an edge, which is the main pole's remainder, and the cascode-gate rail moves by less than 3 mV.
+     - ``tests/test_settle.py`` (expected failure), listed as a miss in ``doc/dac8.rst``
+   * - D2
+     - In the switching charge bench the trapezoid rule rings from sample to sample by about 0.5 uA on the current of the ideal output sources, which moved the charge figures and made a crossing measure find the first spike.
+     - medium
+     - The bench integrates with Gear's method, and its charges are checked on an ideal block with a known delay. The supply bench keeps the trapezoid rule, whose average over whole clocks agrees with a 0.1 ns step to 0.002 uA.
+     - ``tests/test_glitch.py``, ``doc/dac8.rst`` (switching charge, supply bench)
+   * - D3
+     - With the outputs 0.4 V apart at 1.2 V, one element's charge error reaches -57 fC a pulse at ff, 85 C, 11.6 % of the charge of a clock, against the 3 to 4 % that the third review found at 1.08 V.
+     - low
+     - None in the block. The common node swings by 184 mV between the outputs at 1.2 V, against 88 mV at 1.08 V. A load that holds both outputs near one voltage keeps the error under 0.5 %, and the loop study must name it.
+     - ``benches/glitch.sp`` at the corners and crossings, ``doc/dac8.rst``

@@ -162,6 +162,21 @@ def test_waveform_that_never_settles_fails():
         settle.figures(waves(taus={(0, 8): 40e-9}))
 
 
+# A listed miss: the bench judges the final value at the end of each 100 ns code, so a tail
+# much slower than that window passes although the current would leave the band after it.
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a tail slower than the 100 ns window is not seen")
+def test_tail_slower_than_the_window_is_refused():
+    columns = waves()
+    for index, moment in enumerate(columns["time"]):
+        if moment > 20.1e-9:
+            drift = 300e-9 * (1 - math.exp(-(moment - 20.1e-9) / 2e-6))
+            columns["outp_amps"][index] += drift
+            columns["outn_amps"][index] -= drift
+    with pytest.raises(settle.InputError):
+        settle.figures(columns)
+
+
 # Worst step in both orders
 
 @pytest.mark.parametrize("slow, fast", [((0, 8), (8, 0)), ((8, 0), (0, 8))])
