@@ -5,16 +5,16 @@ import os
 import sys
 from pathlib import Path
 
+# the post scripts run on their own, so take the shared reader from beside them
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tables import InputError, read_columns
+
 OUTPUTS = ("outp", "outn")
 SWEEP_START_V = 0.4
 SWEEP_STOP_V = 0.8
 HOLD_V = 0.6
 VOLTAGE_TOLERANCE = 1e-6
 MIN_POINTS = 5
-
-
-class InputError(Exception):
-    pass
 
 
 def report(text):
@@ -26,29 +26,8 @@ def data_file(output):
 
 
 def read_sweep(path, output):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path} is missing; the deck did not write the {output.upper()} sweep")
-
-    # check the header
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    header = ("v-sweep", f"{output}_amps")
-    if not lines or tuple(lines[0]) != header:
-        raise InputError(f"{path} does not start with the header {' '.join(header)}")
-
-    # read each row
-    volts = []
-    amps = []
-    for number, row in enumerate(lines[1:], start=1):
-        if len(row) != 2:
-            raise InputError(f"{path} row {number} has {len(row)} columns, not 2")
-        try:
-            voltage, current = (float(field) for field in row)
-        except ValueError:
-            raise InputError(f"{path} row {number} holds a garbled number: {' '.join(row)}") from None
-        volts.append(voltage)
-        amps.append(current)
-    return volts, amps
+    table = read_columns(path, ("v-sweep", f"{output}_amps"), f"the {output.upper()} sweep")
+    return table["v-sweep"], table[f"{output}_amps"]
 
 
 def change_pct(volts, amps):

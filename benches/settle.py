@@ -5,6 +5,10 @@ import os
 import sys
 from pathlib import Path
 
+# the post scripts run on their own, so take the shared reader from beside them
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tables import InputError, check_rising, read_columns, time_average
+
 DATA_FILE = "settle_waves.txt"
 INPUTS = tuple(f"v(d{k})" for k in range(8))
 COLUMNS = ("time", "v(vdd)") + INPUTS + ("outp_amps", "outn_amps")
@@ -20,41 +24,13 @@ EDGE_GUARD_S = 1e-9
 STEPS = ((0, 8), (8, 0), (3, 5))
 
 
-class InputError(Exception):
-    pass
-
-
 def report(text):
     print(f"settle: {text}", flush=True)
 
 
 def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path} is missing; the deck did not write its waveforms")
-
-    # check the header
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise InputError(f"{path} does not start with the header {' '.join(COLUMNS)}")
-
-    # read each row into columns
-    columns = {name: [] for name in COLUMNS}
-    for number, row in enumerate(lines[1:], start=1):
-        if len(row) != len(COLUMNS):
-            raise InputError(f"{path} row {number} has {len(row)} columns, not {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise InputError(f"{path} row {number} holds a garbled number: {' '.join(row)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise InputError(f"{path} row {number} holds a non-finite value")
-        for name, value in zip(COLUMNS, values):
-            columns[name].append(value)
-    if len(columns["time"]) < 2:
-        raise InputError(f"{path} holds fewer than two time points")
-    if any(later <= earlier for earlier, later in zip(columns["time"], columns["time"][1:])):
-        raise InputError(f"{path} holds a time column that does not rise")
+    columns = read_columns(path, COLUMNS, "its waveforms")
+    check_rising(path, columns["time"])
     return columns
 
 
@@ -112,20 +88,9 @@ def index_after(times, moment):
 
 
 def mean_over(times, values, start, stop):
-    """Time average over start to stop, by the trapezoid rule on the samples."""
     if not times[0] <= start < stop <= times[-1]:
         raise InputError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the waveform")
-    area = 0.0
-    for index in range(len(times) - 1):
-        left = max(times[index], start)
-        right = min(times[index + 1], stop)
-        if right <= left:
-            continue
-        slope = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
-        at_left = values[index] + slope * (left - times[index])
-        at_right = values[index] + slope * (right - times[index])
-        area += (at_left + at_right) / 2 * (right - left)
-    return area / (stop - start)
+    return time_average(times, values, start, stop)
 
 
 def settle_time(times, values, edge, stop, ideal_step):

@@ -5,6 +5,10 @@ import os
 import sys
 from pathlib import Path
 
+# the post scripts run on their own, so take the shared reader from beside them
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tables import InputError, check_rising, read_columns, time_average
+
 DATA_FILE = "supply_waves.txt"
 COLUMNS = ("time", "vss_amps", "v(period)", "v(settle)")
 CLOCK_HZ = 8.192e6
@@ -12,42 +16,13 @@ PERIOD_TOLERANCE = 1e-6
 WHOLE_TOLERANCE = 1e-6
 
 
-class InputError(Exception):
-    pass
-
-
 def report(text):
     print(f"supply: {text}", flush=True)
 
 
 def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path} is missing; the deck did not write the supply current")
-
-    # check the header
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise InputError(f"{path} does not start with the header {' '.join(COLUMNS)}")
-
-    # read each row into columns
-    columns = {name: [] for name in COLUMNS}
-    for number, row in enumerate(lines[1:], start=1):
-        if len(row) != len(COLUMNS):
-            raise InputError(f"{path} row {number} has {len(row)} columns, not {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise InputError(f"{path} row {number} holds a garbled number: {' '.join(row)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise InputError(f"{path} row {number} holds a non-finite value")
-        for name, value in zip(COLUMNS, values):
-            columns[name].append(value)
-    times = columns["time"]
-    if len(times) < 2:
-        raise InputError(f"{path} holds fewer than two time points")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise InputError(f"{path} holds a time column that does not rise")
+    columns = read_columns(path, COLUMNS, "the supply current")
+    check_rising(path, columns["time"])
     return columns
 
 
@@ -70,20 +45,7 @@ def average(times, values, start, stop, period):
     if start < times[0] - slack or stop > times[-1] + slack:
         raise InputError(f"the window {start * 1e9:.4f} to {stop * 1e9:.4f} ns lies outside the waveform "
                          f"of {span * 1e9:.4f} ns")
-    start = max(start, times[0])
-    stop = min(stop, times[-1])
-
-    area = 0.0
-    for index in range(len(times) - 1):
-        left = max(times[index], start)
-        right = min(times[index + 1], stop)
-        if right <= left:
-            continue
-        slope = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
-        at_left = values[index] + slope * (left - times[index])
-        at_right = values[index] + slope * (right - times[index])
-        area += (at_left + at_right) / 2 * (right - left)
-    return area / (stop - start)
+    return time_average(times, values, max(start, times[0]), min(stop, times[-1]))
 
 
 def figures(columns):
