@@ -394,7 +394,7 @@ Every figure holds at both crossings, so no corner was added. The ss, -40 C sigm
 Run times
 ---------
 
-One run of each bench on the RC-extracted block, on one core, copied from the run folders of the sign-off run on commit 2baf97b and timed alone.
+One run of each bench on the RC-extracted block, on one core, copied from the run folders of the sign-off run on commit 2baf97b and timed on a core of its own while other runs used the remaining cores.
 
 .. list-table::
    :header-rows: 1
