@@ -58,9 +58,10 @@ rtl:
 	$(call rtl_case,random)
 	$(call rtl_case,overrange,--clamp)
 
-# Check every built GDS against the ELKAR ring and dummy rule
+# Check every built GDS against the ELKAR ring and dummy rule, then the NPC enclosure of its poly contacts
 rules:
 	$(PY) -m elkar.rules $(wildcard build/gds/*.gds)
+	$(PY) -m elkar.npc_rule $(wildcard build/gds/*.gds)
 
 signoff: build
 	signoff run signoff/dac.toml

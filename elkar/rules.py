@@ -23,6 +23,8 @@ GRID_UM = 0.005
 CONTACT_PITCH_UM = 0.17 + 0.17  # licon.1 + licon.2
 MAX_CONTACT_GAP_UM = 1.5 * CONTACT_PITCH_UM
 MIN_GRID = 3
+MIN_NOTED_GATES = MIN_GRID * MIN_GRID
+CHANNEL_MAX_PITCHES = 2
 SIDES = ("bottom", "top", "left", "right")
 
 
@@ -59,6 +61,9 @@ class Array:
     pitch_x_um: float
     pitch_y_um: float
     origin: kdb.DPoint
+    gates_per_unit: int = 1
+    channel_x_um: float = None
+    channel_y_um: float = None
     actives: int = 0
     dummies: int = 0
     empty: int = 0
@@ -71,7 +76,8 @@ class Array:
 
     @property
     def label(self):
-        return f"array of {self.columns} x {self.rows} {self.polarity} W {self.width_um:g} L {self.length_um:g}"
+        units = f" units of {self.gates_per_unit} gates" if self.gates_per_unit > 1 else ""
+        return f"array of {self.columns} x {self.rows}{units} {self.polarity} W {self.width_um:g} L {self.length_um:g}"
 
 
 @dataclass
@@ -132,6 +138,7 @@ class Extraction:
         self.flat = {name: kdb.Region(top.begin_shapes_rec(self.index(name)))
                      for name in ("nwell", "diff", "tap", "licon1", "nsdm", "psdm")}
         self.diffusion = self.flat["diff"].merged()
+        self.diffusion_index = None
         self.taps = list(self.flat["tap"].merged().each())
         self.gates = self.extract()
 
@@ -184,6 +191,23 @@ class Extraction:
                 ))
         return gates
 
+    def diffusion_of(self, gate):
+        """Index of the merged diffusion polygon under a gate centre, or None."""
+        if self.diffusion_index is None:
+            self.diffusion_index = list(self.diffusion.each())
+        centre = kdb.Point(gate.x // 2, gate.y // 2)
+        for index, polygon in enumerate(self.diffusion_index):
+            if polygon.inside(centre):
+                return index
+        return None
+
+    def tap_between(self, first, second):
+        """True if tap lies on the straight line between two sites of one row or column."""
+        left, right = sorted((first.x // 2, second.x // 2))
+        bottom, top = sorted((first.y // 2, second.y // 2))
+        line = kdb.Region(kdb.Box(left, bottom, max(right, left + 1), max(top, bottom + 1)))
+        return not self.flat["tap"].interacting(line).is_empty()
+
     def problems(self):
         serious = (kdb.LogEntryData.Warning, kdb.LogEntryData.Error)
         return [entry.message for entry in self.netlist_extractor.each_log_entry() if entry.severity in serious]
@@ -202,9 +226,102 @@ class Extraction:
 
 # Arrays
 
-def clusters(gates):
-    """Split gates into groups linked by nearest neighbours along rows and columns."""
-    parent = list(range(len(gates)))
+@dataclass
+class Site:
+    """One position of a candidate array: a single gate or a unit of several gates."""
+    x: int
+    y: int
+    gates: list
+
+
+def signature(gates):
+    """Gate offsets from the lowest, leftmost gate, so that equal units compare equal."""
+    first = min(gates, key=lambda gate: (gate.y, gate.x))
+    return tuple(sorted((gate.x - first.x, gate.y - first.y) for gate in gates)), first
+
+
+def units_of(parts):
+    """Sites from groups of gates, split by unit shape; a list of site lists, one per shape."""
+    shapes = defaultdict(list)
+    for gates in parts:
+        shape, first = signature(gates)
+        shapes[shape].append(Site(first.x, first.y, sorted(gates, key=lambda gate: (gate.y, gate.x))))
+    return list(shapes.values())
+
+
+def single_gates(extraction, gates):
+    return [[Site(gate.x, gate.y, [gate]) for gate in gates]]
+
+
+def diffusion_units(extraction, gates):
+    """Units of two or more gates that share one merged diffusion."""
+    owners = defaultdict(list)
+    for gate in gates:
+        owners[extraction.diffusion_of(gate)].append(gate)
+    return units_of([members for owner, members in owners.items() if owner is not None and len(members) > 1])
+
+
+def pitch_units(extraction, gates, along):
+    """Units of gates joined by the finest step of their line.
+
+    A line of one even pitch becomes a single unit, which can never fill a
+    grid, so such lines are left to the single-gate pass that runs before.
+    """
+    across = "y" if along == "x" else "x"
+    parent = {id(gate): gate for gate in gates}
+    links = defaultdict(set)
+    lines = defaultdict(list)
+    for gate in gates:
+        lines[getattr(gate, across)].append(gate)
+    for members in lines.values():
+        members.sort(key=lambda gate: getattr(gate, along))
+        steps = [getattr(second, along) - getattr(first, along) for first, second in zip(members, members[1:])]
+        if not steps:
+            continue
+        finest = min(steps)
+        for position, step in enumerate(steps):
+            if step == finest:
+                links[id(members[position])].add(id(members[position + 1]))
+                links[id(members[position + 1])].add(id(members[position]))
+
+    # Collect joined gates into units
+    parts, seen = [], set()
+    for gate in gates:
+        if id(gate) in seen or not links[id(gate)]:
+            continue
+        part, stack = [], [id(gate)]
+        while stack:
+            key = stack.pop()
+            if key in seen:
+                continue
+            seen.add(key)
+            part.append(parent[key])
+            stack.extend(links[key])
+        parts.append(part)
+    return units_of(parts)
+
+
+# Unit passes in order: shared diffusions first, so that the fingers of a unit
+# never read as a small array of their own, then single gates, then fingers
+# on separate diffusions joined by their finer pitch.
+PASSES = (
+    diffusion_units,
+    single_gates,
+    lambda extraction, gates: pitch_units(extraction, gates, "x"),
+    lambda extraction, gates: pitch_units(extraction, gates, "y"),
+)
+
+
+def clusters(sites, blocked):
+    """Split sites into groups linked along rows and columns.
+
+    Mutual nearest neighbours are linked. A step wider than both of its
+    neighbouring steps is linked too if it is under CHANNEL_MAX_PITCHES of the
+    narrower one and blocked() finds no tap between the two sites, so that a
+    routing channel does not split an array while a guard ring between two
+    arrays still does.
+    """
+    parent = list(range(len(sites)))
 
     def root(index):
         while parent[index] != index:
@@ -212,64 +329,106 @@ def clusters(gates):
             index = parent[index]
         return index
 
-    # Link mutual nearest neighbours
+    # Link neighbours line by line
     for along, across in (("x", "y"), ("y", "x")):
         lines = defaultdict(list)
-        for index, gate in enumerate(gates):
-            lines[getattr(gate, across)].append(index)
+        for index, site in enumerate(sites):
+            lines[getattr(site, across)].append(index)
         for members in lines.values():
-            members.sort(key=lambda index: getattr(gates[index], along))
-            places = [getattr(gates[index], along) for index in members]
+            members.sort(key=lambda index: getattr(sites[index], along))
+            places = [getattr(sites[index], along) for index in members]
             steps = [second - first for first, second in zip(places, places[1:])]
             for position, step in enumerate(steps):
                 before = steps[position - 1] if position > 0 else step
                 after = steps[position + 1] if position + 1 < len(steps) else step
-                if step <= before and step <= after:
+                first, second = sites[members[position]], sites[members[position + 1]]
+                nearest = step <= before and step <= after
+                channel = step < CHANNEL_MAX_PITCHES * min(before, after) and not blocked(first, second)
+                if nearest or channel:
                     parent[root(members[position])] = root(members[position + 1])
 
     groups = defaultdict(list)
-    for index, gate in enumerate(gates):
-        groups[root(index)].append(gate)
+    for index, site in enumerate(sites):
+        groups[root(index)].append(site)
     return list(groups.values())
 
 
-def regular_pitch(values):
-    """Pitch of sorted distinct values if every step is a whole number of pitches, else None."""
+def axis_grid(values):
+    """Pitch, channel step and grid index of sorted distinct values, or None if they are not regular.
+
+    Every step must be a whole number of pitches, except at most one wider
+    channel, which counts as the whole pitches it holds.
+    """
     steps = [second - first for first, second in zip(values, values[1:])]
     pitch = min(steps)
-    return pitch if all(step % pitch == 0 for step in steps) else None
+    channels = [step for step in steps if step % pitch]
+    if len(channels) > 1:
+        return None
+    indices = [0]
+    for step in steps:
+        indices.append(indices[-1] + step // pitch)
+    return pitch, (channels[0] if channels else None), dict(zip(values, indices))
+
+
+def grid_array(extraction, key, sites):
+    """Array and its places {(column, row): Site} if the sites fill a regular grid of at least 3 x 3, else None."""
+    xs = sorted({site.x for site in sites})
+    ys = sorted({site.y for site in sites})
+    if len(xs) < MIN_GRID or len(ys) < MIN_GRID:
+        return None
+    grid_x, grid_y = axis_grid(xs), axis_grid(ys)
+    if grid_x is None or grid_y is None:
+        return None
+    polarity, width_steps, length_steps = key
+    (pitch_x, channel_x, column), (pitch_y, channel_y, row) = grid_x, grid_y
+    array = Array(
+        polarity=polarity, width_um=round(width_steps * GRID_UM, 3), length_um=round(length_steps * GRID_UM, 3),
+        columns=max(column.values()) + 1, rows=max(row.values()) + 1,
+        pitch_x_um=extraction.um(pitch_x), pitch_y_um=extraction.um(pitch_y),
+        origin=kdb.DPoint(extraction.um(xs[0]), extraction.um(ys[0])),
+        gates_per_unit=len(sites[0].gates),
+        channel_x_um=extraction.um(channel_x) if channel_x else None,
+        channel_y_um=extraction.um(channel_y) if channel_y else None,
+    )
+    return array, {(column[site.x], row[site.y]): site for site in sites}
+
+
+def unplaced_note(extraction, key, gates):
+    polarity, width_steps, length_steps = key
+    xs, ys = [extraction.um(gate.x) for gate in gates], [extraction.um(gate.y) for gate in gates]
+    if len(set(ys)) == 1:
+        shape = "lie in one row"
+    elif len(set(xs)) == 1:
+        shape = "lie in one column"
+    else:
+        shape = f"fill no regular grid of {MIN_GRID} x {MIN_GRID} or more"
+    return (f"{len(gates)} {polarity} W {width_steps * GRID_UM:g} L {length_steps * GRID_UM:g} gates between "
+            f"({min(xs):g}, {min(ys):g}) and ({max(xs):g}, {max(ys):g}) um {shape}, "
+            f"so no ring or dummy is checked for them")
 
 
 def find_arrays(extraction, result):
-    """Arrays as (Array, {(column, row): Gate}) from gates on a regular grid of at least 3 x 3."""
+    """Arrays as (Array, {(column, row): Site}) from equal gates or units on a regular grid of at least 3 x 3."""
     groups = defaultdict(list)
     for gate in extraction.gates:
         groups[(gate.polarity, gate.width_steps, gate.length_steps)].append(gate)
 
     found = []
-    for (polarity, width_steps, length_steps), members in sorted(groups.items()):
-        for cluster in clusters(members):
-            xs = sorted({gate.x for gate in cluster})
-            ys = sorted({gate.y for gate in cluster})
-            if len(xs) < MIN_GRID or len(ys) < MIN_GRID:
-                continue
-            width_um, length_um = round(width_steps * GRID_UM, 3), round(length_steps * GRID_UM, 3)
+    for key, members in sorted(groups.items()):
+        left = list(members)
+        for units in PASSES:
+            for sites in units(extraction, left):
+                for cluster in clusters(sites, extraction.tap_between):
+                    grid = grid_array(extraction, key, cluster)
+                    if grid is None:
+                        continue
+                    found.append(grid)
+                    taken = {id(gate) for site in cluster for gate in site.gates}
+                    left = [gate for gate in left if id(gate) not in taken]
 
-            # Note irregular clusters
-            pitch_x, pitch_y = regular_pitch(xs), regular_pitch(ys)
-            if pitch_x is None or pitch_y is None:
-                result.notes.append(f"{len(cluster)} {polarity} W {width_um:g} L {length_um:g} gates near "
-                                    f"({extraction.um(xs[0]):g}, {extraction.um(ys[0]):g}) um are not on a regular grid")
-                continue
-
-            array = Array(
-                polarity=polarity, width_um=width_um, length_um=length_um,
-                columns=(xs[-1] - xs[0]) // pitch_x + 1, rows=(ys[-1] - ys[0]) // pitch_y + 1,
-                pitch_x_um=extraction.um(pitch_x), pitch_y_um=extraction.um(pitch_y),
-                origin=kdb.DPoint(extraction.um(xs[0]), extraction.um(ys[0])),
-            )
-            places = {((gate.x - xs[0]) // pitch_x, (gate.y - ys[0]) // pitch_y): gate for gate in cluster}
-            found.append((array, places))
+        # Name equal gates that no pass could place
+        if len(left) >= MIN_NOTED_GATES:
+            result.notes.append(unplaced_note(extraction, key, left))
     return sorted(found, key=lambda item: (item[0].polarity, item[0].width_um, item[0].length_um,
                                            item[0].origin.y, item[0].origin.x))
 
@@ -339,8 +498,9 @@ def check_ring(extraction, array, places):
     """Find the guard ring of an array and check its type, shape and contacts; return the ring polygon."""
     wanted = "p+" if array.polarity == "nfet" else "n+"
     markers = kdb.Region()
-    for gate in places.values():
-        markers.insert(kdb.Box(gate.x // 2, gate.y // 2, gate.x // 2 + 1, gate.y // 2 + 1))
+    for site in places.values():
+        for gate in site.gates:
+            markers.insert(kdb.Box(gate.x // 2, gate.y // 2, gate.x // 2 + 1, gate.y // 2 + 1))
     diffusion_box = extraction.diffusion.interacting(markers).bbox()
 
     # Pick the innermost ring
@@ -386,9 +546,10 @@ def check_dummies(extraction, array, places, ring_polygon):
         array.failures.append(f"{array.label} has a guard ring whose net cannot be found")
     for row in range(array.rows):
         for column in range(array.columns):
-            gate = places.get((column, row))
-            dummy = gate is not None and ring_net is not None and all(net == ring_net for net in gate.nets)
-            if gate is None:
+            site = places.get((column, row))
+            dummy = site is not None and ring_net is not None and all(
+                net == ring_net for gate in site.gates for net in gate.nets)
+            if site is None:
                 array.empty += 1
             elif dummy:
                 array.dummies += 1
@@ -399,7 +560,7 @@ def check_dummies(extraction, array, places, ring_polygon):
             if column not in (0, array.columns - 1) and row not in (0, array.rows - 1):
                 continue
             place = f"perimeter position (col {column}, row {row})"
-            if gate is None:
+            if site is None:
                 array.failures.append(f"{array.label} {place} holds no dummy")
             elif not dummy and ring_net is not None:
                 array.failures.append(f"{array.label} {place} holds an active device, not a dummy")
@@ -425,8 +586,10 @@ def box_text(box):
 
 
 def array_lines(cell, array):
+    channels = "".join(f", a channel of {step:g} um between {across}" for across, step in
+                       (("columns", array.channel_x_um), ("rows", array.channel_y_um)) if step)
     lines = [f"  {cell}: {array.label} um, first gate at ({array.origin.x:g}, {array.origin.y:g}) um",
-             f"    grid {array.columns} x {array.rows}, pitch {array.pitch_x_um:g} x {array.pitch_y_um:g} um"]
+             f"    grid {array.columns} x {array.rows}, pitch {array.pitch_x_um:g} x {array.pitch_y_um:g} um{channels}"]
     ring = array.ring
     if ring is None:
         return lines + [f"    positions {array.positions}, devices {array.actives}, empty {array.empty}",

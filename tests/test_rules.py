@@ -107,30 +107,48 @@ def places(first, last):
     return [round(first + index * CONTACT_PITCH_UM, 3) for index in range(count)] + [last]
 
 
-def draw_array(drawing, columns, rows, origin=(0.0, 0.0), dummies=True, missing=(), pmos=False, **ring_options):
-    """Array of devices at PITCH_UM with its ring; perimeter devices tied to the ring when dummies is set."""
+def draw_array(drawing, columns, rows, origin=(0.0, 0.0), dummies=True, missing=(), pmos=False, pitch_um=PITCH_UM,
+               column_x=None, row_y=None, fingers=(0.0,), ring_fingers=None, loose=(), **ring_options):
+    """Array of units at pitch_um (or at the given column and row places) with its ring.
+
+    Each unit holds one device per finger offset, and the perimeter units are
+    tied to the ring when dummies is set, except the (column, row, finger)
+    places in loose. The ring is sized for ring_fingers if given.
+    """
     x0, y0 = origin
-    last_x, last_y = x0 + (columns - 1) * PITCH_UM, y0 + (rows - 1) * PITCH_UM
-    inner = (x0 - RING_MARGIN_UM, y0 - RING_MARGIN_UM, last_x + RING_MARGIN_UM, last_y + RING_MARGIN_UM + 0.5)
+    column_x = [x0 + place for place in column_x] if column_x else [x0 + column * pitch_um for column in range(columns)]
+    row_y = [y0 + place for place in row_y] if row_y else [y0 + row * pitch_um for row in range(rows)]
+    sized = ring_fingers or fingers
+    first_x, last_x = column_x[0] + min(sized), column_x[-1] + max(sized)
+    inner = (first_x - RING_MARGIN_UM, row_y[0] - RING_MARGIN_UM, last_x + RING_MARGIN_UM, row_y[-1] + RING_MARGIN_UM + 0.5)
     if pmos:
         drawing.box("nwell", inner[0] + 0.3, inner[1] + 0.3, inner[2] - 0.3, inner[3] - 0.3)
     outer = drawing.ring(inner, **ring_options)
 
     # Place and tie devices
-    for column in range(columns):
-        x = x0 + column * PITCH_UM
+    for column, x in enumerate(column_x):
         if dummies:
-            line_x = x + 0.575
-            drawing.box("met2", line_x - 0.1, outer[1], line_x + 0.1, outer[3])
-            for rail_y in (outer[1] + RING_WIDTH_UM / 2, outer[3] - RING_WIDTH_UM / 2):
-                drawing.box("via", line_x - 0.075, rail_y - 0.075, line_x + 0.075, rail_y + 0.075)
-        for row in range(rows):
+            for finger in fingers:
+                line_x = x + finger + 0.575
+                drawing.box("met2", line_x - 0.1, outer[1], line_x + 0.1, outer[3])
+                for rail_y in (outer[1] + RING_WIDTH_UM / 2, outer[3] - RING_WIDTH_UM / 2):
+                    drawing.box("via", line_x - 0.075, rail_y - 0.075, line_x + 0.075, rail_y + 0.075)
+        for row, y in enumerate(row_y):
             if (column, row) in missing:
                 continue
-            y = y0 + row * PITCH_UM
-            drawing.device(x, y, pmos=pmos)
-            if dummies and (column in (0, columns - 1) or row in (0, rows - 1)):
-                drawing.tie(x, y)
+            for index, finger in enumerate(fingers):
+                drawing.device(x + finger, y, pmos=pmos)
+                perimeter = column in (0, len(column_x) - 1) or row in (0, len(row_y) - 1)
+                if dummies and perimeter and (column, row, index) not in loose:
+                    drawing.tie(x + finger, y)
+
+
+def draw_bare(drawing, column_x, row_y, fingers=(0.0,)):
+    """Devices at every place with neither ring nor dummies."""
+    for x in column_x:
+        for y in row_y:
+            for finger in fingers:
+                drawing.device(x + finger, y)
 
 
 def check(path):
@@ -333,26 +351,235 @@ def test_main_exit_codes(tmp_path):
     assert f"summary {bad_path}: fail, 1 failure, 1 array" in output
 
 
-# Listed misses
+# Units of several fingers
 
-@pytest.mark.xfail(strict=True, reason="listed miss P1: units of two fingers each do not form a regular grid of gates")
+TWO_FINGERS_UM = (-0.45, 0.45)
+SPLIT_FINGERS_UM = (0.0, 2.0)
+
+
 def test_two_finger_units_without_a_ring_fail(tmp_path):
-    print("checking a 4 x 4 array of two-finger units with neither ring nor dummies")
+    print("checking a 4 x 4 array of two-finger units on shared diffusions with neither ring nor dummies")
     drawing = Drawing("fingers")
-    for column in range(4):
-        for row in range(4):
-            for finger in (-0.45, 0.45):
-                drawing.device(column * 2 * PITCH_UM + finger, row * PITCH_UM)
+    draw_bare(drawing, [column * 2 * PITCH_UM for column in range(4)], [row * PITCH_UM for row in range(4)],
+              fingers=TWO_FINGERS_UM)
     result = check(drawing.write(tmp_path / "fingers.gds"))
-    assert not result.passed
+    array = one_array(result)
+    assert (array.columns, array.rows, array.gates_per_unit) == (4, 4, 2)
+    assert array.pitch_x_um == pytest.approx(2 * PITCH_UM) and array.pitch_y_um == pytest.approx(PITCH_UM)
+    assert (array.origin.x, array.origin.y) == pytest.approx((-0.45, 0.0))
+    assert result.failures == ["array of 4 x 4 units of 2 gates nfet W 1 L 0.5 has no closed guard ring"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss P4: a routing channel of uneven width breaks the regular grid")
+def test_two_finger_units_with_ring_and_dummies_pass(tmp_path):
+    print("checking a 4 x 4 array of two-finger units with a ring and tied perimeter units")
+    drawing = Drawing("fingers")
+    draw_array(drawing, 4, 4, pitch_um=2 * PITCH_UM, fingers=TWO_FINGERS_UM)
+    result = check(drawing.write(tmp_path / "fingers.gds"))
+    array = one_array(result)
+    assert result.passed, result.failures
+    assert (array.columns, array.rows, array.gates_per_unit) == (4, 4, 2)
+    assert (array.dummies, array.actives, array.empty) == (12, 4, 0)
+
+
+def test_two_finger_units_with_an_active_perimeter_unit_fail(tmp_path):
+    print("checking two-finger units whose perimeter unit (col 3, row 1) is missing")
+    drawing = Drawing("fingers")
+    draw_array(drawing, 4, 4, pitch_um=2 * PITCH_UM, fingers=TWO_FINGERS_UM, missing={(3, 1)})
+    result = check(drawing.write(tmp_path / "fingers.gds"))
+    array = one_array(result)
+    assert result.failures == [f"{array.label} perimeter position (col 3, row 1) holds no dummy"]
+
+
+def test_unit_with_one_finger_tied_is_active(tmp_path):
+    print("checking two-finger units whose perimeter unit (col 0, row 2) has only its first finger tied")
+    drawing = Drawing("fingers")
+    draw_array(drawing, 4, 4, pitch_um=2 * PITCH_UM, fingers=TWO_FINGERS_UM, loose={(0, 2, 1)})
+    result = check(drawing.write(tmp_path / "fingers.gds"))
+    array = one_array(result)
+    assert (array.dummies, array.actives) == (11, 5)
+    assert result.failures == [f"{array.label} perimeter position (col 0, row 2) holds an active device, not a dummy"]
+
+
+def test_staggered_fingers_on_one_diffusion_form_units(tmp_path):
+    print("checking a 4 x 4 array of units whose two fingers share a diffusion but sit 0.3 um apart in height")
+    drawing = Drawing("staggered")
+    for x in [column * 2 * PITCH_UM for column in range(4)]:
+        for y in [row * PITCH_UM for row in range(4)]:
+            drawing.device(x, y)
+            drawing.device(x + 1.4, y + 0.3)
+    result = check(drawing.write(tmp_path / "staggered.gds"))
+    array = one_array(result)
+    assert (array.columns, array.rows, array.gates_per_unit) == (4, 4, 2)
+    assert result.failures == [f"{array.label} has no closed guard ring"]
+
+
+def test_three_finger_units_are_not_read_as_finger_arrays(tmp_path):
+    print("checking a 4 x 4 array of three-finger units, whose fingers alone lie on a regular 3 x 4 grid in each unit")
+    drawing = Drawing("three")
+    draw_array(drawing, 4, 4, pitch_um=3 * PITCH_UM, fingers=(-0.9, 0.0, 0.9))
+    result = check(drawing.write(tmp_path / "three.gds"))
+    array = one_array(result)
+    assert result.passed, result.failures
+    assert (array.columns, array.rows, array.gates_per_unit, array.dummies) == (4, 4, 3, 12)
+
+
+def test_fingers_on_separate_diffusions_form_units(tmp_path):
+    print("checking a 4 x 4 array of units of two fingers 2 um apart on separate diffusions, unit pitch 5 um")
+    drawing = Drawing("split")
+    draw_bare(drawing, [column * 5.0 for column in range(4)], [row * PITCH_UM for row in range(4)],
+              fingers=SPLIT_FINGERS_UM)
+    result = check(drawing.write(tmp_path / "split.gds"))
+    array = one_array(result)
+    assert (array.columns, array.rows, array.gates_per_unit) == (4, 4, 2)
+    assert array.pitch_x_um == pytest.approx(5.0)
+    assert f"{array.label} has no closed guard ring" in result.failures
+
+
+def test_fingers_on_separate_diffusions_with_ring_and_dummies_pass(tmp_path):
+    print("checking the same split-finger units with a ring and tied perimeter units")
+    drawing = Drawing("split")
+    draw_array(drawing, 4, 4, pitch_um=5.0, fingers=SPLIT_FINGERS_UM)
+    result = check(drawing.write(tmp_path / "split.gds"))
+    array = one_array(result)
+    assert result.passed, result.failures
+    assert (array.dummies, array.actives, array.gates_per_unit) == (12, 4, 2)
+
+
+def test_ring_around_first_fingers_only_fails(tmp_path):
+    print("checking split-finger units whose ring leaves the second finger of the right-hand column outside")
+    drawing = Drawing("split")
+    draw_array(drawing, 4, 4, pitch_um=5.0, fingers=SPLIT_FINGERS_UM, ring_fingers=(0.0,))
+    result = check(drawing.write(tmp_path / "split.gds"))
+    array = one_array(result)
+    assert f"{array.label} has no closed guard ring" in result.failures
+
+
+# Routing channels
+
+CHANNEL_PLACES_UM = (0.0, PITCH_UM, 2.5 * PITCH_UM, 3.5 * PITCH_UM)
+
+
 def test_array_with_an_uneven_channel_without_a_ring_fails(tmp_path):
     print("checking a 4 x 4 array split by a 1.5-pitch channel between its two column pairs, with neither ring nor dummies")
     drawing = Drawing("channel")
-    for x in (0.0, PITCH_UM, 2.5 * PITCH_UM, 3.5 * PITCH_UM):
-        for row in range(4):
-            drawing.device(x, row * PITCH_UM)
+    draw_bare(drawing, CHANNEL_PLACES_UM, [row * PITCH_UM for row in range(4)])
+    result = check(drawing.write(tmp_path / "channel.gds"))
+    array = one_array(result)
+    assert (array.columns, array.rows, array.positions) == (4, 4, 16)
+    assert array.channel_x_um == pytest.approx(1.5 * PITCH_UM) and array.channel_y_um is None
+    assert result.failures == [f"{array.label} has no closed guard ring"]
+
+
+@pytest.mark.parametrize("axis", ["columns", "rows"])
+def test_array_with_a_channel_and_its_ring_passes(tmp_path, axis):
+    print(f"checking a 4 x 4 array with a 1.5-pitch channel between its {axis}, a ring and tied dummies")
+    drawing = Drawing("channel")
+    places = {"column_x": CHANNEL_PLACES_UM} if axis == "columns" else {"row_y": CHANNEL_PLACES_UM}
+    draw_array(drawing, 4, 4, **places)
+    result = check(drawing.write(tmp_path / "channel.gds"))
+    array = one_array(result)
+    assert result.passed, result.failures
+    assert (array.columns, array.rows, array.dummies, array.actives) == (4, 4, 12, 4)
+    channel = array.channel_x_um if axis == "columns" else array.channel_y_um
+    assert channel == pytest.approx(1.5 * PITCH_UM)
+    assert f"pitch 2 x 2 um, a channel of 3 um between {axis}" in "\n".join(rules.report(result))
+
+
+def test_channel_with_a_missing_dummy_fails(tmp_path):
+    print("checking a channel array whose dummy beside the channel (col 2, row 0) is missing")
+    drawing = Drawing("channel")
+    draw_array(drawing, 4, 4, column_x=CHANNEL_PLACES_UM, missing={(2, 0)})
+    result = check(drawing.write(tmp_path / "channel.gds"))
+    array = one_array(result)
+    assert result.failures == [f"{array.label} perimeter position (col 2, row 0) holds no dummy"]
+
+
+def test_channel_just_under_two_pitches_is_crossed(tmp_path):
+    print("checking a bare 4 x 4 array with a 1.95-pitch channel")
+    drawing = Drawing("channel")
+    draw_bare(drawing, (0.0, PITCH_UM, 2.95 * PITCH_UM, 3.95 * PITCH_UM), [row * PITCH_UM for row in range(4)])
+    result = check(drawing.write(tmp_path / "channel.gds"))
+    array = one_array(result)
+    assert (array.columns, array.rows) == (4, 4)
+    assert not result.passed
+
+
+def test_two_bare_arrays_of_different_pitch_stay_apart(tmp_path):
+    print("checking bare 3 x 3 arrays at 2 um and 3 um pitches whose facing columns are 4.5 um apart")
+    drawing = Drawing("pitches")
+    rows = [row * 3.0 for row in range(3)]
+    draw_bare(drawing, (0.0, 2.0, 4.0), rows)
+    draw_bare(drawing, (8.5, 11.5, 14.5), rows)
+    result = check(drawing.write(tmp_path / "pitches.gds"))
+    assert [(array.columns, array.rows, array.pitch_x_um) for array in result.arrays] == [(3, 3, 2.0), (3, 3, 3.0)]
+
+
+def test_empty_column_bridged_by_a_sparse_row_is_counted(tmp_path):
+    print("checking a bare grid with column 3 empty, joined across it by a row holding only columns 2 and 4")
+    drawing = Drawing("sparse")
+    full = [column * PITCH_UM for column in (0, 1, 2, 4, 5, 6)]
+    draw_bare(drawing, full, [row * PITCH_UM for row in range(3)])
+    draw_bare(drawing, (2 * PITCH_UM, 4 * PITCH_UM), [3 * PITCH_UM])
+    result = check(drawing.write(tmp_path / "sparse.gds"))
+    array = one_array(result)
+    assert (array.columns, array.rows, array.positions, array.empty) == (7, 4, 28, 8)
+
+
+def test_two_channels_are_named_in_the_output(tmp_path):
+    print("checking a bare 5 x 4 array with two 1.5-pitch channels, which is on no regular grid")
+    drawing = Drawing("channels")
+    draw_bare(drawing, (0.0, PITCH_UM, 2.5 * PITCH_UM, 3.5 * PITCH_UM, 5.0 * PITCH_UM), [row * PITCH_UM for row in range(4)])
+    result = check(drawing.write(tmp_path / "channels.gds"))
+    assert not result.arrays
+    assert result.notes == ["20 nfet W 1 L 0.5 gates between (0, 0) and (10, 6) um fill no regular grid of 3 x 3 or more, "
+                            "so no ring or dummy is checked for them"]
+
+
+def test_ring_between_two_close_arrays_keeps_them_apart(tmp_path):
+    print("checking two ringed 5 x 5 arrays at a 3 um pitch whose facing columns are 4.5 um apart")
+    drawing = Drawing("pair")
+    pitch = 3.0
+    draw_array(drawing, 5, 5, pitch_um=pitch)
+    draw_array(drawing, 5, 5, pitch_um=pitch, origin=(4 * pitch + 1.5 * pitch, 0.0))
+    result = check(drawing.write(tmp_path / "pair.gds"))
+    assert len(result.arrays) == 2
+    assert result.passed, result.failures
+    assert [(array.columns, array.rows, array.dummies) for array in result.arrays] == [(5, 5, 16), (5, 5, 16)]
+
+
+# Gates on no grid
+
+@pytest.mark.parametrize("count, noted", [(8, False), (9, True)])
+def test_unplaced_gates_are_named_from_nine(tmp_path, count, noted):
+    print(f"checking that {count} gates in one row are {'named' if noted else 'not named'} in the output")
+    drawing = Drawing("row")
+    for column in range(count):
+        drawing.device(column * PITCH_UM, 0.0)
+    result = check(drawing.write(tmp_path / "row.gds"))
+    assert result.passed and not result.arrays
+    expected = [f"{count} nfet W 1 L 0.5 gates between (0, 0) and ({(count - 1) * PITCH_UM:g}, 0) um lie in one row, "
+                "so no ring or dummy is checked for them"]
+    assert result.notes == (expected if noted else [])
+
+
+def test_unplaced_gates_in_one_column_are_named(tmp_path):
+    print("checking that 9 gates in one column are named in the output")
+    drawing = Drawing("column")
+    for row in range(9):
+        drawing.device(0.0, row * PITCH_UM)
+    result = check(drawing.write(tmp_path / "column.gds"))
+    assert result.notes == ["9 nfet W 1 L 0.5 gates between (0, 0) and (0, 16) um lie in one column, "
+                            "so no ring or dummy is checked for them"]
+
+
+# Listed misses
+
+@pytest.mark.xfail(strict=True, reason="listed miss P5: a channel of two pitches or more splits an array into parts")
+@pytest.mark.parametrize("channel_pitches", [2.0, 2.05])
+def test_channel_of_two_pitches_or_more_without_a_ring_fails(tmp_path, channel_pitches):
+    print(f"checking a bare 4 x 4 array with a {channel_pitches:g}-pitch channel")
+    drawing = Drawing("channel")
+    places = (0.0, PITCH_UM, (1 + channel_pitches) * PITCH_UM, (2 + channel_pitches) * PITCH_UM)
+    draw_bare(drawing, places, [row * PITCH_UM for row in range(4)])
     result = check(drawing.write(tmp_path / "channel.gds"))
     assert not result.passed
