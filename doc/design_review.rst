@@ -105,8 +105,8 @@ The reviews of the architecture found thirty faults in the plan and in the built
    * - R19
      - The kit's decks do not check the NPC enclosure of a poly contact outside the core (licon.15).
      - medium
-     - A ``tool:`` row and a project check of licon.15 on every built GDS.
-     - open, with the repairs of the third review
+     - The row ``elkar:drc:licon.15`` in ``signoff/pending`` says what was seen, with a reason that starts with ``tool:``. ``elkar/npc_rule.py`` checks licon.15 on every built GDS in ``make rules``.
+     - ``tests/test_npc_rule.py`` (0.100 um passes, 0.095 um fails on each side, a contact without NPC or half outside it fails, a missing or garbled GDS is an error), fault ``npc_shrink`` (0.090 um on ``dac_drv`` and ``dac8``, which ``drc`` and ``lvs`` pass, caught by ``make rules``)
    * - R20
      - The cascode bias leaves the source stack short of saturation at ss, -40 C, where the unit sigma reads 0.34 %.
      - medium
@@ -140,8 +140,8 @@ These came up while the primitives were built and checked. They change no limit.
    * - P1
      - The ring rule groups gates by W and L and finds grids of single gates, so an array whose unit holds two or more fingers splits into separate column groups and reports no array.
      - medium
-     - None yet. Every ELKAR array unit is a single-gate segment, so no drawn array is missed today.
-     - listed as a miss in ``doc/primitives.rst``
+     - The rule gathers gates into units before it looks for a grid: gates on one merged diffusion first, then single gates, then fingers on separate diffusions joined by the finest step of their row or column.
+     - ``tests/test_rules.py`` (two-finger, staggered and split-finger units without a ring fail, with a ring and tied units pass, a unit with one finger untied is active, three-finger units are not read as arrays of fingers)
    * - P2
      - The guard ring is placed from the enclosed cells' outlines, so it sits exactly at difftap.3 only where a template's diffusion lies at the edge margin of its outline, and farther out elsewhere.
      - medium
@@ -155,8 +155,38 @@ These came up while the primitives were built and checked. They change no limit.
    * - P4
      - The rule links gates to their nearest neighbours along rows and columns, so a channel wider than the pitch between two groups of columns (or rows) splits the array in two. Where each part holds fewer than three columns, the rule finds no array: a 4 x 4 array with a 1.5-pitch channel between its column pairs, no ring and no dummies passes.
      - medium
-     - None yet. Found by reasoning over the clustering and confirmed with a drawn case. Every ELKAR array has one pitch in each direction today.
-     - ``tests/test_rules.py`` (expected failure), listed as a miss in ``doc/primitives.rst``
+     - Each axis of a grid may hold one channel wider than its pitch. Units are linked across a step wider than both neighbouring steps if it is under twice the narrower of them and no tap lies on the line between the two units, so a guard ring between two arrays still keeps them apart. Nine or more equal gates left in no array are named in a note.
+     - ``tests/test_rules.py`` (the 4 x 4 case fails, a channel between columns or between rows with its ring and dummies passes, two ringed arrays 1.5 pitches apart stay two, two channels are named in a note)
+   * - P5
+     - A channel of two pitches or more is not crossed, so a 4 x 4 array with such a channel between its column pairs, no ring and no dummies reports no array and passes, with a note naming its 16 gates.
+     - low
+     - None. The bound keeps two arrays that share one ring from being read as one array with fewer perimeter positions. Every ELKAR array has one pitch in each direction today.
+     - ``tests/test_rules.py`` (expected failures at 2 and 2.05 pitches), listed as a miss in ``doc/primitives.rst``
+   * - P6
+     - A probe of the rule with 61 drawn cases found arrays it passed without a ring or dummies. Mirrored rows or columns (steps of 3 and 1.8 um), a pitch snapped to steps of 2.000 and 2.005 um and dummies tied only through met5 have been mended. Alternate rows offset by half a pitch (a brick pattern) still fill no grid and pass with a note.
+     - low
+     - Mirrored cells are read as a grid of repeating steps, one grid step per pitch is allowed, and the rule connects via4 and met5. None for the brick pattern, which no ELKAR array uses.
+     - ``tests/test_rules.py`` (mirrored rows and columns with and without a ring, a snapped pitch, a met5 tie, and the brick case as an expected failure)
+   * - P7
+     - The same probe: dummy rows and columns placed 2 um from a 3 x 3 array of 2.5 um pitch fill no grid, so the array passes with a note.
+     - medium
+     - None yet. Every ELKAR dummy ring keeps the pitch of its array.
+     - ``tests/test_rules.py`` (expected failure), listed in ``doc/primitives.rst``
+   * - P8
+     - The same probe, as a false alarm: perimeter dummies 0.8 um wide around 1 um actives form no array with them, and the actives fail as a 3 x 3 array whose perimeter is active. Dummies of fewer fingers than the units do the same.
+     - medium
+     - None yet. ELKAR dummies are the active segment itself.
+     - ``tests/test_rules.py`` (expected failure for the W case), listed in ``doc/primitives.rst``
+   * - P9
+     - The same probe, as a false alarm: a dummy unit made of two series gates on one diffusion leaves its middle node on no net but its own, so every such dummy reads as active. A dummy with an uncontacted diffusion end does the same.
+     - medium
+     - None yet. Accepting a node that no other device touches would change the plan's definition of a dummy, so it waits for a review of that change. ELKAR segments are single gates today.
+     - ``tests/test_rules.py`` (expected failure for the stack), listed in ``doc/primitives.rst``
+   * - P10
+     - The same probe, as a false alarm: a tap row across the array joined to the ring gives the ring two holes, and the rule finds no closed ring.
+     - medium
+     - None yet. No ELKAR array has a tap row inside its ring.
+     - ``tests/test_rules.py`` (expected failure), listed in ``doc/primitives.rst``
 
 Findings of the work on the top cell
 ------------------------------------

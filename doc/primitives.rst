@@ -107,16 +107,54 @@ The ELKAR ring rule
 
 Extraction cannot see a missing guard ring or a missing dummy, so ``make rules`` runs ``elkar/rules.py`` on every GDS under ``build/gds``. CI runs it after ``make build``.
 
-The rule flattens the top cell and extracts its MOS devices with KLayout. An array is a group of gates of one polarity, W and L whose centres lie on a regular grid of at least 3 x 3 positions, so vias and one-row cells such as the switch row never count. A dummy is a device whose gate, source and drain are all on the net of the ring's tap. For each array the rule requires a closed rectangular tap ring around its diffusion, p+ for NMOS and n+ in an n-well for PMOS, with tap contacts no more than 0.51 um apart (1.5 contact pitches) along every side, and a dummy on every perimeter position. It prints what it found for each array and a ``FAIL`` line naming the cell and what is missing. A missing, garbled or empty GDS, or one with more than one top cell, is an error.
+The rule flattens the top cell and extracts its MOS devices with KLayout. It groups the gates by polarity, W and L, and then gathers them into units in three passes, each on the gates that the passes before it left unplaced:
 
-On ``dac_array`` the rule finds one array of 5 x 11 ``nfet`` W 8 L 13 um gates on a 14.26 by 10.88 um pitch, 27 active and 28 dummies, in a p+ ring with 1,112 contacts and a largest gap of 0.35 um. The other cells hold no array.
+1. gates that share one merged diffusion, so that the fingers of a unit and the devices of a series stack count as one unit,
+2. single gates,
+3. fingers on separate diffusions, joined by the finest step of their row (or, failing that, of their column).
+
+An array is a set of equal units whose positions lie on a regular grid of at least 3 x 3, so vias and one-row cells such as the switch row never count. Along each axis every step must be a whole number of pitches, to within one 5 nm grid step per pitch so that a pitch off the grid still reads as one, except for at most one wider channel (a routing channel between two groups of columns or rows). An axis whose steps repeat a pattern of two to four steps at least twice over, as the rows of mirrored cells do, is read as a grid too, with every distinct place one position. Neighbouring units are linked across such a channel only if it is narrower than two of the neighbouring steps and no tap lies on the line between them, so a guard ring between two arrays keeps them apart. A dummy is a unit whose gates, sources and drains are all on the net of the ring's tap, through any of the wiring layers from licon up to met5.
+
+For each array the rule requires a closed rectangular tap ring around its diffusion, p+ for NMOS and n+ in an n-well for PMOS, with tap contacts no more than 0.51 um apart (1.5 contact pitches) along every side, and a dummy on every perimeter position. It prints what it found for each array and a ``FAIL`` line naming the cell and what is missing. Where nine or more equal gates are left in no array, it prints a note with their count and extent, so that a grid the rule cannot read never passes in silence. A missing, garbled or empty GDS, or one with more than one top cell, is an error.
+
+On ``dac_array`` and ``dac8`` the rule finds one array of 5 x 11 ``nfet`` W 8 L 13 um gates on a 14.26 by 10.88 um pitch, 27 active and 28 dummies, in a p+ ring with 1,112 contacts and a largest gap of 0.35 um (``make rules`` on commit d836cd2). The other cells hold no array. In ``dac8`` and ``dac_bias`` the rule notes the gates that lie in one row (the 36 switch fingers, the 9 cascodes and the 10 fingers of the PMOS mirror) and the 16 NMOS and 16 PMOS gates of the drivers, which fill no grid.
+
+The NPC rule
+------------
+
+The sign-off DRC passes a poly contact whose NPC enclosure is short of licon.15 (0.100 um), because the kit's KLayout mask-rule deck checks this enclosure only inside areaid:core (its licon.6), and Magic draws its own NPC from the contacts. ``make rules`` therefore runs ``elkar/npc_rule.py`` after the ring rule on every GDS under ``build/gds``. It flattens the top cell, takes every licon1 shape that overlaps poly as a poly contact, and requires merged NPC to enclose it by at least 0.100 um on every side, measured as a Euclidean distance. A contact partly or wholly outside NPC fails. For each file the check prints the number of poly contacts, the smallest enclosure and a ``FAIL`` line for each violation. A file that cannot be read is an error, and so is a set of files without a single poly contact, because that most likely means the layers were read wrong.
+
+On the built cells (``make rules`` on commit d836cd2) the smallest enclosure is 0.100 um everywhere, the generators' own minimum, over 2,422 poly contacts in ``dac8``. The ``npc_shrink`` fault draws it at 0.090 um, which ``drc`` and ``lvs`` pass and this rule fails.
 
 Known misses
 ~~~~~~~~~~~~
 
-An array whose unit holds two or more fingers does not form a regular grid of single gates, so the rule reports no array for it and passes. ``tests/test_rules.py`` keeps this case as an expected failure. Every ELKAR array unit is a single-gate segment today.
+Each case below is kept in ``tests/test_rules.py`` as an expected failure and has its row in the design review. Every ELKAR array has one pitch in each direction, single-gate units and dummies equal to its active units today, so none of them touches a drawn cell.
 
-An array split by a channel wider than its pitch, between two groups of columns or of rows, falls apart into two groups, and where each holds fewer than three columns or rows neither counts, so a 4 x 4 array with a 1.5-pitch channel between its column pairs, no ring and no dummies reports no array and passes. ``tests/test_rules.py`` keeps this case as an expected failure too. Every ELKAR array has one pitch in each direction today.
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Case
+     - Outcome
+   * - P5
+     - a channel of two pitches or more between two groups of columns, each of fewer than three columns
+     - no array, a note, pass
+   * - P6
+     - alternate rows offset by half a pitch (a brick pattern)
+     - no array, a note, pass
+   * - P7
+     - dummy rows and columns placed closer to the array than its own pitch
+     - no array, a note, pass
+   * - P8
+     - perimeter dummies of another W or L than the active units (a probe saw the same with dummies of fewer fingers, which is not kept as a test)
+     - the active units are read as an array of their own, whose perimeter fails
+   * - P9
+     - dummy units that are series stacks, whose middle node floats (a probe saw the same with a dummy whose diffusion end is left uncontacted, which is not kept as a test)
+     - the floating node is not on the ring net, so each such dummy reads as active
+   * - P10
+     - a tap row across the array joined to the ring, which gives the ring two holes
+     - no closed ring is found
 
 Planted faults
 --------------
@@ -136,6 +174,9 @@ Planted faults
    * - ``dummy_ring_deleted``
      - ``unit_array`` leaves out the dummy ring and the schematic drops the dummies, so LVS still matches
      - ``make rules``: perimeter positions hold active devices
+   * - ``npc_shrink``
+     - the MOS template draws the NPC over its poly contacts 10 nm short of licon.15, and ``dac_drv`` and ``dac8`` are rebuilt with it
+     - ``make rules``: the NPC rule, under 0.100 um
 
 Corner crossings
 ----------------

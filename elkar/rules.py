@@ -13,10 +13,10 @@ import klayout.db as kdb
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44),
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
     "nsdm": (93, 44), "psdm": (94, 20),
 }
-WIRING = ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
+WIRING = ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 GRID_UM = 0.005
@@ -25,6 +25,7 @@ MAX_CONTACT_GAP_UM = 1.5 * CONTACT_PITCH_UM
 MIN_GRID = 3
 MIN_NOTED_GATES = MIN_GRID * MIN_GRID
 CHANNEL_MAX_PITCHES = 2
+MAX_REPEAT = 4
 SIDES = ("bottom", "top", "left", "right")
 
 
@@ -64,6 +65,8 @@ class Array:
     gates_per_unit: int = 1
     channel_x_um: float = None
     channel_y_um: float = None
+    repeat_x_um: tuple = None
+    repeat_y_um: tuple = None
     actives: int = 0
     dummies: int = 0
     empty: int = 0
@@ -353,21 +356,41 @@ def clusters(sites, blocked):
     return list(groups.values())
 
 
-def axis_grid(values):
-    """Pitch, channel step and grid index of sorted distinct values, or None if they are not regular.
+@dataclass
+class Axis:
+    pitch: int
+    index: dict
+    channel: int = None
+    repeat: tuple = None
 
-    Every step must be a whole number of pitches, except at most one wider
-    channel, which counts as the whole pitches it holds.
+
+def axis_grid(values, snap):
+    """Grid of sorted distinct values along one axis, or None if they are not regular.
+
+    Every step must be a whole number of pitches, within one snap per pitch,
+    except at most one wider channel, which counts as the whole pitches it
+    holds. Failing that, the steps may repeat a pattern of up to MAX_REPEAT
+    steps at least twice over, as mirrored cells do, and every value is then
+    one position.
     """
     steps = [second - first for first, second in zip(values, values[1:])]
     pitch = min(steps)
-    channels = [step for step in steps if step % pitch]
-    if len(channels) > 1:
-        return None
-    indices = [0]
+    indices, channels = [0], []
     for step in steps:
-        indices.append(indices[-1] + step // pitch)
-    return pitch, (channels[0] if channels else None), dict(zip(values, indices))
+        count = round(step / pitch)
+        if abs(step - count * pitch) > snap * count:
+            channels.append(step)
+            count = step // pitch
+        indices.append(indices[-1] + count)
+    if len(channels) <= 1:
+        return Axis(pitch, dict(zip(values, indices)), channel=channels[0] if channels else None)
+
+    # Read repeating steps
+    for length in range(2, MAX_REPEAT + 1):
+        if len(steps) >= 2 * length and all(abs(step - steps[position + length]) <= snap
+                                            for position, step in enumerate(steps[:-length])):
+            return Axis(pitch, {value: position for position, value in enumerate(values)}, repeat=tuple(steps[:length]))
+    return None
 
 
 def grid_array(extraction, key, sites):
@@ -376,21 +399,23 @@ def grid_array(extraction, key, sites):
     ys = sorted({site.y for site in sites})
     if len(xs) < MIN_GRID or len(ys) < MIN_GRID:
         return None
-    grid_x, grid_y = axis_grid(xs), axis_grid(ys)
-    if grid_x is None or grid_y is None:
+    snap = round(2 * GRID_UM / extraction.dbu)
+    along_x, along_y = axis_grid(xs, snap), axis_grid(ys, snap)
+    if along_x is None or along_y is None:
         return None
     polarity, width_steps, length_steps = key
-    (pitch_x, channel_x, column), (pitch_y, channel_y, row) = grid_x, grid_y
     array = Array(
         polarity=polarity, width_um=round(width_steps * GRID_UM, 3), length_um=round(length_steps * GRID_UM, 3),
-        columns=max(column.values()) + 1, rows=max(row.values()) + 1,
-        pitch_x_um=extraction.um(pitch_x), pitch_y_um=extraction.um(pitch_y),
+        columns=max(along_x.index.values()) + 1, rows=max(along_y.index.values()) + 1,
+        pitch_x_um=extraction.um(along_x.pitch), pitch_y_um=extraction.um(along_y.pitch),
         origin=kdb.DPoint(extraction.um(xs[0]), extraction.um(ys[0])),
         gates_per_unit=len(sites[0].gates),
-        channel_x_um=extraction.um(channel_x) if channel_x else None,
-        channel_y_um=extraction.um(channel_y) if channel_y else None,
+        channel_x_um=extraction.um(along_x.channel) if along_x.channel else None,
+        channel_y_um=extraction.um(along_y.channel) if along_y.channel else None,
+        repeat_x_um=tuple(extraction.um(step) for step in along_x.repeat) if along_x.repeat else None,
+        repeat_y_um=tuple(extraction.um(step) for step in along_y.repeat) if along_y.repeat else None,
     )
-    return array, {(column[site.x], row[site.y]): site for site in sites}
+    return array, {(along_x.index[site.x], along_y.index[site.y]): site for site in sites}
 
 
 def unplaced_note(extraction, key, gates):
@@ -588,6 +613,8 @@ def box_text(box):
 def array_lines(cell, array):
     channels = "".join(f", a channel of {step:g} um between {across}" for across, step in
                        (("columns", array.channel_x_um), ("rows", array.channel_y_um)) if step)
+    channels += "".join(f", {across} at repeating steps of {', '.join(f'{step:g}' for step in steps)} um"
+                        for across, steps in (("columns", array.repeat_x_um), ("rows", array.repeat_y_um)) if steps)
     lines = [f"  {cell}: {array.label} um, first gate at ({array.origin.x:g}, {array.origin.y:g}) um",
              f"    grid {array.columns} x {array.rows}, pitch {array.pitch_x_um:g} x {array.pitch_y_um:g} um{channels}"]
     ring = array.ring

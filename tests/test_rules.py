@@ -13,6 +13,7 @@ from elkar import rules
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44),
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
     "nsdm": (93, 44), "psdm": (94, 20),
 }
 WIDTH_UM = 1.0
@@ -47,8 +48,8 @@ class Drawing:
         self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
 
-    def device(self, x, y, pmos=False):
-        half_width, half_length = WIDTH_UM / 2, LENGTH_UM / 2
+    def device(self, x, y, pmos=False, width_um=WIDTH_UM):
+        half_width, half_length = width_um / 2, LENGTH_UM / 2
         self.box("diff", x - half_length - 0.6, y - half_width, x + half_length + 0.6, y + half_width)
         self.box("poly", x - half_length, y - half_width - 0.15, x + half_length, y + half_width + 0.5)
         self.box("psdm" if pmos else "nsdm", x - half_length - 0.725, y - half_width - 0.125,
@@ -56,6 +57,16 @@ class Drawing:
         for side in (-1, 1):
             self.contact(x + side * (half_length + 0.3), y)
         self.contact(x, y + half_width + 0.335)
+
+    def stack(self, x, y):
+        """Two series gates on one diffusion, contacted only at its ends."""
+        self.box("diff", x - 0.85, y - WIDTH_UM / 2, x + 1.6, y + WIDTH_UM / 2)
+        self.box("nsdm", x - 0.975, y - WIDTH_UM / 2 - 0.125, x + 1.725, y + WIDTH_UM / 2 + 0.125)
+        for gate_x in (x, x + 0.75):
+            self.box("poly", gate_x - LENGTH_UM / 2, y - WIDTH_UM / 2 - 0.15, gate_x + LENGTH_UM / 2, y + WIDTH_UM / 2 + 0.5)
+            self.contact(gate_x, y + WIDTH_UM / 2 + 0.335)
+        self.contact(x - 0.55, y)
+        self.contact(x + 1.3, y)
 
     def tie(self, x, y):
         self.box("met1", x - 0.7, y - 0.15, x + 0.7, y + WIDTH_UM / 2 + 0.5)
@@ -96,6 +107,13 @@ class Drawing:
                 self.contact(left + centre, y)
         return outer
 
+    def via_stack(self, x, y):
+        """Vias and pads from met2 up to met5 at one point."""
+        for layer in ("met2", "met3", "met4"):
+            self.box(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        for layer in ("via2", "via3", "via4"):
+            self.box(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
     def write(self, path):
         self.layout.write(str(path))
         return path
@@ -108,12 +126,15 @@ def places(first, last):
 
 
 def draw_array(drawing, columns, rows, origin=(0.0, 0.0), dummies=True, missing=(), pmos=False, pitch_um=PITCH_UM,
-               column_x=None, row_y=None, fingers=(0.0,), ring_fingers=None, loose=(), **ring_options):
+               column_x=None, row_y=None, fingers=(0.0,), ring_fingers=None, loose=(), tie_layer="met2",
+               stacks=False, dummy_width_um=WIDTH_UM, **ring_options):
     """Array of units at pitch_um (or at the given column and row places) with its ring.
 
     Each unit holds one device per finger offset, and the perimeter units are
     tied to the ring when dummies is set, except the (column, row, finger)
-    places in loose. The ring is sized for ring_fingers if given.
+    places in loose. The ring is sized for ring_fingers if given. The tie
+    lines run on met2, or on met5 through via stacks. Units may be series
+    stacks instead of devices, and perimeter units may be drawn at another W.
     """
     x0, y0 = origin
     column_x = [x0 + place for place in column_x] if column_x else [x0 + column * pitch_um for column in range(columns)]
@@ -130,17 +151,26 @@ def draw_array(drawing, columns, rows, origin=(0.0, 0.0), dummies=True, missing=
         if dummies:
             for finger in fingers:
                 line_x = x + finger + 0.575
-                drawing.box("met2", line_x - 0.1, outer[1], line_x + 0.1, outer[3])
+                drawing.box(tie_layer, line_x - 0.1, outer[1], line_x + 0.1, outer[3])
                 for rail_y in (outer[1] + RING_WIDTH_UM / 2, outer[3] - RING_WIDTH_UM / 2):
                     drawing.box("via", line_x - 0.075, rail_y - 0.075, line_x + 0.075, rail_y + 0.075)
+                    if tie_layer == "met5":
+                        drawing.via_stack(line_x, rail_y)
         for row, y in enumerate(row_y):
             if (column, row) in missing:
                 continue
             for index, finger in enumerate(fingers):
-                drawing.device(x + finger, y, pmos=pmos)
                 perimeter = column in (0, len(column_x) - 1) or row in (0, len(row_y) - 1)
+                if stacks:
+                    drawing.stack(x + finger, y)
+                else:
+                    drawing.device(x + finger, y, pmos=pmos, width_um=dummy_width_um if perimeter else WIDTH_UM)
                 if dummies and perimeter and (column, row, index) not in loose:
                     drawing.tie(x + finger, y)
+                    if stacks:
+                        drawing.box("met1", x + finger - 0.7, y - 0.15, x + finger + 1.45, y + WIDTH_UM / 2 + 0.5)
+                    if tie_layer == "met5":
+                        drawing.via_stack(x + finger + 0.575, y)
 
 
 def draw_bare(drawing, column_x, row_y, fingers=(0.0,)):
@@ -355,6 +385,7 @@ def test_main_exit_codes(tmp_path):
 
 TWO_FINGERS_UM = (-0.45, 0.45)
 SPLIT_FINGERS_UM = (0.0, 2.0)
+SPLIT_PITCH_UM = 7.0
 
 
 def test_two_finger_units_without_a_ring_fail(tmp_path):
@@ -424,21 +455,21 @@ def test_three_finger_units_are_not_read_as_finger_arrays(tmp_path):
 
 
 def test_fingers_on_separate_diffusions_form_units(tmp_path):
-    print("checking a 4 x 4 array of units of two fingers 2 um apart on separate diffusions, unit pitch 5 um")
+    print("checking a 4 x 4 array of units of two fingers 2 um apart on separate diffusions, unit pitch 7 um")
     drawing = Drawing("split")
-    draw_bare(drawing, [column * 5.0 for column in range(4)], [row * PITCH_UM for row in range(4)],
+    draw_bare(drawing, [column * SPLIT_PITCH_UM for column in range(4)], [row * PITCH_UM for row in range(4)],
               fingers=SPLIT_FINGERS_UM)
     result = check(drawing.write(tmp_path / "split.gds"))
     array = one_array(result)
     assert (array.columns, array.rows, array.gates_per_unit) == (4, 4, 2)
-    assert array.pitch_x_um == pytest.approx(5.0)
+    assert array.pitch_x_um == pytest.approx(SPLIT_PITCH_UM)
     assert f"{array.label} has no closed guard ring" in result.failures
 
 
 def test_fingers_on_separate_diffusions_with_ring_and_dummies_pass(tmp_path):
     print("checking the same split-finger units with a ring and tied perimeter units")
     drawing = Drawing("split")
-    draw_array(drawing, 4, 4, pitch_um=5.0, fingers=SPLIT_FINGERS_UM)
+    draw_array(drawing, 4, 4, pitch_um=SPLIT_PITCH_UM, fingers=SPLIT_FINGERS_UM)
     result = check(drawing.write(tmp_path / "split.gds"))
     array = one_array(result)
     assert result.passed, result.failures
@@ -448,7 +479,7 @@ def test_fingers_on_separate_diffusions_with_ring_and_dummies_pass(tmp_path):
 def test_ring_around_first_fingers_only_fails(tmp_path):
     print("checking split-finger units whose ring leaves the second finger of the right-hand column outside")
     drawing = Drawing("split")
-    draw_array(drawing, 4, 4, pitch_um=5.0, fingers=SPLIT_FINGERS_UM, ring_fingers=(0.0,))
+    draw_array(drawing, 4, 4, pitch_um=SPLIT_PITCH_UM, fingers=SPLIT_FINGERS_UM, ring_fingers=(0.0,))
     result = check(drawing.write(tmp_path / "split.gds"))
     array = one_array(result)
     assert f"{array.label} has no closed guard ring" in result.failures
@@ -514,25 +545,159 @@ def test_two_bare_arrays_of_different_pitch_stay_apart(tmp_path):
     assert [(array.columns, array.rows, array.pitch_x_um) for array in result.arrays] == [(3, 3, 2.0), (3, 3, 3.0)]
 
 
-def test_empty_column_bridged_by_a_sparse_row_is_counted(tmp_path):
-    print("checking a bare grid with column 3 empty, joined across it by a row holding only columns 2 and 4")
+@pytest.mark.parametrize("gap_pitches, shift_um, columns, channel_um", [
+    (2, 0.0, 7, None), (2, 0.01, 7, None), (2.5, 0.0, 7, 5.0),
+], ids=["empty column", "empty column two grid steps off", "channel of 2.5 pitches"])
+def test_gap_bridged_by_a_sparse_row_is_counted(tmp_path, gap_pitches, shift_um, columns, channel_um):
+    print(f"checking a bare grid with a gap of {gap_pitches:g} pitches (moved {shift_um * 1000:g} nm) after column 2, "
+          "joined across it by a row holding only the two columns beside the gap")
     drawing = Drawing("sparse")
-    full = [column * PITCH_UM for column in (0, 1, 2, 4, 5, 6)]
-    draw_bare(drawing, full, [row * PITCH_UM for row in range(3)])
-    draw_bare(drawing, (2 * PITCH_UM, 4 * PITCH_UM), [3 * PITCH_UM])
+    left = [column * PITCH_UM for column in range(3)]
+    right = [(2 + gap_pitches + column) * PITCH_UM + shift_um for column in range(3)]
+    draw_bare(drawing, left + right, [row * PITCH_UM for row in range(3)])
+    draw_bare(drawing, (left[-1], right[0]), [3 * PITCH_UM])
     result = check(drawing.write(tmp_path / "sparse.gds"))
     array = one_array(result)
-    assert (array.columns, array.rows, array.positions, array.empty) == (7, 4, 28, 8)
+    assert (array.columns, array.rows, array.positions, array.empty) == (columns, 4, 4 * columns, 4 * columns - 20)
+    assert array.channel_x_um == (pytest.approx(channel_um) if channel_um else None)
 
 
-def test_two_channels_are_named_in_the_output(tmp_path):
-    print("checking a bare 5 x 4 array with two 1.5-pitch channels, which is on no regular grid")
+def test_two_uneven_channels_are_named_in_the_output(tmp_path):
+    print("checking a bare 5 x 4 array with channels of 1.5 and 1.25 pitches, which is on no regular grid")
     drawing = Drawing("channels")
-    draw_bare(drawing, (0.0, PITCH_UM, 2.5 * PITCH_UM, 3.5 * PITCH_UM, 5.0 * PITCH_UM), [row * PITCH_UM for row in range(4)])
+    draw_bare(drawing, (0.0, PITCH_UM, 2.5 * PITCH_UM, 3.75 * PITCH_UM, 4.75 * PITCH_UM), [row * PITCH_UM for row in range(4)])
     result = check(drawing.write(tmp_path / "channels.gds"))
     assert not result.arrays
-    assert result.notes == ["20 nfet W 1 L 0.5 gates between (0, 0) and (10, 6) um fill no regular grid of 3 x 3 or more, "
+    assert result.notes == ["20 nfet W 1 L 0.5 gates between (0, 0) and (9.5, 6) um fill no regular grid of 3 x 3 or more, "
                             "so no ring or dummy is checked for them"]
+
+
+# Mirrored cells and snapped pitches
+
+MIRRORED_ROWS_UM = (0.0, 3.0, 4.8, 7.8, 9.6, 12.6, 14.4, 17.4)
+MIRRORED_COLUMNS_UM = (0.0, 2.6, 4.6, 7.2, 9.2, 11.8, 13.8, 16.4)
+
+
+@pytest.mark.parametrize("count, jitter_um", [(6, 0.0), (8, 0.0), (6, 0.005)])
+def test_mirrored_rows_without_a_ring_fail(tmp_path, count, jitter_um):
+    print(f"checking a bare array of 5 columns and {count} mirrored rows at alternating steps of 3 and 1.8 um, "
+          f"the fourth row moved by {jitter_um * 1000:g} nm")
+    drawing = Drawing("mirrored")
+    rows = [y + (jitter_um if index == 3 else 0.0) for index, y in enumerate(MIRRORED_ROWS_UM[:count])]
+    draw_bare(drawing, [column * PITCH_UM for column in range(5)], rows)
+    result = check(drawing.write(tmp_path / "mirrored.gds"))
+    array = one_array(result)
+    assert (array.columns, array.rows, array.gates_per_unit) == (5, count, 1)
+    assert array.repeat_y_um == pytest.approx((3.0, 1.8))
+    assert result.failures == [f"{array.label} has no closed guard ring"]
+
+
+def test_mirrored_rows_with_a_ring_and_no_dummies_fail(tmp_path):
+    print("checking 5 columns and 6 mirrored rows in a ring, with no dummies")
+    drawing = Drawing("mirrored")
+    draw_array(drawing, 5, 6, row_y=MIRRORED_ROWS_UM[:6], dummies=False)
+    result = check(drawing.write(tmp_path / "mirrored.gds"))
+    array = one_array(result)
+    assert (array.actives, array.dummies) == (30, 0)
+    assert len(result.failures) == 2 * 5 + 2 * 4
+
+
+@pytest.mark.parametrize("axis", ["rows", "columns"])
+def test_mirrored_cells_with_ring_and_dummies_pass(tmp_path, axis):
+    print(f"checking an array of 8 mirrored {axis} with its ring and tied dummies")
+    drawing = Drawing("mirrored")
+    if axis == "rows":
+        draw_array(drawing, 5, 8, row_y=MIRRORED_ROWS_UM)
+    else:
+        draw_array(drawing, 8, 5, column_x=MIRRORED_COLUMNS_UM)
+    result = check(drawing.write(tmp_path / "mirrored.gds"))
+    array = one_array(result)
+    assert result.passed, result.failures
+    assert (array.positions, array.dummies, array.actives) == (40, 22, 18)
+    report = "\n".join(rules.report(result))
+    assert f"{axis} at repeating steps of {'3, 1.8' if axis == 'rows' else '2.6, 2'} um" in report
+
+
+def test_mirrored_columns_without_a_ring_fail(tmp_path):
+    print("checking a bare array of 6 mirrored columns at alternating steps of 2.6 and 2 um and 5 rows")
+    drawing = Drawing("mirrored")
+    draw_bare(drawing, MIRRORED_COLUMNS_UM[:6], [row * PITCH_UM for row in range(5)])
+    result = check(drawing.write(tmp_path / "mirrored.gds"))
+    array = one_array(result)
+    assert (array.columns, array.rows) == (6, 5)
+    assert not result.passed
+
+
+def test_fingers_at_a_repeating_pitch_read_as_single_gates(tmp_path):
+    print("checking two fingers 2 um apart at a unit pitch of 5 um, whose steps repeat 2, 3 um")
+    drawing = Drawing("split")
+    draw_array(drawing, 4, 4, pitch_um=5.0, fingers=SPLIT_FINGERS_UM)
+    result = check(drawing.write(tmp_path / "split.gds"))
+    array = one_array(result)
+    assert result.passed, result.failures
+    assert (array.columns, array.rows, array.gates_per_unit, array.dummies) == (8, 4, 1, 24)
+
+
+def test_three_step_repeat_is_read(tmp_path):
+    print("checking a bare array whose 9 columns repeat steps of 2, 2, 3 um, over 4 rows")
+    drawing = Drawing("triple")
+    draw_bare(drawing, (0.0, 2.0, 4.0, 7.0, 9.0, 11.0, 14.0, 16.0, 18.0), [row * PITCH_UM for row in range(4)])
+    result = check(drawing.write(tmp_path / "triple.gds"))
+    array = one_array(result)
+    assert (array.columns, array.rows, array.repeat_x_um) == (9, 4, (2.0, 2.0, 3.0))
+
+
+def test_repeat_needs_two_whole_patterns(tmp_path):
+    print("checking that steps of 2, 3, 2 um over four columns are read as a channel, not as a repeat")
+    drawing = Drawing("short")
+    draw_bare(drawing, CHANNEL_PLACES_UM, [row * PITCH_UM for row in range(4)])
+    result = check(drawing.write(tmp_path / "short.gds"))
+    array = one_array(result)
+    assert array.repeat_x_um is None and array.channel_x_um == pytest.approx(3.0)
+
+
+SNAPPED_UM = (0.0, 2.0, 4.005, 6.01, 8.01)
+
+
+def test_snapped_pitch_without_a_ring_fails(tmp_path):
+    print("checking a bare 5 x 5 array whose 2.0025 um pitch is snapped to steps of 2.000 and 2.005 um")
+    drawing = Drawing("snapped")
+    draw_bare(drawing, SNAPPED_UM, SNAPPED_UM)
+    result = check(drawing.write(tmp_path / "snapped.gds"))
+    array = one_array(result)
+    assert (array.columns, array.rows, array.channel_x_um, array.repeat_x_um) == (5, 5, None, None)
+    assert result.failures == [f"{array.label} has no closed guard ring"]
+
+
+def test_snapped_pitch_with_ring_and_dummies_passes(tmp_path):
+    print("checking the snapped 5 x 5 array with its ring and tied dummies")
+    drawing = Drawing("snapped")
+    draw_array(drawing, 5, 5, column_x=SNAPPED_UM, row_y=SNAPPED_UM)
+    result = check(drawing.write(tmp_path / "snapped.gds"))
+    array = one_array(result)
+    assert result.passed, result.failures
+    assert (array.columns, array.rows, array.dummies) == (5, 5, 16)
+
+
+def test_step_two_grid_steps_off_the_pitch_is_a_channel(tmp_path):
+    print("checking a bare 5 x 5 array whose third column step is 2.010 um against a 2.000 um pitch")
+    drawing = Drawing("offgrid")
+    draw_bare(drawing, (0.0, 2.0, 4.01, 6.01, 8.01), (0.0, 2.0, 4.0, 6.0, 8.0))
+    result = check(drawing.write(tmp_path / "offgrid.gds"))
+    array = one_array(result)
+    assert array.channel_x_um == pytest.approx(2.01)
+
+
+# Wiring layers
+
+def test_dummies_tied_on_met5_pass(tmp_path):
+    print("checking a 5 x 5 array whose dummies reach the ring only through met5")
+    drawing = Drawing("met5")
+    draw_array(drawing, 5, 5, tie_layer="met5")
+    result = check(drawing.write(tmp_path / "met5.gds"))
+    array = one_array(result)
+    assert result.passed, result.failures
+    assert array.dummies == 16
 
 
 def test_ring_between_two_close_arrays_keeps_them_apart(tmp_path):
@@ -583,3 +748,57 @@ def test_channel_of_two_pitches_or_more_without_a_ring_fails(tmp_path, channel_p
     draw_bare(drawing, places, [row * PITCH_UM for row in range(4)])
     result = check(drawing.write(tmp_path / "channel.gds"))
     assert not result.passed
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss P6: alternate rows offset by half a pitch fill no grid")
+def test_brick_rows_without_a_ring_fail(tmp_path):
+    print("checking a bare 4 x 4 array whose odd rows are offset by half a pitch")
+    drawing = Drawing("brick")
+    for row in range(4):
+        for column in range(4):
+            drawing.device(column * PITCH_UM + (PITCH_UM / 2 if row % 2 else 0.0), row * PITCH_UM)
+    result = check(drawing.write(tmp_path / "brick.gds"))
+    assert not result.passed
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss P7: dummies placed closer than the pitch of the units")
+def test_close_dummies_without_a_ring_fail(tmp_path):
+    print("checking a bare 3 x 3 array at 2.5 um with dummy rows and columns 2 um outside it")
+    drawing = Drawing("close")
+    places = (0.0, 2.0, 4.5, 7.0, 9.0)
+    draw_bare(drawing, places, places)
+    result = check(drawing.write(tmp_path / "close.gds"))
+    assert not result.passed
+
+
+# Listed false alarms
+
+@pytest.mark.xfail(strict=True, reason="listed false alarm P8: dummies of another W are not part of the array")
+def test_narrower_dummies_with_a_ring_pass(tmp_path):
+    print("checking a 5 x 5 array whose tied perimeter dummies are 0.8 um wide against 1 um actives")
+    drawing = Drawing("narrow")
+    draw_array(drawing, 5, 5, dummy_width_um=0.8)
+    result = check(drawing.write(tmp_path / "narrow.gds"))
+    assert result.passed, result.failures
+
+
+@pytest.mark.xfail(strict=True, reason="listed false alarm P9: the floating middle node of a dummy stack reads as active")
+def test_series_stack_dummies_with_a_ring_pass(tmp_path):
+    print("checking a 5 x 5 array of two-gate series stacks whose tied dummies leave their middle node floating")
+    drawing = Drawing("stacks")
+    draw_array(drawing, 5, 5, pitch_um=3.0, stacks=True, ring_fingers=(0.0, 0.75))
+    result = check(drawing.write(tmp_path / "stacks.gds"))
+    array = one_array(result)
+    assert array.gates_per_unit == 2
+    assert result.passed, result.failures
+
+
+@pytest.mark.xfail(strict=True, reason="listed false alarm P10: a tap row joined to the ring gives the ring two holes")
+def test_tap_row_joined_to_the_ring_passes(tmp_path):
+    print("checking a 5 x 4 array whose ring is joined by a tap row between rows 1 and 2")
+    drawing = Drawing("taprow")
+    draw_array(drawing, 5, 4, pitch_um=3.0)
+    drawing.box("tap", -1.5, 4.55, 13.5, 4.95)
+    drawing.box("psdm", -1.5, 4.425, 13.5, 5.075)
+    result = check(drawing.write(tmp_path / "taprow.gds"))
+    assert result.passed, result.failures
