@@ -17,7 +17,7 @@ DAC top cell
      - ground and substrate, the outer guard ring
    * - ``IREF``
      - input
-     - 2 uA reference current, sunk by the block; the node sits near 0.7 V
+     - 2 uA reference current, sunk by the block
    * - ``D0`` to ``D7``
      - input
      - element select, high steers element k + 1 to ``OUTP``
@@ -37,11 +37,11 @@ The cascode gates are fed in one line. ``dac_bias`` at the left end of the row m
 Switch drivers
 --------------
 
-A pair of NMOS switches sits on a common node near 0.47 V, so a switch conducts only while its gate is within about 0.6 V of VDD. With a plain inverter pair the two gates cross near mid-rail, where both switches are off, the common node falls and the cascode leaves saturation. ``dac_drv`` keeps one gate high at every instant: an input inverter makes ``DN`` and two output inverters, each with a 2 um by 0.35 um PMOS pull-up and a 0.42 um by 2 um NMOS pull-down, drive ``SWP`` from ``DN`` and ``SWN`` from ``D``. The rising gate goes up fast and the falling one lets go after it.
+A pair of NMOS switches sits on a common node near 0.47 V at tt (table below), so a switch conducts only while its gate is a threshold above that node. With a plain inverter pair the two gates cross near mid-rail, where both switches are off, the common node falls and the cascode leaves saturation. ``dac_drv`` keeps one gate high at every instant: an input inverter makes ``DN`` and two output inverters, each with a 2 um by 0.35 um PMOS pull-up and a 0.42 um by 2 um NMOS pull-down, drive ``SWP`` from ``DN`` and ``SWN`` from ``D``. The rising gate goes up fast and the falling one lets go after it.
 
-``benches/dip.sp`` drives one unit from ``dac_drv`` and one from a plain pair (both outputs held at 0.6 V) with a 100 ps input step and prints how far the common node falls after each edge. It was run with ``signoff sim benches/design.toml dip --schematic --corner tt,ss,ff`` before the layout, and on the extracted cells after it.
+``benches/dip.sp`` drives one unit from ``dac_drv`` and one from a plain pair (both outputs held at 0.6 V) with a 100 ps input step and prints the common node before the step, how far it falls after each edge and where the two gates cross. The schematic table is from ``signoff sim benches/design.toml dip --schematic --corner tt,ss,ff`` and the extracted one from ``signoff sim benches/design.toml dip --corner tt,ss,ff,ss_cold,ff_hot -j 2``, both in a clone of commit 49fa6d6.
 
-.. list-table:: Common-node dip in mV, schematic before the layout
+.. list-table:: Common-node dip in mV, schematic
    :header-rows: 1
 
    * - Edge and driver
@@ -65,12 +65,71 @@ A pair of NMOS switches sits on a common node near 0.47 V, so a switch conducts 
      - 23.5
      - 24.0
 
-On a rising ``D`` the plain pair's gates cross at 0.14 to 0.20 V and the driver's at 0.95 to 1.00 V. On a falling ``D`` both cross high, at 0.94 V and 1.07 V, and what is left of the dip is charge fed through the switch gates as they move, not a moment with both switches off. With the extracted cells the driver's dips are 1.8 to 9.7 mV on the rising edge and 33 to 40 mV on the falling edge at tt, ss, ff and both crossings, against 83 to 90 mV and 23 to 41 mV for the plain pair.
+In the schematic run the plain pair's gates cross at 0.14 to 0.20 V on a rising ``D`` and the driver's at 0.95 to 1.00 V. On a falling ``D`` both cross high, at 0.94 to 0.95 V and 1.07 V, and what is left of the dip is charge fed through the switch gates as they move, not a moment with both switches off.
+
+.. list-table:: Common-node level and dip on the extracted cells
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+     - ss, -40 C
+     - ff, 85 C
+   * - common node before the step (V)
+     - 0.471
+     - 0.476
+     - 0.458
+     - 0.409
+     - 0.522
+   * - D rising, plain pair (mV)
+     - 85.6
+     - 83.3
+     - 88.6
+     - 90.0
+     - 89.6
+   * - D rising, ``dac_drv`` (mV)
+     - 4.7
+     - 6.1
+     - 1.8
+     - 1.5
+     - 9.7
+   * - D falling, plain pair (mV)
+     - 29.0
+     - 29.3
+     - 27.9
+     - 23.1
+     - 41.4
+   * - D falling, ``dac_drv`` (mV)
+     - 36.2
+     - 36.5
+     - 35.3
+     - 40.0
+     - 32.9
+
+On the extracted cells the driver's falling-edge dip is larger than in the schematic and exceeds the plain pair's everywhere but at ff, 85 C. The rising edge, where the plain pair leaves both switches off, is where the driver gains most.
 
 Area
 ----
 
-The plan's estimate was written before the layout. The drawn figures are the extents of the built cells, and the totals are the areas that LVS reports (``signoff run signoff/dac.toml``).
+The estimate is that of the architecture description (ELKAR architecture, DAC block), written before the layout. The drawn figures are bounding boxes in the GDS files that ``make`` wrote in a clone of commit 49fa6d6, read with the command below. The array is the ``dac_array`` instance of ``dac8``, the band is the box around its ``dac_bias``, ``dac_cascsw``, ``dac_drv`` and ``dac_vcas`` instances, and the outer ring's share is what is left of the whole cell. The total is the area that LVS reported in ``signoff run signoff/dac.toml`` in the same ``make``, which equals the bounding box of ``dac8``.
+
+.. code-block:: text
+
+   build/venv/bin/python - build/gds/*.gds <<'EOF'
+   import sys
+   import klayout.db as db
+   for path in sys.argv[1:]:
+       layout = db.Layout()
+       layout.read(path)
+       top = layout.top_cell()
+       print(top.name, top.dbbox())
+       parts = {}
+       for inst in top.each_inst():
+           parts[inst.cell.name] = parts.get(inst.cell.name, db.DBox()) + inst.dbbox()
+       for name, box in sorted(parts.items()):
+           print("   ", name, box)
+   EOF
 
 .. list-table::
    :header-rows: 1
@@ -80,30 +139,56 @@ The plan's estimate was written before the layout. The drawn figures are the ext
      - Drawn (um2)
    * - array: 27 segments with a ring of 28 dummy segments, 5 x 11 positions, in its guard ring
      - 8,500
-     - 8,849 (72.64 x 121.82 um)
+     - 8,849 (72.64 x 121.815 um)
    * - cascode and switch row with the drivers under it, bias and diode beside it, one band under the array
      - 2,700
-     - 3,286 (72.64 x 45.24 um)
+     - 3,271 (72.695 x 45.00 um)
    * - outer guard ring and its spacings
      - 1,100
-     - 517
+     - 532
    * - total
      - about 12,300
-     - 12,652 (74.80 x 169.15 um), against the 15,000 um2 limit
+     - 12,652 (74.795 x 169.15 um), against the 15,000 um2 limit
 
-The band came out larger than estimated because each driver is a column of six devices as tall as its cascode cell. The bias and the diode leave room beside the drivers that a later layout can use, which is where the goal of 10,000 um2 would start.
+The band came out larger than estimated because each driver is a column of six devices as tall as its cascode cell. The bias and the diode leave room beside the drivers that a later layout can use, which is where the goal of 10,000 um2 (ELKAR architecture, Budgets) would start.
 
 Static bench
 ------------
 
-``benches/static.sp`` holds both outputs at 0.6 V, feeds 2 uA into ``IREF`` and runs one operating point for each thermometer code from 0 to 8. The deck writes the nine levels of ``OUTP`` and of ``OUTN``, and ``benches/static.py`` turns them into the figures of the specification: the mean unit current, each element's current and its deviation from the mean (scaled by sqrt(8/7)), and the endpoint INL over codes 0 to 8. The INL limit travels from the corner into the data file and is checked against the corner's value. Each operating point starts from a node set on ``IREF`` and ``VCAS`` with reltol at 1e-6, so that Newton converges without gmin stepping and the levels agree with a run that starts from zero to about 1e-15 A. A run takes 3.4 s on one core.
+``benches/static.sp`` holds both outputs at 0.6 V, feeds 2 uA into ``IREF`` and runs one operating point for each thermometer code from 0 to 8. The deck writes the nine levels of ``OUTP`` and of ``OUTN``, and ``benches/static.py`` turns them into the figures of the specification: the mean unit current, each element's current and its deviation from the mean (scaled by sqrt(8/7)), and the endpoint INL over codes 0 to 8. The INL limit travels from the corner into the data file and is checked against the corner's value. Each operating point starts from a node set on ``IREF`` and ``VCAS`` with reltol at 1e-6, to spare Newton the gmin stepping, and both configurations select ngspice's KLU solver. The table gives one run at tt on the extracted block without mismatch, from ``signoff sim benches/design.toml static --corner tt --samples 0`` in a clone of commit 49fa6d6 and the same with a copy of the configuration without the KLU option. Each run folder's deck was run again with ``ngspice -b run.sp`` and the start-up file that ``signoff`` writes, twice, on one core while other runs used up to three more, and once more without its ``.nodeset`` line.
 
-The complementary output is judged by ``complement_error_pct``, the largest departure of ``OUTP + OUTN`` from its mean over the nine codes as a share of the ``OUTP`` full scale, with the project row ``complement_error`` at 0.1 %. Every element's current leaves through one output or the other, so the sum moves only with the small difference between the two switch paths. It reads 2e-7 to 5e-7 % at the corners and at most 1.5e-5 % at the crossings. The row is there to catch a defect on the ``OUTN`` side, such as a switch that leaks or a broken strap, which the ``OUTP`` levels cannot show.
+.. list-table::
+   :header-rows: 1
+
+   * - Solver and start
+     - Time of one run
+     - Operating points with gmin stepping
+     - Largest change of a level
+   * - KLU, node set
+     - 2.5 s and 3.0 s
+     - none of 9
+     - (reference)
+   * - default sparse solver, node set
+     - 8.9 s and 11.0 s
+     - none of 9
+     - 3e-15 A
+   * - KLU, no node set
+     - 4.3 s
+     - 3 of 9
+     - 3e-15 A
+   * - default sparse solver, no node set
+     - 16.8 s
+     - 3 of 9
+     - 3e-15 A
+
+The node set does not remove the stepping everywhere. In the logs of the yield run below, 214 of the 500 samples at tt and 14 at ss step at least once and none at ff, and without mismatch four of the nine points step at ff, 85 C (crossing run below).
+
+The complementary output is judged by ``complement_error_pct``, the largest departure of ``OUTP + OUTN`` from its mean over the nine codes as a share of the ``OUTP`` full scale, with the project row ``complement_error`` at 0.1 %. Every element's current leaves through one output or the other, so the sum moves only with the small difference between the two switch paths. Its figures are in the sign-off and crossing tables below. The row is there to catch a defect on the ``OUTN`` side, such as a switch that leaks or a broken strap, which the ``OUTP`` levels cannot show.
 
 Sign-off rows
 -------------
 
-The rows below are from ``.ci/run`` on commit 2baf97b in a fresh clone with an empty ``HOME`` on 8 cores (40 Monte Carlo samples at each corner for the two matching rows, the rest without mismatch, all on the RC-extracted block). The static rows equal those of the earlier run on commit 7c7d7b5, because sample k keeps seed k.
+The rows below are from ``.ci/run`` on commit 2baf97b in a fresh clone with an empty ``HOME`` on 8 cores (40 Monte Carlo samples at each corner for the two matching rows, the rest without mismatch, all on the RC-extracted block). The static rows equal those of the earlier run on commit 7c7d7b5, because sample k keeps seed k, and ``make`` in a clone of commit 49fa6d6 gave every row again.
 
 .. list-table::
    :header-rows: 1
@@ -178,14 +263,12 @@ The rows below are from ``.ci/run`` on commit 2baf97b in a fresh clone with an e
 Compliance bench
 ----------------
 
-``benches/compliance.sp`` steers all eight elements to ``OUTP`` and sweeps it from 0.4 V to 0.8 V in 10 mV steps with ``OUTN`` at 0.6 V, then steers them to ``OUTN`` and sweeps that output the same way. ``benches/compliance.py`` reads both sweeps and gives each output's change, 100 x (max - min) / abs(I at 0.6 V), and ``unit_change_pct`` is the worse of the two. The two outputs agree to 1e-4 %, as the symmetric switch pairs should. A run takes 23 s on one core, most of it gmin stepping at up to a quarter of the 82 points (21 at tt, none at ff). The same deck runs in 4.5 s without the HSPICE-compatible mode that ``signoff`` sets in ngspice, and neither higher iteration limits nor a looser reltol removed the stepping.
-
-With the cascode-gate link cut (``cascode_gate_open_compliance``) the units carry 30 pA (ff) to 880 pA (ss) of full scale and the change reads 16 % (ss) to 64 % (ff), from a regular DC solution. The three runs' logs hold no singular matrix and no source stepping.
+``benches/compliance.sp`` steers all eight elements to ``OUTP`` and sweeps it from 0.4 V to 0.8 V in 10 mV steps with ``OUTN`` at 0.6 V, then steers them to ``OUTN`` and sweeps that output the same way. ``benches/compliance.py`` reads both sweeps and gives each output's change, 100 x (max - min) / abs(I at 0.6 V), and ``unit_change_pct`` is the worse of the two. In the sign-off run of ``make`` in a clone of commit 49fa6d6 the two outputs agree within 3e-5 %, as the symmetric switch pairs should, and the logs show gmin stepping at 21 of the 82 points at tt, 8 at ss and none at ff. The deck of that tt run, run again with ``ngspice -b run.sp`` on one core, took 15.9 s with the start-up file that ``signoff`` writes and 3.2 s without its HSPICE-compatible mode (``set ngbehavior=hsa``), with one point stepping and the same figure within 2e-6 %. The cut of the cascode-gate link is under Planted faults.
 
 Settling bench
 --------------
 
-``benches/settle.sp`` steps the code 0, 8, 0, 3, 5, one code every 100 ns with 100 ps input edges. Each output has 1 pF to ground at its pin and is held at 0.6 V through 5 kohm, and the deck writes the current into each hold source with the inputs. ``benches/settle.py`` finds the code changes from the inputs' mid-supply crossings and judges the steps 0 to 8, 8 to 0 and 3 to 5 on both outputs. The final value of a step is the mean over the last 10 ns before the next input edge (less 1 ns, because the edge feeds through before its mid crossing), and the settling time runs from the input crossing until the current last enters the band of 80 nA around that value. A run fails if a step is more than 10 % from its ideal size (two units per code, with ``OUTN`` moving against ``OUTP``), or if the current still moves by more than the band over the last 10 ns. ``settle_ns`` is the worst of the six. The deck limits the time step to 0.2 ns, which gives the figure within 0.05 ns of a 50 ps run in a third of the time, and a run takes 18 s at 1.08 V and 20 s at 1.2 V on one core.
+``benches/settle.sp`` steps the code 0, 8, 0, 3, 5, one code every 100 ns with 100 ps input edges. Each output has 1 pF to ground at its pin and is held at 0.6 V through 5 kohm, and the deck writes the current into each hold source with the inputs. ``benches/settle.py`` finds the code changes from the inputs' mid-supply crossings and judges the steps 0 to 8, 8 to 0 and 3 to 5 on both outputs. The final value of a step is the mean over the last 10 ns before the next input edge (less 1 ns, because the edge feeds through before its mid crossing), and the settling time runs from the input crossing until the current last enters the band of 80 nA around that value. A run fails if a step is more than 10 % from its ideal size (two units per code, with ``OUTN`` moving against ``OUTP``), or if the current still moves by more than the band over the last 10 ns. ``settle_ns`` is the worst of the six. The deck limits the time step to 0.2 ns. At tt and 1.08 V each of the six settling times lies within 0.04 ns of a run with a 0.05 ns step, which took 59 s against 14 s (``signoff sim`` of the ``settle`` bench and of a copy of its deck with the smaller step, ``--corner tt``, in a clone of commit 49fa6d6, timed from the run folders).
 
 The worst case is the output that takes the current on the 0 to 8 step at ss and 1.2 V, 37.8 ns. The waveforms of the corner run (``signoff sim benches/design.toml compliance settle supply glitch --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 -j 5`` in a clone of commit 1136a7a) show the following.
 
@@ -198,7 +281,7 @@ The worst case is the output that takes the current on the 0 to 8 step at ss and
 Switching charge
 ----------------
 
-``benches/glitch.sp`` pulses element 1 up and down at 8.192 MHz, half a clock each way, with the outputs held by ideal sources, and integrates the differential output current of the second pulse against an ideal step at each input crossing. It runs with the outputs at 0.6 V and 0.6 V, at 0.4 V and 0.8 V, and at 0.8 V and 0.4 V. The deck integrates with Gear's method, because the trapezoid rule rings on the current of an ideal source at a capacitive node. At tt with both outputs at 0.6 V the charges agree within 0.3 fC between step sizes of 0.02 to 0.1 ns and the two methods, and ``tests/test_glitch.py`` runs the deck on an ideal block with a 2 ns delay, which must give -8 fC, +8 fC and 0 fC.
+``benches/glitch.sp`` pulses element 1 up and down at 8.192 MHz, half a clock each way, with the outputs held by ideal sources, and integrates the differential output current of the second pulse against an ideal step at each input crossing. It runs with the outputs at 0.6 V and 0.6 V, at 0.4 V and 0.8 V, and at 0.8 V and 0.4 V. The deck integrates with Gear's method, because the trapezoid rule rings on the current of an ideal source at a capacitive node. ``tests/test_glitch.py`` runs the deck on an ideal block with a 2 ns delay, which must give -8 fC, +8 fC and 0 fC.
 
 A clock at one unit carries 488 fC of differential charge (4 uA for 122 ns). The table gives the charge error per up-down pulse from the same corner run.
 
@@ -248,21 +331,21 @@ A clock at one unit carries 488 fC of differential charge (4 uA for 122 ns). The
      - -56.9
      - +41.0
 
-With both outputs at 0.6 V the error is 0.2 to 0.5 % of a clock's charge. With the outputs held 0.4 V apart it is 1.2 to 6.0 % at 1.08 V and 4.5 to 11.6 % at 1.2 V, and it changes sign with the sense of the split. The common node of a switch sits 5 to 12 mV under a 0.4 V output, but under a 0.8 V output it stops where the switch's gate holds it, 0.48 V at 1.08 V and 0.58 V at 1.2 V, so it swings by 88 mV and 184 mV at tt as the element moves between the outputs. Its capacitance is charged from the output that takes the element each time. The static and compliance benches cannot see this, and the loop study must list it as a dynamic error that it does not model. A load that holds both outputs near the same voltage, as the modulator's integrator does, keeps it near the 0.6 V figures.
+With both outputs at 0.6 V the error is 0.2 to 0.5 % of a clock's charge. With the outputs held 0.4 V apart it is 1.2 to 5.9 % at 1.08 V and 4.5 to 11.6 % at 1.2 V, and it changes sign with the sense of the split. A rerun of the bench alone (``signoff sim benches/design.toml glitch --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 -j 3`` in a clone of commit 49fa6d6) repeats the table and gives the common-node levels. At tt the common node of a switch sits 5 to 12 mV under a 0.4 V output, but under a 0.8 V output it stops where the switch's gate holds it, 0.48 V at 1.08 V and 0.58 V at 1.2 V, so it swings by 87 mV and 184 mV as the element moves between the outputs. Its capacitance is charged from the output that takes the element each time. The static and compliance benches cannot see this, and the loop study must list it as a dynamic error that it does not model. A load that holds both outputs near the same voltage, as the modulator's integrator does, keeps it near the 0.6 V figures.
 
 Supply bench
 ------------
 
-``benches/supply.sp`` drives the eight inputs with the DWA model's selections of a fixed sequence of 18 counts, at full swing of the block's own supply and clocked at 8.192 MHz, with both outputs at 0.6 V and the block's ground returned through a 0 V source. The sequence (``benches/supply_inputs.inc``, written by ``elkar/dem/supply_stimulus.py`` and checked against it by ``tests/test_supply.py``) holds the counts 0 and 8 and 83 input toggles. ``benches/supply.py`` averages the current out of ``VSS`` over the 16 whole clock periods after two of start-up and refuses a window that is not a whole number of periods. A run takes 41 s on one core. Its trapezoid integration gives 22.825 uA at tt and 1.2 V against 22.827 uA with a 0.1 ns step.
+``benches/supply.sp`` drives the eight inputs with the DWA model's selections of a fixed sequence of 18 counts, at full swing of the block's own supply and clocked at 8.192 MHz, with both outputs at 0.6 V and the block's ground returned through a 0 V source. The sequence (``benches/supply_inputs.inc``, written by ``elkar/dem/supply_stimulus.py`` and checked against it by ``tests/test_supply.py``) holds the counts 0 and 8 and 83 input toggles. ``benches/supply.py`` averages the current out of ``VSS`` over the 16 whole clock periods after two of start-up and refuses a window that is not a whole number of periods. At tt and 1.2 V its trapezoid integration gives 22.825 uA against 22.827 uA with a 0.1 ns step. These figures and the next come from ``signoff sim`` of the ``supply`` bench with ``--corner tt --at vdd=1.2`` in a clone of commit 49fa6d6, in one call with two copies of the deck, one with the smaller step and one with every input held at ``VDD``.
 
-The current out of ``VSS`` is the sum of the eight units (16 uA), the reference (2 uA), the copy of the reference in ``dac_bias`` and the cascode-gate diode (2 uA each), 22 uA by hand before the drivers. A copy of the tt, 1.2 V deck with every input held at ``VDD``, run once and not kept, gave 21.76 uA, because the two bias branches carry 1.88 uA each at 1.2 V. The 1.07 uA above that in the clocked run is the drivers' switching charge, 2.1 pC over the 77 toggles of the 16 measured clocks, or 27 fC a toggle. At ff and 85 C the block draws 27.6 uA at 1.2 V, 4.8 uA more than at ff and -40 C. The cause was not separated here, and the design review (R15) finds most of a similar excess in the drivers' leakage. The figures at the five corners and crossings are in the next section.
+The current out of ``VSS`` is the sum of the eight units (16 uA), the reference (2 uA), the copy of the reference in ``dac_bias`` and the cascode-gate diode (2 uA each), 22 uA by hand before the drivers. The copy with every input held at ``VDD`` gives 21.76 uA, which puts the two bias branches at about 1.88 uA each at 1.2 V. The 1.07 uA above that in the clocked run is the drivers' switching charge, 2.1 pC over the 77 toggles of the 16 measured clocks, or 27 fC a toggle. At ff and 85 C the block draws 27.6 uA at 1.2 V, 4.8 uA more than at ff and -40 C. The cause was not separated here, and the design review (R15) finds most of a similar excess in the drivers' leakage. The figures at the five corners and crossings are in the next section.
 
 Yield
 -----
 
 ``make yield`` runs the static bench on 500 samples at every corner in one call (sample k has seed k, so the first 40 are the samples of CI) and then ``elkar/yield_table.py``, which reads the command's own table and pools the eight element sigmas as the square root of the mean of their squares.
 
-The table below is the output of ``make yield JOBS=6`` on commit 7c7d7b5, which took 15 minutes on 6 cores for 1,503 runs on the extracted block.
+The table below is the output of ``make yield JOBS=6`` on commit 7c7d7b5, which took 15 minutes on 6 cores for 1,503 runs on the extracted block. ``make yield JOBS=4`` in a clone of commit 49fa6d6 reproduced it exactly in 20 minutes on 4 cores, and the figures under the table are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -296,12 +379,12 @@ The table below is the output of ``make yield JOBS=6`` on commit 7c7d7b5, which 
      - 0.0139 (sample 74)
      - 1.99980
 
-No sample of the 1,500 exceeds the 0.02 LSB INL limit. The element sigmas lie between 0.0019 and 0.0030 across the corners and differ little from element to element. The pooled ff figure, 0.286 %, is 5 % above the 0.272 % of the sizing run's 400 units at ff, -40 C, about one standard error of the two estimates together. Without mismatch the element deviations reach -0.00071 to +0.00067 at ff, elements 1 and 2 high and 5 and 6 low, which gives 0.0010 to 0.0014 LSB of INL before any mismatch. The cause lies in the extracted wiring of the chains and rails and was not separated further.
+No sample of the 1,500 exceeds the 0.02 LSB INL limit. The element sigmas lie between 0.0019 and 0.0030 across the corners and differ little from element to element. The pooled ff figure, 0.286 %, is 5 % above the 0.272 % of the sizing run's 400 units at ff, -40 C (Unit current cell, Sizes), about one standard error of the two estimates together. The same call runs each corner once without mismatch, and there the element deviations reach -0.00071 to +0.00067 at ff, elements 1 and 2 high and 5 and 6 low, which gives 0.0010 to 0.0014 LSB of INL before any mismatch. The cause lies in the extracted wiring of the chains and rails and was not separated further.
 
 Corner crossings
 ----------------
 
-The static bench was run once outside CI at the crossings, with ``signoff sim benches/design.toml static --corner ss_cold,ff_hot --samples 40`` and again without mismatch, on the extracted block, both at 1.08 V.
+The static bench was run outside CI at the crossings on the extracted block at 1.08 V, with ``signoff sim benches/design.toml static --corner ss_cold,ff_hot --samples 40 -j 3`` and the same with ``--samples 0`` for the unit current, in a clone of commit 49fa6d6.
 
 .. list-table::
    :header-rows: 1
@@ -440,4 +523,4 @@ Planted faults
      - the link from the ``VCAS`` pad to the cascode gate is deleted in ``dac_cascsw``
      - ``lvs:dac_unit``
 
-``signoff run signoff/dac.toml --only faults -j 6 -v`` on commit 7c7d7b5 caught every fault then listed, and ``.ci/run`` on commit 2baf97b caught all nine faults of ``signoff/dac.toml``, the earlier ones with the same figures. Under ``wide_unit`` the INL yield fell to 0.10 to 0.25 across the corners (0.10 at ss), against 1.00 without it. Under the cut of ``vcas_link`` the unit current read 1.9 pA (ff) to 106 pA (ss), and the three runs' logs hold no singular matrix: tt and ff converged without stepping and ss through gmin stepping. Under the same cut the compliance figure read 16 % (ss) to 64 % (ff) from currents of 30 to 880 pA, with no singular matrix and no source stepping in the logs. ``lvs:dac8`` found the ``VCAS`` net split in two, the reference's cascode gate with the mirror output on one side and the eight cascode gates with the diode on the other, as the floorplan intends.
+``signoff run signoff/dac.toml --only faults -j 6 -v`` on commit 7c7d7b5 caught every fault then listed, and ``.ci/run`` on commit 2baf97b caught all nine faults of ``signoff/dac.toml``, the earlier ones with the same figures. ``make`` in a clone of commit 49fa6d6 caught the nine again with the figures below. Under ``wide_unit`` the INL yield fell to 0.10 to 0.25 across the corners (0.10 at ss), against 1.00 without it. Under the cut of ``vcas_link`` the unit current read 1.9 pA (ff) to 106 pA (ss), and the three runs' logs hold no singular matrix: tt and ff converged without stepping and ss through gmin stepping. Under the same cut the compliance figure read 16 % (ss) to 64 % (ff) from currents of 30 to 880 pA, with no singular matrix and no source stepping in the logs. ``lvs:dac8`` found the ``VCAS`` net split in two, the reference's cascode gate with the mirror output on one side and the eight cascode gates with the diode on the other, as the floorplan intends.

@@ -16,17 +16,17 @@ The reviews of the architecture found thirty faults in the plan and in the built
      - About 560 ngspice runs were never counted against the 60-minute CI budget on 2 cores.
      - high
      - ``.ci/run`` prints the time of every stage. The sizing script puts all mismatch pairs and all Monte Carlo units in one deck each.
-     - CI stage times in the closing note of every landing, and a run under ``taskset -c 0,1`` for the 2-core estimate. ``signoff run`` gets ``-j $(nproc)``. The static bench on the RC-extracted ``dac8`` was cut from 28 s to 3.5 s a run with the KLU solver and a node set (``doc/dac8.rst``).
+     - CI stage times in the closing note of every landing, and a run under ``taskset -c 0,1`` for the 2-core estimate. ``signoff run`` gets ``-j $(nproc)``. One static run at tt on the RC-extracted ``dac8`` takes 16.8 s with the default solver and no node set, and 2.5 to 3.0 s with KLU and the node set (DAC top cell, Static bench, timed in a clone of commit 49fa6d6).
    * - R2
-     - A 2 x L 13 um, W 6 um source measured 0.38 to 0.40 % at ff, -40 C, so a 40-sample estimate misses 0.4 % in a third of seed sets.
+     - A 2 x L 13 um, W 6 um source measured 0.38 to 0.40 % at ff, -40 C in the review's own runs (architecture review, first round, R2), so a 40-sample estimate misses 0.4 % in a third of seed sets.
      - high
      - Sized at ff, -40 C for at most 0.30 %, confirmed by Monte Carlo of at least 200 instances: W 8 um, 3 x L 13 um, 0.272 % over 400 units.
      - ``tests/test_sizing.py`` (a 0.31 % candidate is refused, fewer than 200 instances are refused), ``make sizing``.
    * - R3
      - A ring of whole dummy units does not fit the 15,000 um2 area.
      - high
-     - Each unit is three ``dac_seg`` segments at separate array positions, and the dummy ring is made of segments. ``dac_array`` draws 27 segments and 28 dummies in 5 x 11 positions, 8,849 um2 with its guard ring.
-     - ``signoff run signoff/dac.toml`` (row ``area``: ``dac8`` at 12,652 um2), the area table in ``doc/dac8.rst``
+     - Each unit is three ``dac_seg`` segments at separate array positions, and the dummy ring is made of segments. ``dac_array`` draws 27 segments and 28 dummies in 5 x 11 positions, 8,849 um2 with its guard ring (``make`` in a clone of commit 49fa6d6).
+     - ``signoff run signoff/dac.toml`` (row ``area``: ``dac8`` at 12,652 um2 in ``make`` in a clone of commit 49fa6d6), the area table in ``doc/dac8.rst``
    * - R4
      - With an ideal source across the 1 pF, the settling figure cannot see the load, and a stuck output reads 0 ns.
      - high
@@ -53,7 +53,7 @@ The reviews of the architecture found thirty faults in the plan and in the built
      - ``parasitics = "rc"`` for the library, whose every cell holds MOS devices.
      - ``signoff/dac.toml``
    * - R9
-     - Widening one of a unit's series devices raises its current by 2.4 % only, an INL of 0.012 LSB, which passes.
+     - Widening one of a unit's series devices raises its current by 2.4 % only, an INL of 0.012 LSB in the review's own runs (architecture review, first round, R9), which passes.
      - high
      - The ``wide_unit`` patch widens every source device of element 4 by 5 %.
      - ``wide_unit`` (``tests/faults/wide_unit.patch``), caught by ``spec:inl_yield``
@@ -108,7 +108,7 @@ The reviews of the architecture found thirty faults in the plan and in the built
      - The row ``elkar:drc:licon.15`` in ``signoff/pending`` says what was seen, with a reason that starts with ``tool:``. ``elkar/npc_rule.py`` checks licon.15 on every built GDS in ``make rules``.
      - ``tests/test_npc_rule.py`` (0.100 um passes, 0.095 um fails on each side, a contact without NPC or half outside it fails, a missing or garbled GDS is an error), fault ``npc_shrink`` (0.090 um on ``dac_drv`` and ``dac8``, which ``drc`` and ``lvs`` pass, caught by ``make rules``)
    * - R20
-     - The cascode bias leaves the source stack short of saturation at ss, -40 C, where the unit sigma reads 0.34 %.
+     - The cascode bias leaves the source stack short of saturation at ss, -40 C, where the unit sigma reads 0.348 % over 40 samples (DAC top cell, Corner crossings).
      - medium
      - Raise ``VCAS`` where the threshold is highest while the cascode stays saturated at a 0.4 V output.
      - open, with the cascode bias margin
@@ -201,14 +201,14 @@ Findings of the work on the top cell
      - Fix or reason for none
      - Covered by
    * - T1
-     - Nine operating points on the RC-extracted ``dac8`` took 28 s a sample, each one with gmin stepping, which would put the static rows and the ``wide_unit`` fault over the CI budget on 2 cores.
+     - Nine operating points on the RC-extracted ``dac8`` took 16.8 s a sample with the default solver, three of them with gmin stepping, which would put the static rows and the ``wide_unit`` fault over the CI budget on 2 cores.
      - high
-     - KLU for every simulation, and a node set on ``IREF`` and ``VCAS`` with reltol 1e-6 in the static deck: 3.5 s a sample, with the levels equal to 1e-15 A.
+     - KLU for every simulation, and a node set on ``IREF`` and ``VCAS`` with reltol 1e-6 in the static deck: 2.5 to 3.0 s a sample, with the levels within 3e-15 A (DAC top cell, Static bench, timed in a clone of commit 49fa6d6). The node set does not remove the stepping in every sample.
      - CI stage times; the comparison is recorded in ``doc/dac8.rst``
    * - T2
-     - On a falling ``D`` the driver's common node still dips 24 mV (schematic) to 40 mV (extracted), because the switch gates feed charge through as they move, although the gates cross above 1.07 V.
+     - On a falling ``D`` the driver's common node still dips 24 mV in the schematic and 33 to 40 mV on the extracted cells (DAC top cell, Switch drivers, on commit 49fa6d6), because the switch gates feed charge through as they move, although the gates cross above 1.07 V.
      - medium
-     - None needed. In ``dac8`` the dip is 25 to 28 mV at 1.08 V, and the settling rows hold with 12 ns of margin or more at every corner and crossing.
+     - None needed. In ``dac8`` the dip is 23 to 27 mV at 1.08 V (the corner run of the settling bench on commit 1136a7a), and the settling rows hold with 12 ns of margin or more at every corner and crossing.
      - ``benches/dip.sp``, ``benches/glitch.sp``, rows ``settling`` and ``settling_nominal``
    * - T3
      - The array's ports came down where the array's chains ended, not above the cells that take them.
@@ -234,12 +234,12 @@ Findings of the work on the dynamic benches
      - None. Found by reasoning over the bench. The waveforms at every corner and crossing move by at most 3.7 nA from 60 ns after an edge, which is the main pole's remainder, and the cascode-gate rail moves by less than 3 mV.
      - ``tests/test_settle.py`` (expected failure), listed as a miss in ``doc/dac8.rst``
    * - D2
-     - In the switching charge bench the trapezoid rule rings from sample to sample by about 0.5 uA on the current of the ideal output sources, which moved the charge figures and made a crossing measure find the first spike.
+     - In the switching charge bench the trapezoid rule rings from sample to sample on the current of the ideal output sources, which moved the charge figures and made a crossing measure find the first spike.
      - medium
-     - The bench integrates with Gear's method, and its charges are checked on an ideal block with a known delay. The supply bench keeps the trapezoid rule, whose average over whole clocks agrees with a 0.1 ns step to 0.002 uA.
+     - The bench integrates with Gear's method, and its charges are checked on an ideal block with a known delay. The supply bench keeps the trapezoid rule, whose average over whole clocks agrees with a 0.1 ns step to 0.002 uA (DAC top cell, Supply bench, in a clone of commit 49fa6d6).
      - ``tests/test_glitch.py``, ``doc/dac8.rst`` (switching charge, supply bench)
    * - D3
-     - With the outputs 0.4 V apart at 1.2 V, one element's charge error reaches -57 fC a pulse at ff, 85 C, 11.6 % of the charge of a clock, against the 3 to 4 % that the third review found at 1.08 V.
+     - With the outputs 0.4 V apart at 1.2 V, one element's charge error reaches -57 fC a pulse at ff, 85 C, 11.6 % of the charge of a clock, against 1.2 to 5.9 % at 1.08 V (DAC top cell, Switching charge).
      - low
-     - None in the block. The common node swings by 184 mV between the outputs at 1.2 V, against 88 mV at 1.08 V. A load that holds both outputs near one voltage keeps the error under 0.5 %, and the loop study must name it.
+     - None in the block. The common node swings by 184 mV between the outputs at 1.2 V, against 87 mV at 1.08 V, both at tt (the glitch run in a clone of commit 49fa6d6). A load that holds both outputs near one voltage keeps the error under 0.5 %, and the loop study must name it.
      - ``benches/glitch.sp`` at the corners and crossings, ``doc/dac8.rst``

@@ -39,7 +39,7 @@ The array cell
 
 ``dac_array`` holds the 27 source segments of the eight units and the reference (9 elements by 3 segments) in 3 columns by 9 rows, with 28 dummy segments around them, 5 x 11 positions in all, inside a p+ guard ring. Its ports are the top node of each element's chain (``TOP1`` to ``TOP8``, ``TOPREF``), the gate rail ``VBN`` and ``VSS``, all on met2 below the ring except ``VSS``, which is the ring's met1 rail.
 
-``python layout/dac_array.py`` prints the map, top row first, with each element's centroid offset and the endpoint INL of elements 1 to 8 under a linear current gradient of 1 % from the first to the last active position. The same script prints a plain row-by-row fill of the same grid for comparison. Both tables below are that script's output.
+``python layout/dac_array.py`` prints the map, top row first, with each element's centroid offset and the endpoint INL of elements 1 to 8 under a linear current gradient of 1 % from the first to the last active position. The same script prints a plain row-by-row fill of the same grid for comparison. Both tables below are that script's output in ``make`` in a clone of commit 49fa6d6.
 
 .. code-block:: text
 
@@ -82,8 +82,6 @@ The bias cells
 
 ``dac_bias`` holds the copy of the reference current and the PMOS mirror of the ``VCAS`` branch. The copy is a stack of three LVT NMOS of W 4 um and L 6.5 um on one diffusion, the W/L of the 8 um by 3 x 13 um source stack at a quarter of its gate area, inside a p+ ring. Its drain feeds a ``current_mirror`` of LVT PMOS, 1 um by 2 um fingers in the pattern ``ABBA`` (W 4 um a side), inside an n-well ring tied to ``VDD``. ``dac_vcas`` is the 2 um by 14.5 um diode that turns the mirrored 2 uA into ``VCAS``, in a p+ ring of its own so that ``dac8`` can place it at the far end of the cascode-gate rail.
 
-Before the layout, a schematic operating point compared this copy and mirror with the bench bias it replaces (three 8 um by 13 um devices and a 2 um by 2 um PMOS pair). ``VCAS`` came out 7 to 10 mV lower at tt, ss, ff and both crossings, the unit current at a 0.4 V output changed by less than 0.02 %, and the copy's drain rose from 0.19 V to 0.26 V at ss, -40 C, because the wider PMOS needs less gate drive.
-
 .. list-table::
    :header-rows: 1
 
@@ -91,16 +89,16 @@ Before the layout, a schematic operating point compared this copy and mirror wit
      - Extent (um)
      - Area from LVS (um2)
    * - ``dac_array``
-     - 72.39 x 121.11
+     - 72.64 x 121.815
      - 8,848.6
    * - ``dac_bias``
-     - 24.91 x 15.05
+     - 24.91 x 14.995
      - 373.53
    * - ``dac_vcas``
-     - 16.73 x 5.85
+     - 16.98 x 6.10
      - 103.58
 
-The extents are printed by the generators and the areas by ``signoff run signoff/dac.toml``.
+The extents are the bounding boxes of the built GDS files, read with the command given in the user guide to the DAC top cell (Area), and the areas are those that LVS reported in ``signoff run signoff/dac.toml``, both in ``make`` in a clone of commit 49fa6d6.
 
 The ELKAR ring rule
 -------------------
@@ -117,14 +115,14 @@ An array is a set of equal units whose positions lie on a regular grid of at lea
 
 For each array the rule requires a closed rectangular tap ring around its diffusion, p+ for NMOS and n+ in an n-well for PMOS, with tap contacts no more than 0.51 um apart (1.5 contact pitches) along every side, and a dummy on every perimeter position. It prints what it found for each array and a ``FAIL`` line naming the cell and what is missing. Where nine or more equal gates are left in no array, it prints a note with their count and extent, so that a grid the rule cannot read never passes in silence. A missing, garbled or empty GDS, or one with more than one top cell, is an error.
 
-On ``dac_array`` and ``dac8`` the rule finds one array of 5 x 11 ``nfet`` W 8 L 13 um gates on a 14.26 by 10.88 um pitch, 27 active and 28 dummies, in a p+ ring with 1,112 contacts and a largest gap of 0.35 um (``make rules`` on commit d836cd2). The other cells hold no array. In ``dac8`` and ``dac_bias`` the rule notes the gates that lie in one row (the 36 switch fingers, the 9 cascodes and the 10 fingers of the PMOS mirror) and the 16 NMOS and 16 PMOS gates of the drivers, which fill no grid.
+On ``dac_array`` and ``dac8`` the rule finds one array of 5 x 11 ``nfet`` W 8 L 13 um gates on a 14.26 by 10.88 um pitch, 27 active and 28 dummies, in a p+ ring with 1,112 contacts and a largest gap of 0.35 um (``make rules`` on commit f665041). The other cells hold no array. In ``dac8`` and ``dac_bias`` the rule notes the gates that lie in one row (the 36 switch fingers, the 9 cascodes and the 10 fingers of the PMOS mirror) and the 16 NMOS and 16 PMOS gates of the drivers, which fill no grid.
 
 The NPC rule
 ------------
 
 The sign-off DRC passes a poly contact whose NPC enclosure is short of licon.15 (0.100 um), because the kit's KLayout mask-rule deck checks this enclosure only inside areaid:core (its licon.6), and Magic draws its own NPC from the contacts. ``make rules`` therefore runs ``elkar/npc_rule.py`` after the ring rule on every GDS under ``build/gds``. It flattens the top cell, takes every licon1 shape that overlaps poly as a poly contact, and requires merged NPC to enclose it by at least 0.100 um on every side, measured as a Euclidean distance. A contact partly or wholly outside NPC fails. For each file the check prints the number of poly contacts, the smallest enclosure and a ``FAIL`` line for each violation. A file that cannot be read is an error, and so is a set of files without a single poly contact, because that most likely means the layers were read wrong.
 
-On the built cells (``make rules`` on commit d836cd2) the smallest enclosure is 0.100 um everywhere, the generators' own minimum, over 2,422 poly contacts in ``dac8``. The ``npc_shrink`` fault draws it at 0.090 um, which ``drc`` and ``lvs`` pass and this rule fails.
+On the built cells (``make rules`` on commit f665041) the smallest enclosure is 0.100 um everywhere, the generators' own minimum, over 2,422 poly contacts in ``dac8``. The ``npc_shrink`` fault draws it at 0.090 um, which ``drc`` and ``lvs`` pass and this rule fails.
 
 Known misses
 ~~~~~~~~~~~~
@@ -207,4 +205,4 @@ The unit bench was run once outside CI at the crossings that the corner ranges a
      - 0.778
      - 0.747
 
-Every row holds at both crossings, so no corner was added. The ss, -40 C sigma is the largest seen on this bench so far, 0.0036 against the 0.004 limit. It comes from 40 samples of two units, whose own estimate spreads by about 11 %, so the array's static bench at that crossing is worth running when ``dac8`` lands.
+Every row holds at both crossings, so no corner was added. The ss, -40 C sigma is the largest seen on this bench so far, 0.0036 against the 0.004 limit. It comes from 40 samples of two units, whose own estimate spreads by about 11 %. The static bench of ``dac8`` at the same crossing is in the user guide to the DAC top cell (Corner crossings).

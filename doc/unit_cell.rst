@@ -6,7 +6,7 @@ The unit cell ``dac_unit`` sinks 2 uA into one of its two outputs. The current i
 Sizes
 -----
 
-``make sizing`` runs ``elkar/sizing/`` and writes ``cells/sizing.toml``. The sizes below are from that run (Monte Carlo seed 2).
+``make sizing`` runs ``elkar/sizing/`` and writes ``cells/sizing.toml``. The sizes and figures below are from ``make sizing`` in a clone of commit 49fa6d6 (Monte Carlo seed 2), which wrote the committed file unchanged in 90 s on one core.
 
 .. list-table::
    :header-rows: 1
@@ -46,16 +46,16 @@ Layout
      - Extent (um)
      - Area from LVS (um2)
    * - ``dac_seg``
-     - 14.26 x 10.88
+     - 14.26 x 10.50
      - 149.73
    * - ``dac_cascsw``
-     - 3.22 x 22.44
+     - 3.22 x 22.06
      - 71.03
    * - ``dac_unit``
-     - 14.26 x 55.08
+     - 14.26 x 54.70
      - 780.02
 
-The extents are printed by the generators and the areas by ``signoff run signoff/dac.toml``.
+The extents are the bounding boxes of the built GDS files, read with the command given in the user guide to the DAC top cell (Area), and the areas are those that LVS reported in ``signoff run signoff/dac.toml``, both in ``make`` in a clone of commit 49fa6d6.
 
 Each segment carries a substrate tap strip below its device. The cascode and switch cell has a second tap strip between the cascode and the switches, because the 12 um cascode would otherwise put the switches beyond the 15 um latch-up distance of the first strip. The switches are one ``switch_pair`` row: a dummy finger, the ``OUTP`` switch, the shared source ``COM``, the ``OUTN`` switch and a dummy finger. The link from the ``VCAS`` pad to the cascode gate is one met1 wire (``vcas_link``), which the planted fault ``cascode_gate_open_lvs`` cuts.
 

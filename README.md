@@ -52,19 +52,21 @@ On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspi
 
 | Command | What it does |
 |---|---|
-| `make` | sets up the virtual environment under `build/venv`, builds every layout, netlist and view (`make build`), and runs sign-off (`make signoff`) |
+| `make` | sets up the virtual environment under `build/venv`, builds every layout, netlist and view (`make build`), and runs sign-off (`make signoff`); about 12 minutes on 4 cores |
 | `make test` | sets up what is missing and runs the unit tests |
-| `make rules` | checks every GDS under `build/gds` against the ELKAR ring rule |
+| `make rules` | checks every GDS under `build/gds` against the ELKAR ring rule and the NPC enclosure of its poly contacts (licon.15) |
 | `make rtl` | synthesises the DWA selector `rtl/dwa_selector.v` with Yosys, simulates it with Icarus Verilog on the paper's sequence and a 10,000-cycle random one, and compares every cycle with the Python model in `elkar/dem/`; `make test` runs it first |
-| `make yield` | runs the static bench of `dac8` on 500 samples at tt, ss and ff in one `signoff sim` call and pools the element sigmas (`elkar/yield_table.py`); about 15 minutes on 6 cores |
+| `make yield` | runs the static bench of `dac8` on 500 samples at tt, ss and ff in one `signoff sim` call and pools the element sigmas (`elkar/yield_table.py`); about 20 minutes with `JOBS=4` |
 | `make sizing` | runs the unit-cell sizing again and rewrites `cells/sizing.toml` |
 | `make stimulus` | rewrites `benches/supply_inputs.inc`, the DWA input sequence of the supply bench, from `elkar/dem/supply_stimulus.py` |
 | `make clean` | removes built layouts, extraction and sign-off output |
+
+The two times were taken in a clone of commit 49fa6d6 on a machine with 8 cores. `rm -rf build && time env HOME=$(mktemp -d) make`, held to 4 cores with `taskset -c 0-3`, took 12 minutes 9 s, and `make yield JOBS=4` took 20 minutes 21 s. `signoff run` uses every core that it is allowed unless `-j` says otherwise.
 
 `elkar` is imported from the tree (`PYTHONPATH` is set by the Makefile) and is never installed into the environment, so a patched copy of the project imports its own code.
 
 ## Sign-off
 
-`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
+`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and CI accepts it, but it is not a sign-off. The rows of `signoff/pending` today name parts that `signoff/dac.toml` does not check yet (the converter study, the views and the two oscillators) and one `tool:` row, so they cover no failing item. `make` ended in `SIGNOFF PASS dac` in a clone of commit 49fa6d6, and again in a clone of commit f665041 with the shared lock beside it. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
 
 `.ci/run` installs what it needs, runs `make test`, `make build`, `make rules` and sign-off, prints `signoff/pending` and the time of each stage.
