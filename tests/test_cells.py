@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from elkar import schematic
+from elkar.sizing.targets import COPY_SCALE, MIRROR_LENGTH_UM, MIRROR_WIDTH_UM
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -75,6 +76,23 @@ def test_reference_copy_keeps_the_source_ratio(sizing):
     copy_ratio = schematic.length_um(copies[0].params["w"]) / sum(schematic.length_um(item.params["l"]) for item in copies)
     assert all(item.params == copies[0].params for item in copies)
     assert copy_ratio == pytest.approx(stack_ratio, rel=1e-9)
+
+
+def test_bias_branch_of_the_sizing_matches_dac_bias(sizing):
+    print("checking the sizing's bias branch against the copy and mirror of dac_bias")
+    _, instances = schematic.read(ROOT / "cells" / "dac_bias.spice")["dac_bias"]
+    copies = [instance for instance in instances if instance.model == MODEL and instance.nets[1] == "VBN"]
+    mirror = [instance for instance in instances if instance.nets[1] == "PB"]
+    source = sizing["source"]
+    assert len(copies) == source["segments"]
+    for item in copies:
+        assert schematic.length_um(item.params["w"]) == pytest.approx(source["width_um"] * COPY_SCALE)
+        assert schematic.length_um(item.params["l"]) == pytest.approx(source["length_um"] * COPY_SCALE)
+    assert sorted(item.nets[0] for item in mirror) == ["PB", "VCAS"]
+    for item in mirror:
+        assert item.model == "sky130_fd_pr__pfet_01v8_lvt"
+        assert schematic.length_um(item.params["w"]) == pytest.approx(MIRROR_WIDTH_UM)
+        assert schematic.length_um(item.params["l"]) == pytest.approx(MIRROR_LENGTH_UM)
 
 
 def test_length_reader_takes_units():

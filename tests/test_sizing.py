@@ -13,10 +13,11 @@ from elkar.sizing import KitError, OutputError, SelectionError, SizingError
 from elkar.sizing.flow import confirmed, main, unit_failures, write_sizing
 from elkar.sizing.kit import find_kit, model_card_avt
 from elkar.sizing.mismatch import PAIR_SIZES_UM, measure_avt
-from elkar.sizing.netlist import Design, Device, Source
+from elkar.sizing.netlist import Design, Device, Source, bias_branch
 from elkar.sizing.selection import Figures, choose
 from elkar.sizing.spice import read_raw
-from elkar.sizing.unit import Confirmation, UnitCheck, choose_bias, choose_cascode, choose_switch, confirm
+from elkar.sizing.unit import (Confirmation, UnitCheck, characterize_branch, choose_bias, choose_cascode,
+                               choose_switch, confirm)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -117,22 +118,76 @@ def test_cascode_takes_least_worst_corner_vdsat():
         assert choose_cascode(dict(order), tolerance_v=0.005) == Device(8.0, 0.35)
 
 
-def test_bias_takes_best_worst_corner_headroom():
+def test_switch_drop_is_judged_at_the_specification_corners_only():
+    drops = {
+        # over the limit only at the crossings, where the headroom rule judges it
+        Device(3.0, 0.35): {"tt": 0.0115, "ss": 0.0138, "ff": 0.0100, "ss_cold": 0.0222, "ff_hot": 0.0084},
+        # just past the limit at ss
+        Device(2.0, 0.35): {"tt": 0.0140, "ss": 0.0151, "ff": 0.0120, "ss_cold": 0.0140, "ff_hot": 0.0120},
+        Device(6.0, 0.35): {"tt": 0.0054, "ss": 0.0065, "ff": 0.0047, "ss_cold": 0.0106, "ff_hot": 0.0040},
+    }
+    for order in (list(drops.items()), list(reversed(drops.items()))):
+        assert choose_switch(dict(order), limit_v=0.015) == Device(3.0, 0.35)
+        assert choose_switch(dict(order), limit_v=0.015, corners=("tt", "ss", "ff", "ss_cold")) == Device(6.0, 0.35)
+
+
+def bias_curves():
     axis = np.array([0.70, 0.90])
-    curves = {
+    return {
         "tt": (axis, np.array([0.050, -0.050])),
         "ss": (axis, np.array([0.060, -0.060])),
         "ff": (axis, np.array([0.040, -0.040])),
+        "ss_cold": (axis, np.array([0.030, 0.010])),
+        "ff_hot": (axis, np.array([0.070, -0.070])),
     }
+
+
+def test_bias_takes_best_worst_corner_headroom():
     vcas = {
-        Device(1.0, 8.0): {"tt": 0.80, "ss": 0.81, "ff": 0.79},
-        Device(2.0, 14.5): {"tt": 0.78, "ss": 0.79, "ff": 0.77},
-        Device(0.5, 4.0): {"tt": 0.84, "ss": 0.90, "ff": 0.79},
+        Device(1.0, 8.0): {"tt": 0.80, "ss": 0.81, "ff": 0.79, "ss_cold": 0.80, "ff_hot": 0.79},
+        Device(2.0, 14.5): {"tt": 0.78, "ss": 0.79, "ff": 0.77, "ss_cold": 0.79, "ff_hot": 0.77},
+        Device(0.5, 4.0): {"tt": 0.84, "ss": 0.90, "ff": 0.79, "ss_cold": 0.85, "ff_hot": 0.80},
     }
     for order in (list(vcas.items()), list(reversed(vcas.items()))):
-        device, headroom = choose_bias(curves, dict(order))
+        device, headroom = choose_bias(bias_curves(), dict(order))
         assert device == Device(2.0, 14.5)
         assert headroom == pytest.approx(0.006)
+
+
+def test_bias_counts_the_crossings():
+    # best at the specification's three corners, worst at ff, 85 C
+    vcas = {
+        Device(2.0, 14.5): {"tt": 0.78, "ss": 0.79, "ff": 0.77, "ss_cold": 0.79, "ff_hot": 0.88},
+        Device(1.0, 7.5): {"tt": 0.79, "ss": 0.80, "ff": 0.78, "ss_cold": 0.80, "ff_hot": 0.79},
+    }
+    for order in (list(vcas.items()), list(reversed(vcas.items()))):
+        device, headroom = choose_bias(bias_curves(), dict(order))
+        assert device == Device(1.0, 7.5)
+        assert headroom == pytest.approx(0.0)
+
+
+def test_bias_branch_draws_the_copy_at_half_width_and_length():
+    lines = bias_branch("b", "vbn", "vcas", Source(8.0, 13.0, 3), Device(1.0, 7.5))
+    nfets = [line for line in lines if "nfet" in line]
+    pfets = [line for line in lines if "pfet" in line]
+    assert [line.split()[1:4] for line in nfets[:3]] == [["b_copy_n1", "vbn", "0"], ["b_copy_n2", "vbn", "b_copy_n1"],
+                                                       ["b_pb", "vbn", "b_copy_n2"]]
+    assert all("w=4 l=6.5" in line for line in nfets[:3])
+    assert nfets[3].split()[1:4] == ["vcas", "vcas", "0"] and "w=1 l=7.5" in nfets[3]
+    assert [line.split()[1:5] for line in pfets] == [["b_pb", "b_pb", "vdd", "vdd"], ["vcas", "b_pb", "vdd", "vdd"]]
+    assert all("w=4 l=2" in line for line in pfets)
+
+
+def test_bias_branch_matches_the_drawn_block():
+    # VCAS of the old diode, W 2 um, L 14.5 um, in the branch as drawn, against
+    # the bias_sat bench on the dac8 schematic of commit 33e3c92 (signoff sim
+    # benches/design.toml bias_sat --schematic): 0.76309 V at tt and 0.77771 V at ss, -40 C.
+    design = Design(Source(8.0, 13.0, 3), Device(12.0, 0.35), Device(3.0, 0.35))
+    vcas = characterize_branch(find_kit(), design, empty_folder("branch"), devices=(Device(2.0, 14.5),))
+    report("VCAS in the branch as drawn: " + ", ".join(f"{name} {value:.5f} V"
+                                                     for name, value in vcas[Device(2.0, 14.5)].items()))
+    assert vcas[Device(2.0, 14.5)]["tt"] == pytest.approx(0.76309, abs=0.002)
+    assert vcas[Device(2.0, 14.5)]["ss_cold"] == pytest.approx(0.77771, abs=0.002)
 
 
 # Unit checks and confirmation

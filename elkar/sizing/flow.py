@@ -14,9 +14,9 @@ from .mismatch import PAIR_SIZES_UM, measure_avt
 from .netlist import Design, Source
 from .selection import Figures, choose, order_key, predicted_sigma_pct, rank
 from .targets import (
-    COMPLIANCE_LIMIT_PCT, CONFIRM_INSTANCES, LENGTH_RANGE_UM, MAX_CONFIRMATIONS, MIN_HEADROOM_V, MIN_WIDTH_UM,
-    MISMATCH_CORNER, OUTPUT_LOW_V, OUTPUT_MID_V, SIGMA_TARGET_PCT, SUPPLY_V, SWITCH_DROP_LIMIT_V,
-    UNIT_CURRENT_RANGE_UA, corner, corner_names, on_grid,
+    COMPLIANCE_LIMIT_PCT, CONFIRM_INSTANCES, DROP_CORNERS, LENGTH_RANGE_UM, MAX_CONFIRMATIONS, MIN_HEADROOM_V,
+    MIN_WIDTH_UM, MISMATCH_CORNER, OUTPUT_LOW_V, OUTPUT_MID_V, SIGMA_TARGET_PCT, SUPPLY_V, SWITCH_DROP_LIMIT_V,
+    UNIT_CURRENT_A, UNIT_CURRENT_RANGE_UA, corner, corner_names, on_grid,
 )
 
 WIDTHS_UM = (2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0)
@@ -111,8 +111,8 @@ def choose_devices(kit, work):
     switch = benches.choose_switch(options.switch_drop_v)
     cascode = benches.choose_cascode(options.cascode_vdsat_v)
     names = corner_names()
-    say(f"  switch on drop at a {OUTPUT_LOW_V:g} V output (mV), limit {SWITCH_DROP_LIMIT_V * 1e3:g} mV, "
-        f"least area:")
+    say(f"  switch on drop at a {OUTPUT_LOW_V:g} V output (mV), limit {SWITCH_DROP_LIMIT_V * 1e3:g} mV at "
+        f"{', '.join(DROP_CORNERS)}, least area:")
     for device, drops in options.switch_drop_v.items():
         mark = "  <- chosen" if device == switch else ""
         say(f"    {device.label:22s} " + " ".join(f"{name} {mv(drops[name])}" for name in names) + mark)
@@ -125,7 +125,7 @@ def choose_devices(kit, work):
 
 
 def evaluate_headroom(kit, work, batch, switch, cascode, options, start):
-    """Best bias diode and least headroom of each source in one batch, one sweep per corner."""
+    """Screened bias diode, least headroom and headroom curves of each source in a batch, one sweep per corner."""
     designs = [Design(entry.source, cascode, switch) for entry in batch]
     curves = {name: benches.sweep_headroom(kit, name, designs, work / "headroom", f"headroom_{start}_{name}")
               for name in corner_names()}
@@ -133,7 +133,8 @@ def evaluate_headroom(kit, work, batch, switch, cascode, options, start):
     for position, entry in enumerate(batch):
         bias, headroom = benches.choose_bias({name: curves[name][position] for name in corner_names()},
                                              options.bias_vcas_v)
-        evaluated.append((Figures(entry.source, entry.sigma_pct, headroom), bias))
+        source_curves = {name: curves[name][position] for name in corner_names()}
+        evaluated.append((Figures(entry.source, entry.sigma_pct, headroom), bias, source_curves))
     return evaluated
 
 
@@ -180,6 +181,7 @@ def print_check(check):
 def pick(kit, work, figures, ranked, gmid, switch, cascode, options):
     """Walk the candidates in selection order until one passes its corner checks and its Monte Carlo run."""
     biases = {}
+    curves = {}
     excluded = []
     evaluated = 0
     confirmations = 0
@@ -194,17 +196,26 @@ def pick(kit, work, figures, ranked, gmid, switch, cascode, options):
             batch = ranked[evaluated:evaluated + HEADROOM_BATCH]
             say(f"sizing: headroom against VCAS for candidates {evaluated + 1} to {evaluated + len(batch)} "
                 f"of {len(ranked)}, outputs at {OUTPUT_LOW_V:g} V, best cascode bias diode for each")
-            for entry, bias in evaluate_headroom(kit, work, batch, switch, cascode, options, evaluated):
+            for entry, bias, source_curves in evaluate_headroom(kit, work, batch, switch, cascode, options,
+                                                                 evaluated):
                 figures[entry.source] = entry
                 biases[entry.source] = bias
+                curves[entry.source] = source_curves
             evaluated += len(batch)
             continue
 
-        design = Design(chosen.source, cascode, switch, biases[chosen.source])
+        screened = biases[chosen.source]
         print_candidates(figures.values(), gmid, chosen)
         say(f"sizing: candidate {chosen.source.label}, gate area {chosen.source.area_um2:g} um2, "
             f"predicted sigma {chosen.sigma_pct:.3f} %, least headroom {chosen.headroom_v * 1e3:.1f} mV "
-            f"with cascode bias {design.bias.label}")
+            f"with cascode bias {screened.label} fed an ideal {UNIT_CURRENT_A * 1e6:g} uA")
+
+        # choose the diode again in the bias branch as drawn, whose copy and mirror do not give exactly 2 uA
+        drawn = benches.characterize_branch(kit, Design(chosen.source, cascode, switch), work / "branch")
+        bias, headroom = benches.choose_bias(curves[chosen.source], drawn)
+        design = Design(chosen.source, cascode, switch, bias)
+        say(f"  in the branch as drawn: cascode bias {bias.label}, least headroom {headroom * 1e3:.1f} mV, VCAS "
+            + ", ".join(f"{drawn[bias][name]:.3f} V at {corner_label(name)}" for name in corner_names()))
 
         # check the unit at every corner with its own bias
         checks = [benches.check_unit(kit, name, design, work / "unit") for name in corner_names()]

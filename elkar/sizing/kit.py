@@ -8,6 +8,7 @@ from pathlib import Path
 from .errors import KitError
 
 DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
+PDEVICE = "sky130_fd_pr__pfet_01v8_lvt"
 DEFAULT_KIT = "sky130A"
 LIBRARY_PATH = Path("libs.tech") / "combined" / "sky130.lib.spice"
 SECTIONS = ("tt", "ss", "ff", "tt_mm", "ss_mm", "ff_mm")

@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 from typing import Optional
 
-from .spice import kit_nfet
-from .targets import UNIT_CURRENT_A
+from .spice import kit_nfet, kit_pfet
+from .targets import COPY_SCALE, MIRROR_LENGTH_UM, MIRROR_WIDTH_UM, UNIT_CURRENT_A
 
 
 @dataclass(frozen=True)
@@ -81,7 +81,20 @@ def reference(prefix, vbn, vcas, design):
 
 
 def cascode_bias(prefix, vcas, device):
+    """The diode fed by an ideal unit current: a screen of the diode options, used before a source is chosen."""
     return [
         kit_nfet(f"X{prefix}", vcas, vcas, "0", device.width_um, device.length_um),
         f"I{prefix} vdd {vcas} {UNIT_CURRENT_A:g}",
     ]
+
+
+def bias_branch(prefix, vbn, vcas, source, device):
+    """The cascode bias as dac_bias and dac_vcas draw it: a copy of the source stack, a PMOS mirror, the diode."""
+    copy = Source(source.width_um * COPY_SCALE, source.length_um * COPY_SCALE, source.segments)
+    lines = stack(f"{prefix}_copy", f"{prefix}_pb", vbn, copy)
+    lines += [
+        kit_pfet(f"X{prefix}_pin", f"{prefix}_pb", f"{prefix}_pb", "vdd", MIRROR_WIDTH_UM, MIRROR_LENGTH_UM),
+        kit_pfet(f"X{prefix}_pout", vcas, f"{prefix}_pb", "vdd", MIRROR_WIDTH_UM, MIRROR_LENGTH_UM),
+        kit_nfet(f"X{prefix}", vcas, vcas, "0", device.width_um, device.length_um),
+    ]
+    return lines

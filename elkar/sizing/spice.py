@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import OutputError, SimulationError
-from .kit import DEVICE
+from .kit import DEVICE, PDEVICE
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 NAMES_PER_LINE = 8
@@ -21,6 +21,10 @@ def device_vector(instance, parameter):
 
 def kit_nfet(instance, drain, gate, source, width_um, length_um, bulk="0"):
     return f"{instance} {drain} {gate} {source} {bulk} {DEVICE} w={width_um:g} l={length_um:g} nf=1"
+
+
+def kit_pfet(instance, drain, gate, source, width_um, length_um, bulk="vdd"):
+    return f"{instance} {drain} {gate} {source} {bulk} {PDEVICE} w={width_um:g} l={length_um:g} nf=1"
 
 
 class Deck:

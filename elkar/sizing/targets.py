@@ -8,8 +8,22 @@ CORNERS = (
     ("tt", "tt", "tt_mm", 27.0),
     ("ss", "ss", "ss_mm", 85.0),
     ("ff", "ff", "ff_mm", -40.0),
+    # the crossings, where the threshold is highest and lowest
+    ("ss_cold", "ss", "ss_mm", -40.0),
+    ("ff_hot", "ff", "ff_mm", 85.0),
 )
 MISMATCH_CORNER = "ff"
+# The switch's on drop is held to its limit at the specification's corners.
+# At the crossings the headroom of the top segment and the cascode, which
+# the drop comes out of, is what is judged.
+DROP_CORNERS = ("tt", "ss", "ff")
+
+# The cascode bias branch as dac_bias draws it: a copy of the source stack
+# with each segment at half its W and half its L (the stack's W/L at a quarter
+# of its gate area), and a PMOS mirror of W 4 um, L 2 um a side into the diode.
+COPY_SCALE = 0.5
+MIRROR_WIDTH_UM = 4.0
+MIRROR_LENGTH_UM = 2.0
 
 OUTPUT_LOW_V = 0.4
 OUTPUT_MID_V = 0.6
@@ -24,7 +38,7 @@ MAX_CONFIRMATIONS = 6
 # cascode and of its bias diode moves the source's Vds one for one.
 MIN_HEADROOM_V = 0.010
 
-SWITCH_DROP_LIMIT_V = 0.015
+SWITCH_DROP_LIMIT_V = 0.015  # at DROP_CORNERS
 COMPLIANCE_LIMIT_PCT = 0.5
 UNIT_CURRENT_RANGE_UA = (1.9, 2.1)
 

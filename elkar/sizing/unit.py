@@ -7,10 +7,10 @@ import numpy as np
 from scipy.stats import chi2
 
 from .errors import SelectionError
-from .netlist import Device, cascode_bias, reference, segment_name, top_segment, unit
+from .netlist import Device, bias_branch, cascode_bias, reference, segment_name, top_segment, unit
 from .spice import Deck, device_vector, kit_nfet
 from .targets import (
-    CONFIRM_MIN_INSTANCES, MISMATCH_CORNER, OUTPUT_HIGH_V, OUTPUT_LOW_V, OUTPUT_MID_V,
+    CONFIRM_MIN_INSTANCES, DROP_CORNERS, MISMATCH_CORNER, OUTPUT_HIGH_V, OUTPUT_LOW_V, OUTPUT_MID_V,
     SUPPLY_V, SWITCH_DROP_LIMIT_V, UNIT_CURRENT_A, corner, corner_names,
 )
 
@@ -81,11 +81,12 @@ def characterize(kit, folder):
     return options
 
 
-def choose_switch(switch_drop_v, limit_v=SWITCH_DROP_LIMIT_V):
-    """Smallest switch whose on drop stays within the limit at every corner."""
-    fitting = [device for device, drops in switch_drop_v.items() if max(drops.values()) <= limit_v]
+def choose_switch(switch_drop_v, limit_v=SWITCH_DROP_LIMIT_V, corners=DROP_CORNERS):
+    """Smallest switch whose on drop stays within the limit at each of the given corners."""
+    fitting = [device for device, drops in switch_drop_v.items()
+               if max(drops[name] for name in corners) <= limit_v]
     if not fitting:
-        raise SelectionError(f"no switch option drops at most {limit_v * 1e3:g} mV at every corner")
+        raise SelectionError(f"no switch option drops at most {limit_v * 1e3:g} mV at {', '.join(corners)}")
     return min(fitting, key=device_key)
 
 
@@ -131,6 +132,31 @@ def sweep_headroom(kit, corner_name, designs, folder, name):
                 least = np.minimum(least, headroom)
         curves.append((raw.scale.copy(), least))
     return curves
+
+
+# Bias diode options in the branch as drawn, for one source
+
+def branch_deck(kit, corner_name, design, devices):
+    """Each diode option in its own copy of the bias branch, under its own cascoded reference."""
+    _, section, _, temperature = corner(corner_name)
+    deck = Deck(f"ELKAR sizing: cascode bias branch as drawn at {corner_name}", kit, section, temperature)
+    deck.add(f"VDD vdd 0 {SUPPLY_V:g}")
+    for index, device in enumerate(devices):
+        deck.add(f"* diode {device.label}")
+        deck.add(*reference(f"r{index}", f"vbn{index}", f"vc{index}", design))
+        deck.add(*bias_branch(f"b{index}", f"vbn{index}", f"vc{index}", design.source, device))
+        deck.save(f"v(vc{index})")
+    return deck
+
+
+def characterize_branch(kit, design, folder, devices=BIAS_OPTIONS):
+    """VCAS of each diode option at every corner, fed by the copy and mirror of dac_bias."""
+    vcas = {}
+    for corner_name in corner_names():
+        raw = branch_deck(kit, corner_name, design, devices).run(folder, f"branch_{corner_name}")
+        for index, device in enumerate(devices):
+            vcas.setdefault(device, {})[corner_name] = raw.scalar(f"v(vc{index})")
+    return vcas
 
 
 def headroom_at(curve, vcas_v):
@@ -179,8 +205,8 @@ def check_deck(kit, corner_name, design):
     _, section, _, temperature = corner(corner_name)
     deck = Deck(f"ELKAR sizing: unit cell at {corner_name}", kit, section, temperature)
     deck.add(f"VDD vdd 0 {SUPPLY_V:g}", f"VN outn 0 {OUTPUT_MID_V:g}")
-    deck.add("* cascode bias and reference")
-    deck.add(*cascode_bias("bias", "vcas", design.bias))
+    deck.add("* cascode bias as drawn, and reference")
+    deck.add(*bias_branch("bias", "vbn", "vcas", design.source, design.bias))
     deck.add(*reference("ref", "vbn", "vcas", design))
     deck.add("* units at the low, middle and high output, off switch to OUTN")
     for output in (OUTPUT_LOW_V, OUTPUT_MID_V, OUTPUT_HIGH_V):
@@ -226,8 +252,8 @@ def confirm_deck(kit, design, instances, seed, corner_name=MISMATCH_CORNER):
     deck = Deck(f"ELKAR sizing: {instances} units with mismatch at {corner_name}", kit, section, temperature,
                 seed=seed)
     deck.add(f"VDD vdd 0 {SUPPLY_V:g}")
-    deck.add("* common bias")
-    deck.add(*cascode_bias("bias", "vcas", design.bias))
+    deck.add("* common bias as drawn")
+    deck.add(*bias_branch("bias", "vbn", "vcas", design.source, design.bias))
     deck.add(*reference("ref", "vbn", "vcas", design))
     deck.add(f"* units, each output held at {OUTPUT_MID_V:g} V")
     for index in range(instances):
