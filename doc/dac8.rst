@@ -181,7 +181,7 @@ Static bench
      - 3 of 9
      - 3e-15 A
 
-The node set does not remove the stepping everywhere. In the logs of the yield run below, 214 of the 500 samples at tt and 14 at ss step at least once and none at ff, and without mismatch four of the nine points step at ff, 85 C (crossing run below).
+The node set does not remove the stepping everywhere. In the logs of the yield run below, 341 of the 500 samples at tt, 21 at ss and 10 at ff start gmin stepping at least once, against 214, 14 and none with the old diode, whose ``VCAS`` lay nearer the node set's 0.77 V. Without mismatch the run at tt steps and those at ss and ff do not.
 
 The complementary output is judged by ``complement_error_pct``, the largest departure of ``OUTP + OUTN`` from its mean over the nine codes as a share of the ``OUTP`` full scale, with the project row ``complement_error`` at 0.1 %. Every element's current leaves through one output or the other, so the sum moves only with the small difference between the two switch paths. Its figures are in the sign-off and crossing tables below. The row is there to catch a defect on the ``OUTN`` side, such as a switch that leaks or a broken strap, which the ``OUTP`` levels cannot show.
 
@@ -345,7 +345,7 @@ Yield
 
 ``make yield`` runs the static bench on 500 samples at every corner in one call (sample k has seed k, so the first 40 are the samples of CI) and then ``elkar/yield_table.py``, which reads the command's own table and pools the eight element sigmas as the square root of the mean of their squares.
 
-The table below is the output of ``make yield JOBS=6`` on commit 7c7d7b5, which took 15 minutes on 6 cores for 1,503 runs on the extracted block. ``make yield JOBS=4`` in a clone of commit 49fa6d6 reproduced it exactly in 20 minutes on 4 cores, and the figures under the table are from that run.
+The table below is the output of ``make yield JOBS=6`` on commit 0698088, with the diode of W 1 um by L 7.5 um (Cascode bias margin), which took 13 minutes 29 seconds on 6 cores for 1,503 runs on the extracted block.
 
 .. list-table::
    :header-rows: 1
@@ -359,32 +359,32 @@ The table below is the output of ``make yield JOBS=6`` on commit 7c7d7b5, which 
      - Unit current, nominal (uA)
    * - tt, 27 C
      - 500
-     - 0.00237
-     - 0.00240
+     - 0.00228
+     - 0.00235
      - 1.000
-     - 0.0114 (sample 74)
-     - 1.99982
+     - 0.0112 (sample 148)
+     - 1.99986
    * - ss, 85 C
      - 500
-     - 0.00210
-     - 0.00213
+     - 0.00201
+     - 0.00207
      - 1.000
-     - 0.0102 (sample 74)
-     - 1.99980
+     - 0.0099 (sample 148)
+     - 1.99986
    * - ff, -40 C
      - 500
-     - 0.00286
-     - 0.00290
+     - 0.00276
+     - 0.00283
      - 1.000
-     - 0.0139 (sample 74)
-     - 1.99980
+     - 0.0133 (sample 148)
+     - 1.99984
 
-No sample of the 1,500 exceeds the 0.02 LSB INL limit. The element sigmas lie between 0.0019 and 0.0030 across the corners and differ little from element to element. The pooled ff figure, 0.286 %, is 5 % above the 0.272 % of the sizing run's 400 units at ff, -40 C (Unit current cell, Sizes), about one standard error of the two estimates together. The same call runs each corner once without mismatch, and there the element deviations reach -0.00071 to +0.00067 at ff, elements 1 and 2 high and 5 and 6 low, which gives 0.0010 to 0.0014 LSB of INL before any mismatch. The cause lies in the extracted wiring of the chains and rails and was not separated further.
+No sample of the 1,500 exceeds the 0.02 LSB INL limit. The element sigmas lie between 0.0019 and 0.0029 across the corners and differ little from element to element. Against the old diode (``make yield`` on commit 7c7d7b5, reproduced exactly in a clone of commit 49fa6d6) the pooled sigma fell from 0.00237, 0.00210 and 0.00286 at tt, ss and ff, and the worst INL from 0.0114, 0.0102 and 0.0139 LSB. The pooled ff figure, 0.276 %, agrees with the 0.275 % of the sizing run's 400 units at ff, -40 C (Unit current cell, Sizes). The same call runs each corner once without mismatch, and there the element deviations reach -0.00070 to +0.00067 at ff, elements 1 and 2 high and 5 and 6 low, which gives 0.0010 to 0.0014 LSB of INL before any mismatch. The cause lies in the extracted wiring of the chains and rails and was not separated further.
 
 Corner crossings
 ----------------
 
-The static bench was run outside CI at the crossings on the extracted block at 1.08 V, with ``signoff sim benches/design.toml static --corner ss_cold,ff_hot --samples 40 -j 3`` and the same with ``--samples 0`` for the unit current, in a clone of commit 49fa6d6.
+The static bench was run outside CI at the crossings on the extracted block at 1.08 V, with ``signoff sim benches/design.toml static --corner ss_cold,ff_hot --samples 40 -j 8`` and the same with ``--samples 0`` for the unit current, on commit 0698088. The 200-sample sigmas at all five corners and crossings are in the section on the cascode bias margin below.
 
 .. list-table::
    :header-rows: 1
@@ -395,22 +395,22 @@ The static bench was run outside CI at the crossings on the extracted block at 1
      - ff, 85 C, R and C high
    * - unit current (uA)
      - 1.9 to 2.1
-     - 1.9997
+     - 1.9998
      - 1.9998
    * - unit sigma(dI/I), 40 samples
      - at most 0.004
-     - 0.00348
-     - 0.00222
+     - 0.00219
+     - 0.00155
    * - INL yield, 40 samples
      - at least 0.95
      - 1
      - 1
    * - worst endpoint INL (LSB)
      - (0.02 per sample)
-     - 0.0134
-     - 0.0076
+     - 0.0102
+     - 0.0075
 
-The compliance, settling and supply benches were run at all three corners and both crossings, at 1.08 V and at 1.2 V, with ``signoff sim benches/design.toml compliance settle supply glitch --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 -j 5`` in a clone of commit 1136a7a. The corner columns repeat the sign-off figures. The complement error at the crossings came from ``signoff sim benches/design.toml static --corner ss_cold,ff_hot --at vdd=1.08,1.2 --samples 0`` in the same clone.
+The compliance, settling and supply benches were run at all three corners and both crossings, at 1.08 V and at 1.2 V, with ``signoff sim benches/design.toml compliance settle supply glitch --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 -j 8`` on commit 0698088. The complement error came from ``signoff sim benches/design.toml static --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 --samples 0`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -424,55 +424,158 @@ The compliance, settling and supply benches were run at all three corners and bo
      - ff, 85 C
    * - compliance (%), 1.08 V
      - at most 1
-     - 0.114
-     - 0.172
-     - 0.093
-     - 0.066
-     - 0.174
+     - 0.075
+     - 0.137
+     - 0.063
+     - 0.036
+     - 0.145
    * - compliance (%), 1.2 V
      - (at most 1)
-     - 0.183
-     - 0.229
-     - 0.178
-     - 0.181
-     - 0.216
+     - 0.113
+     - 0.158
+     - 0.118
+     - 0.093
+     - 0.171
    * - settling (ns), 1.08 V
      - at most 50
-     - 32.0
-     - 33.6
-     - 30.5
-     - 30.5
-     - 35.2
+     - 31.8
+     - 33.5
+     - 30.2
+     - 30.0
+     - 34.9
    * - settling (ns), 1.2 V
      - at most 50
+     - 35.6
      - 36.8
-     - 37.8
-     - 35.7
-     - 34.3
-     - 37.3
+     - 34.6
+     - 33.7
+     - 36.4
    * - supply (uA), 1.08 V
      - (at most 30)
-     - 22.66
-     - 22.65
-     - 22.66
-     - 22.48
-     - 27.08
+     - 22.62
+     - 22.59
+     - 22.63
+     - 22.42
+     - 27.05
    * - supply (uA), 1.2 V
      - at most 30
-     - 22.82
-     - 22.82
-     - 22.81
-     - 22.64
-     - 27.62
+     - 22.80
+     - 22.79
+     - 22.79
+     - 22.59
+     - 27.61
    * - complement error (%), 1.08 V
      - at most 0.1
-     - 3.1e-7
-     - 4.7e-7
-     - 2.0e-7
-     - 2.1e-7
+     - 4.6e-7
+     - 3.3e-7
+     - 1.6e-7
+     - 1.1e-7
      - 1.4e-5
 
-Every figure holds at both crossings, so no corner was added. The ss, -40 C sigma is the largest of all the corners and crossings, 13 % under the limit. The supply at ff, 85 C and 1.2 V is the highest of all, 2.4 uA under its limit. The compliance of 0.23 % at ss and 1.2 V is the largest, and the row is stated at 1.08 V only.
+Every figure holds at both crossings, so no corner was added. The supply at ff, 85 C and 1.2 V is the highest of all, 2.4 uA under its limit. The compliance of 0.17 % at ff, 85 C and 1.2 V is the largest, and the row is stated at 1.08 V only. Against the old diode (the same commands in clones of commits 49fa6d6 and 1136a7a) the compliance fell at every point, the settling times fell by 0.1 to 1.2 ns, the supply by at most 0.06 uA, and the switching charges of the glitch bench stayed within -5.1 to -8.6 fC on a rising input and +2.9 to +7.4 fC on a falling one.
+
+Cascode bias margin
+-------------------
+
+``VCAS`` must keep the top segment of every source stack saturated where the threshold is highest, and still leave the cascode saturated at a 0.4 V output where the threshold is lowest. ``benches/bias.sp`` steers all eight elements to ``OUTP`` held at 0.4 V, with ``OUTN`` at 0.6 V, and prints the node voltages around element 1 on the extracted block. The extracted devices are renumbered, so the kit's saturation voltages come from ``benches/bias_sat.sp``, the same deck on the schematic of ``dac8``, which prints each device's own Vds and Vdsat. The node voltages of the two runs agree within 2 mV. The bottom segment works in its linear region by design, because the three segments act as one long channel. The top segment is the one that must stay saturated.
+
+The first diode, W 2 um by L 14.5 um, was chosen by the sizing run with an ideal 2 uA in it and at the three corners of the specification only. In the block the quarter-area copy in ``dac_bias`` carries 1.82 to 1.87 uA, and the PMOS mirror passes 1.72 to 1.82 uA into the diode, so ``VCAS`` lay 14 to 29 mV under the sizing run's figures at the three corners, and the top segment sat 9 to 10 mV below its Vdsat at ss at both temperatures. The sizing run now models the bias branch as drawn, the copy and mirror of ``dac_bias`` into the diode, and picks the diode over the three corners and both crossings (Unit current cell, Sizes). It picked W 1 um by L 7.5 um. For the old diode its model of the branch gives the ``VCAS`` of ``bias_sat`` on the block's schematic at all five corners to within 0.01 mV, which ``tests/test_sizing.py`` holds at tt and at ss, -40 C.
+
+The rows of the old diode come from a clone of commit 33e3c92 with the two bias decks and ``benches/design.toml`` of commit 0698088 added, those of the new diode from commit 0698088. Each took ``signoff sim benches/design.toml bias``, ``bias_sat --schematic``, ``compliance`` and ``static --corner C --samples 200 --seed 777`` for each corner C, on the extracted block at 1.08 V except ``bias_sat``. Vds and Vdsat are in mV. The sigma is ``unit_dev`` over 200 samples, whose own estimate spreads by about 5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode
+     - Corner
+     - ``VCAS`` (V)
+     - Bottom segment Vds / Vdsat
+     - Top segment Vds / Vdsat
+     - Cascode Vds / Vdsat
+     - Compliance (%)
+     - Unit sigma (%)
+   * - W 2 um, L 14.5 um
+     - tt, 27 C
+     - 0.765
+     - 46 / 244
+     - 150 / 151
+     - 132 / 49
+     - 0.114
+     - 0.263
+   * - W 2 um, L 14.5 um
+     - ss, 85 C
+     - 0.789
+     - 53 / 288
+     - 168 / 178
+     - 95 / 59
+     - 0.172
+     - 0.233
+   * - W 2 um, L 14.5 um
+     - ff, -40 C
+     - 0.739
+     - 37 / 195
+     - 124 / 121
+     - 179 / 38
+     - 0.093
+     - 0.318
+   * - W 2 um, L 14.5 um
+     - ss, -40 C
+     - 0.779
+     - 37 / 197
+     - 113 / 123
+     - 178 / 38
+     - 0.066
+     - 0.340
+   * - W 2 um, L 14.5 um
+     - ff, 85 C
+     - 0.747
+     - 53 / 285
+     - 178 / 175
+     - 91 / 59
+     - 0.174
+     - 0.228
+   * - W 1 um, L 7.5 um
+     - tt, 27 C
+     - 0.788
+     - 46 / 243
+     - 168 / 150
+     - 113 / 49
+     - 0.075
+     - 0.219
+   * - W 1 um, L 7.5 um
+     - ss, 85 C
+     - 0.820
+     - 53 / 287
+     - 191 / 176
+     - 71 / 60
+     - 0.137
+     - 0.193
+   * - W 1 um, L 7.5 um
+     - ff, -40 C
+     - 0.755
+     - 37 / 194
+     - 137 / 120
+     - 166 / 38
+     - 0.063
+     - 0.266
+   * - W 1 um, L 7.5 um
+     - ss, -40 C
+     - 0.805
+     - 38 / 195
+     - 135 / 121
+     - 155 / 38
+     - 0.036
+     - 0.269
+   * - W 1 um, L 7.5 um
+     - ff, 85 C
+     - 0.765
+     - 53 / 284
+     - 192 / 174
+     - 77 / 59
+     - 0.145
+     - 0.194
+
+With the new diode the top segment keeps 13 to 18 mV above its Vdsat at every corner and crossing, where it had -10 to +3 mV. The cascode keeps at least 11 mV, at ss and 85 C, and 18 mV at ff and 85 C. The sigma at ss, -40 C fell from 0.340 % to 0.269 %, and at ff, -40 C from 0.318 % to 0.266 %, so the largest of the five now lies 33 % under the 0.4 % limit. Because that margin exceeds 20 %, the crossing was not added as a corner and no cold sigma row was added. The compliance fell at every corner and crossing, to 0.036 to 0.145 %, because the stack now stays saturated even though the cascode at the hot corners has less room.
 
 Run times
 ---------

@@ -20,7 +20,7 @@ The reviews of the architecture found thirty faults in the plan and in the built
    * - R2
      - A 2 x L 13 um, W 6 um source measured 0.38 to 0.40 % at ff, -40 C in the review's own runs (architecture review, first round, R2), so a 40-sample estimate misses 0.4 % in a third of seed sets.
      - high
-     - Sized at ff, -40 C for at most 0.30 %, confirmed by Monte Carlo of at least 200 instances: W 8 um, 3 x L 13 um, 0.272 % over 400 units.
+     - Sized at ff, -40 C for at most 0.30 %, confirmed by Monte Carlo of at least 200 instances: W 8 um, 3 x L 13 um, 0.275 % over 400 units (``make sizing`` on commit 0698088).
      - ``tests/test_sizing.py`` (a 0.31 % candidate is refused, fewer than 200 instances are refused), ``make sizing``.
    * - R3
      - A ring of whole dummy units does not fit the 15,000 um2 area.
@@ -108,10 +108,10 @@ The reviews of the architecture found thirty faults in the plan and in the built
      - The row ``elkar:drc:licon.15`` in ``signoff/pending`` says what was seen, with a reason that starts with ``tool:``. ``elkar/npc_rule.py`` checks licon.15 on every built GDS in ``make rules``.
      - ``tests/test_npc_rule.py`` (0.100 um passes, 0.095 um fails on each side, a contact without NPC or half outside it fails, a missing or garbled GDS is an error), fault ``npc_shrink`` (0.090 um on ``dac_drv`` and ``dac8``, which ``drc`` and ``lvs`` pass, caught by ``make rules``)
    * - R20
-     - The cascode bias leaves the source stack short of saturation at ss, -40 C, where the unit sigma reads 0.348 % over 40 samples (DAC top cell, Corner crossings).
+     - The cascode bias leaves the source stack short of saturation at ss, -40 C, where the unit sigma reads 0.340 % over 200 samples (seed 777) with the top segment 10 mV below its Vdsat at a 0.4 V output.
      - medium
-     - Raise ``VCAS`` where the threshold is highest while the cascode stays saturated at a 0.4 V output.
-     - open, with the cascode bias margin
+     - The sizing run sized the diode with an ideal 2 uA at three corners, while the drawn copy and mirror pass 1.72 to 1.82 uA. It now simulates the branch as drawn and picks the diode over the three corners and both crossings: W 1 um by L 7.5 um, which raises ``VCAS`` by 16 to 30 mV. The top segment keeps 13 to 18 mV and the cascode at least 11 mV at every corner and crossing, the 200-sample sigma at ss, -40 C is 0.269 % and the largest of the five, and the compliance is 0.036 to 0.145 % (DAC top cell, Cascode bias margin, on commit 0698088). The margin exceeds 20 %, so no corner was added.
+     - ``tests/test_sizing.py`` (the crossings count in the diode choice, the branch model gives the block's ``VCAS``), ``tests/test_cells.py`` (the branch's sizes equal ``dac_bias``), ``benches/bias.sp`` and ``benches/bias_sat.sp`` in ``benches/design.toml``, ``make yield``
    * - R21 to R25
      - The ring oscillator: the first supply compensation overcorrects, a source-follower supply has no headroom, the bench passes a clock that is not full swing or regular, the runs overrun CI, and larger starving devices do not bring the spread under 2 %.
      - high and medium
@@ -215,6 +215,11 @@ Findings of the work on the top cell
      - medium
      - ``unit_array`` moves each port along its own met3 track over the bottom dummy row to a free met2 track in a window that the top cell gives (``layout/dac8_floorplan.py``).
      - ``lvs:dac8``, ``make rules``
+   * - T4
+     - Under mismatch ``VCAS`` spreads with a sigma of 7 to 8 mV, mostly from the copy and the PMOS mirror of the bias branch, which is more than the 13 mV saturation margin of the top segment at two sigma. A block in such a sample has all its stacks nearer the edge at once.
+     - low
+     - None yet. The 200-sample sigmas and the yield run include the spread, since every device of the bias branch carries its mismatch, and every row holds there. Larger mirror devices would narrow it.
+     - ``benches/unit.sp`` prints ``vcas_v`` per sample (User guide to the primitives, Corner crossings); ``make yield``
 
 Findings of the work on the dynamic benches
 -------------------------------------------

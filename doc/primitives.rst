@@ -80,7 +80,7 @@ A gradient of 1 % across the row-by-row array already spends half of the 0.02 LS
 The bias cells
 --------------
 
-``dac_bias`` holds the copy of the reference current and the PMOS mirror of the ``VCAS`` branch. The copy is a stack of three LVT NMOS of W 4 um and L 6.5 um on one diffusion, the W/L of the 8 um by 3 x 13 um source stack at a quarter of its gate area, inside a p+ ring. Its drain feeds a ``current_mirror`` of LVT PMOS, 1 um by 2 um fingers in the pattern ``ABBA`` (W 4 um a side), inside an n-well ring tied to ``VDD``. ``dac_vcas`` is the 2 um by 14.5 um diode that turns the mirrored 2 uA into ``VCAS``, in a p+ ring of its own so that ``dac8`` can place it at the far end of the cascode-gate rail.
+``dac_bias`` holds the copy of the reference current and the PMOS mirror of the ``VCAS`` branch. The copy is a stack of three LVT NMOS of W 4 um and L 6.5 um on one diffusion, the W/L of the 8 um by 3 x 13 um source stack at a quarter of its gate area, inside a p+ ring. Its drain feeds a ``current_mirror`` of LVT PMOS, 1 um by 2 um fingers in the pattern ``ABBA`` (W 4 um a side), inside an n-well ring tied to ``VDD``. ``dac_vcas`` is the 1 um by 7.5 um diode that turns the mirrored current into ``VCAS``, in a p+ ring of its own so that ``dac8`` can place it at the far end of the cascode-gate rail.
 
 .. list-table::
    :header-rows: 1
@@ -95,10 +95,10 @@ The bias cells
      - 24.91 x 14.995
      - 373.53
    * - ``dac_vcas``
-     - 16.98 x 6.10
-     - 103.58
+     - 10.08 x 4.74
+     - 47.78
 
-The extents are the bounding boxes of the built GDS files, read with the command given in the user guide to the DAC top cell (Area), and the areas are those that LVS reported in ``signoff run signoff/dac.toml``, both in ``make`` in a clone of commit 49fa6d6.
+The extents are the bounding boxes of the built GDS files, read with the command given in the user guide to the DAC top cell (Area), and the areas are those that LVS reported in ``signoff run signoff/dac.toml``, both in ``make`` in a clone of commit 49fa6d6, except for ``dac_vcas``, whose figures are from ``make build`` and ``signoff run signoff/dac.toml --only drc,lvs,pex`` on commit 0698088.
 
 The ELKAR ring rule
 -------------------
@@ -179,7 +179,7 @@ Planted faults
 Corner crossings
 ----------------
 
-The unit bench was run once outside CI at the crossings that the corner ranges allow, with ``benches/crossings.toml``, a configuration that held only those corners and the ``unit`` bench. The command was ``signoff sim benches/crossings.toml unit --corner ss_cold,ff_hot --samples 40`` on commit 295e140, plus the same without mismatch for the nominal figures. Both crossings are at 1.08 V. That configuration has since become ``benches/design.toml``, which holds the same two crossings beside the corners of the specification, and ``signoff sim benches/design.toml unit --corner ss_cold,ff_hot --samples 40`` runs the same bench; it was not run again for this table.
+The unit bench was run outside CI at the crossings that the corner ranges allow, with ``signoff sim benches/design.toml unit --corner ss_cold,ff_hot --samples 40`` on commit 0698088, plus the same without mismatch for the nominal figures. Both crossings are at 1.08 V. The first run, with the old cascode gate diode of W 2 um by L 14.5 um, was on commit 295e140 and gave a sigma of 0.0036 at ss, -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -194,15 +194,15 @@ The unit bench was run once outside CI at the crossings that the corner ranges a
      - 1.9999
    * - current change, 0.4 V to 0.8 V (%)
      - at most 1
-     - 0.066 (worst sample 0.104)
-     - 0.173 (worst sample 0.218)
+     - 0.036 (worst sample 0.060)
+     - 0.144 (worst sample 0.177)
    * - unit sigma(dI/I), 40 samples
      - at most 0.004
-     - 0.0036
+     - 0.0030
      - 0.0022
    * - ``VCAS`` (V)
      -
-     - 0.778
-     - 0.747
+     - 0.805
+     - 0.764
 
-Every row holds at both crossings, so no corner was added. The ss, -40 C sigma is the largest seen on this bench so far, 0.0036 against the 0.004 limit. It comes from 40 samples of two units, whose own estimate spreads by about 11 %. The static bench of ``dac8`` at the same crossing is in the user guide to the DAC top cell (Corner crossings).
+Every row holds at both crossings, so no corner was added. The sigma comes from 40 samples of two units, whose own estimate spreads by about 11 %. Under mismatch ``VCAS`` spreads with a sigma of 7 to 8 mV, from the copy and mirror of the bias branch more than from the diode, because with the old diode the same bench gave 7.1 mV at tt (in a clone of commit 33e3c92). The static bench of ``dac8`` at the same crossing is in the user guide to the DAC top cell (Corner crossings).
