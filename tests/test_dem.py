@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from elkar.dem import ELEMENTS, CountError, cla, der, dwa, ila_addition, ila_rotation
+from elkar.dem import supply_stimulus
 from elkar.dem.models import cla_position
 from elkar.dem.paper_tables import read_table
 from elkar.dem.sequences import PAPER_COUNTS, overrange_counts, random_counts
@@ -97,6 +98,29 @@ def test_random_sequence_holds_zero_and_full_scale():
     assert counts.count(0) > 0 and counts.count(8) > 0
     assert set(counts) == set(range(ELEMENTS + 1))
     assert random_counts() == counts
+
+
+def test_supply_sequence_holds_the_busiest_pattern():
+    counts = supply_stimulus.count_sequence()
+    measured = counts[supply_stimulus.SETTLE_PERIODS:]
+    selections = dwa(counts)
+    toggles = [len(set(first) ^ set(second)) for first, second in zip(selections, selections[1:])]
+    busy = sum(count == ELEMENTS for count in toggles[supply_stimulus.SETTLE_PERIODS - 1:])
+    report(f"supply sequence: {sum(toggles)} toggles in {len(counts)} clocks, {busy} measured clocks toggle all eight")
+
+    # eight clocks at count 4 swap the halves at each of their seven inner edges
+    assert measured[4:12] == [4] * 8
+    assert busy == 7
+    assert 0 in measured and ELEMENTS in measured
+
+
+def test_supply_sequence_too_short_for_the_stretch_is_refused():
+    with pytest.raises(supply_stimulus.StimulusError, match="no room"):
+        supply_stimulus.count_sequence(cycles=supply_stimulus.SETTLE_PERIODS + 11)
+
+    # exactly enough room, refused only because the short draw holds no 0
+    with pytest.raises(supply_stimulus.StimulusError, match="no count of 0 or 8"):
+        supply_stimulus.count_sequence(cycles=supply_stimulus.SETTLE_PERIODS + 12)
 
 
 def test_overrange_sequence_reaches_15():

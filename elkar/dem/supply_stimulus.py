@@ -11,6 +11,12 @@ EDGE_S = 100e-12
 SETTLE_PERIODS = 2
 MEASURED_PERIODS = 16
 COUNT_SEED = 4097
+# At half scale the DWA pointer moves by four, so each clock swaps the two
+# halves of the array and all eight inputs toggle: the busiest pattern, as a
+# modulator idling near zero input makes it.
+BUSY_COUNT = ELEMENTS // 2
+BUSY_START = 4
+BUSY_PERIODS = 8
 POINTS_PER_LINE = 6
 DEFAULT_OUTPUT = Path("benches/supply_inputs.inc")
 
@@ -26,6 +32,12 @@ def report(text):
 def count_sequence(cycles=SETTLE_PERIODS + MEASURED_PERIODS, seed=COUNT_SEED):
     generator = random.Random(seed)
     counts = [generator.randint(0, ELEMENTS) for _ in range(cycles)]
+
+    # hold the busiest pattern inside the measured periods
+    first = SETTLE_PERIODS + BUSY_START
+    if first + BUSY_PERIODS > cycles:
+        raise StimulusError(f"{cycles} clocks leave no room for {BUSY_PERIODS} clocks of count {BUSY_COUNT}")
+    counts[first:first + BUSY_PERIODS] = [BUSY_COUNT] * BUSY_PERIODS
 
     # the measured periods must hold the empty and the full code
     measured = counts[SETTLE_PERIODS:]
