@@ -72,6 +72,26 @@ def test_change_at_the_limit(change_pct, above):
     assert (result["unit_change_pct"] > 1.0) == above
 
 
+# Rising sweep
+
+def test_sweep_with_a_repeated_voltage_is_refused():
+    volts = [0.4, 0.5, 0.5, 0.6, 0.7, 0.8]
+    with pytest.raises(compliance.InputError, match="do not rise"):
+        compliance.change_pct(volts, [FULL_SCALE_A] * len(volts))
+    report("repeated 0.5 V refused")
+
+
+def test_sweep_rising_by_a_nanovolt_is_accepted():
+    volts = [0.4, 0.5, 0.5 + 1e-9, 0.6, 0.7, 0.8]
+    amps = [16.00e-6, 16.00e-6, 16.08e-6, 16.00e-6, 16.00e-6, 16.00e-6]
+    change, _ = compliance.change_pct(volts, amps)
+
+    # 100 * (16.08 - 16.00) / 16.00 = 0.5 %
+    hand = 100 * 0.08 / 16.00
+    report(f"0.5 V and 1 nV above: {change:.6f} %, by hand {hand:.6f} %")
+    assert change == pytest.approx(hand, rel=1e-9)
+
+
 # Worse output in both orders
 
 @pytest.mark.parametrize("worse", ["outp", "outn"])

@@ -53,9 +53,26 @@ def input_level(element, moment):
     return level
 
 
-def waves(taus=None, scale=1.0):
-    """Waveforms of an ideal DAC into a single pole per step, taus keyed by (code before, code after)."""
+def output_current(moment, taus, scale):
+    """Current of one output at a moment, each code change adding its share with its own time constant."""
+    current = 0.0
+    previous = 0
+    for start, after in SCHEDULE:
+        middle = start + EDGE_S / 2
+        if moment > middle:
+            tau = taus.get((previous, after), 5e-9)
+            current += scale * (after - previous) * UNIT_A * (1 - math.exp(-(moment - middle) / tau))
+        previous = after
+    return current
+
+
+def waves(taus=None, scale=1.0, outn_taus=None):
+    """Waveforms of an ideal DAC into a single pole per step, taus keyed by (code before, code after).
+
+    OUTN follows the taus of OUTP unless given its own.
+    """
     taus = taus or {}
+    outn_taus = taus if outn_taus is None else outn_taus
     times = [index * STEP_S for index in range(int(round(STOP_S / STEP_S)) + 1)]
     columns = {name: [] for name in settle.COLUMNS}
     for moment in times:
@@ -63,18 +80,8 @@ def waves(taus=None, scale=1.0):
         columns["v(vdd)"].append(VDD)
         for element in range(8):
             columns[f"v(d{element})"].append(input_level(element, moment))
-
-        # each code change adds its share with its own time constant
-        current = 0.0
-        previous = 0
-        for start, after in SCHEDULE:
-            middle = start + EDGE_S / 2
-            if moment > middle:
-                tau = taus.get((previous, after), 5e-9)
-                current += scale * (after - previous) * UNIT_A * (1 - math.exp(-(moment - middle) / tau))
-            previous = after
-        columns["outp_amps"].append(current)
-        columns["outn_amps"].append(8 * UNIT_A * scale - current)
+        columns["outp_amps"].append(output_current(moment, taus, scale))
+        columns["outn_amps"].append(8 * UNIT_A * scale - output_current(moment, outn_taus, scale))
     return columns
 
 
@@ -191,6 +198,33 @@ def test_worse_step_is_reported(slow, fast):
     assert result["settle_ns"] == result[slow_name]
 
 
+# Worse output in both orders
+
+@pytest.mark.parametrize("outp_tau, outn_tau", [(7e-9, 4e-9), (4e-9, 7e-9)])
+def test_worse_output_is_reported(outp_tau, outn_tau):
+    result = settle.figures(waves(taus={(0, 8): outp_tau}, outn_taus={(0, 8): outn_tau}))
+
+    # the slower 7 ns pole leaves the 80 nA band of a 16 uA step at 7 ns * ln(200) = 37.09 ns
+    hand = 7 * math.log(200)
+    report(f"OUTP {outp_tau * 1e9:.0f} ns, OUTN {outn_tau * 1e9:.0f} ns: settle_0_8_ns "
+           f"{result['settle_0_8_ns']:.3f}, by hand {hand:.3f}")
+    assert result["settle_0_8_ns"] == pytest.approx(hand, abs=0.2)
+    assert result["settle_ns"] == pytest.approx(hand, abs=0.2)
+
+
+# Band return between two samples
+
+def test_band_return_is_interpolated():
+    times = [k * 1e-9 for k in range(101)]
+    values = [0.0 if k <= 20 else 16e-6 + max(0.0, 210e-9 - 50e-9 * (k - 21)) for k in range(101)]
+    duration = settle.settle_time(times, values, 20e-9, 100e-9, 16e-6)
+
+    # the error of 110 nA at 23 ns and 60 nA at 24 ns meets the 80 nA band at 23 + 30 / 50 = 23.6 ns
+    hand = 23.6 - 20
+    report(f"linear error through the band: {duration * 1e9:.4f} ns, by hand {hand:.4f} ns")
+    assert duration * 1e9 == pytest.approx(hand, abs=0.01)
+
+
 # Post script input
 
 def test_main_prints_figures(tmp_path, capsys):
@@ -199,6 +233,22 @@ def test_main_prints_figures(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     report(f"main printed settle_ns = {printed['settle_ns']}")
     assert float(printed["settle_ns"]) == pytest.approx(5 * math.log(200), abs=0.2)
+
+
+def test_main_prints_each_output(tmp_path, capsys):
+    outp_taus = {(0, 8): 7e-9, (8, 0): 6e-9, (3, 5): 5e-9}
+    outn_taus = {(0, 8): 4e-9, (8, 0): 3e-9, (3, 5): 2e-9}
+    write_waves(tmp_path, waves(taus=outp_taus, outn_taus=outn_taus))
+    assert settle.main({"SIGNOFF_DIR": str(tmp_path)}) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+    # tau * ln(step / 80 nA): ln(200) for the 16 uA steps, ln(50) for the 4 uA step
+    for output, taus in (("outp", outp_taus), ("outn", outn_taus)):
+        for (before, after), tau in taus.items():
+            name = f"{output}_settle_{before}_{after}_ns"
+            hand = tau * 1e9 * math.log(abs(after - before) * UNIT_A / 80e-9)
+            report(f"main printed {name} = {printed[name]}, by hand {hand:.3f}")
+            assert float(printed[name]) == pytest.approx(hand, abs=0.2)
 
 
 def rewrite(folder, edit):

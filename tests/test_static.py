@@ -10,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SAMPLE = CASES / "static_sample_levels.txt"
+# the sample with the limit of code 4 raised to 0.03, so that its rows disagree
+TWO_LIMITS = CASES / "static_two_limits.txt"
 
 LIMIT_LSB = 0.02
 UNIT_A = 2e-6
@@ -230,6 +232,9 @@ def flatten(folder):
     ("non-finite OUTN level", make_outn_non_finite, "0.02", "OUTN level at code 0 is not finite"),
     ("flat levels", flatten, "0.02", "full scale"),
     ("other limit", lambda folder: None, "0.03", "disagrees with SIGNOFF_INL_LIMIT_LSB"),
+    # 0.03 - 0.02 = 0.01 apart, against an allowed 1e-6 * 0.02
+    ("two limits", lambda folder: shutil.copy(TWO_LIMITS, folder / static.DATA_FILE), "0.02",
+     "differing limits 0.02 and 0.03"),
 ])
 def test_main_refuses_bad_input(tmp_path, capsys, name, spoil, limit, message):
     shutil.copy(SAMPLE, tmp_path / static.DATA_FILE)

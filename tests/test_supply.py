@@ -61,6 +61,24 @@ def test_window_of_part_periods_is_refused(start_periods, stop_periods):
     report(f"window of {stop_periods - start_periods} periods refused")
 
 
+@pytest.mark.parametrize("miss, accepted", [(0.99e-6, True), (-0.99e-6, True), (1.01e-6, False), (-1.01e-6, False)])
+def test_window_near_whole_periods(miss, accepted):
+    times, values = square(8, 30e-6, 20e-6, 0.3)
+    start = 2 * PERIOD_S
+    stop = (6 + miss) * PERIOD_S
+    if not accepted:
+        with pytest.raises(supply.InputError, match="not a whole number"):
+            supply.average(times, values, start, stop, PERIOD_S)
+        report(f"window missing 4 periods by {miss:+.2e} of a period refused")
+        return
+
+    # 0.3 * 30 + 0.7 * 20 = 23 uA; the sliver of a millionth of a period moves it by under 1e-7 of that
+    mean = supply.average(times, values, start, stop, PERIOD_S)
+    hand = 0.3 * 30e-6 + 0.7 * 20e-6
+    report(f"window missing 4 periods by {miss:+.2e} of a period: mean {mean * 1e6:.6f} uA, by hand {hand * 1e6:.6f} uA")
+    assert mean == pytest.approx(hand, rel=1e-6)
+
+
 def test_window_past_the_waveform_is_refused():
     times, values = square(4, 30e-6, 20e-6, 0.3)
     with pytest.raises(supply.InputError, match="outside the waveform"):
@@ -75,6 +93,20 @@ def test_main_prints_figures(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     report(f"main printed {printed}")
     assert float(printed["supply_ua"]) == pytest.approx(30.0, rel=1e-6)
+    assert printed["supply_periods"] == "16"
+
+
+def test_main_leaves_out_the_start_up(tmp_path, capsys):
+    times, values = square(18, 40e-6, 20e-6, 0.5)
+    values = [100e-6 if moment < 2 * PERIOD_S else value for moment, value in zip(times, values)]
+    write_waves(tmp_path, times, values, settle_periods=2)
+    assert supply.main({"SIGNOFF_DIR": str(tmp_path)}) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+    # 16 periods after the 100 uA start-up at 0.5 * 40 + 0.5 * 20 = 30 uA; with the start-up it would be 37.8 uA
+    hand = 0.5 * 40 + 0.5 * 20
+    report(f"100 uA start-up: main printed supply_ua {printed['supply_ua']}, by hand {hand}")
+    assert float(printed["supply_ua"]) == pytest.approx(hand, rel=1e-6)
     assert printed["supply_periods"] == "16"
 
 
