@@ -188,7 +188,7 @@ The complementary output is judged by ``complement_error_pct``, the largest depa
 Sign-off rows
 -------------
 
-The rows below are from ``.ci/run`` on commit 2baf97b in a fresh clone with an empty ``HOME`` on 8 cores (40 Monte Carlo samples at each corner for the two matching rows, the rest without mismatch, all on the RC-extracted block). The static rows equal those of the earlier run on commit 7c7d7b5, because sample k keeps seed k, and ``make`` in a clone of commit 49fa6d6 gave every row again.
+The rows below are from ``.ci/run`` on commit 338b691 in a fresh clone with an empty ``HOME`` on 2 cores (40 Monte Carlo samples at each corner for the two matching rows, the rest without mismatch, all on the RC-extracted block), except the supply row, which is from ``signoff sim benches/design.toml supply --corner tt,ss,ff --at vdd=1.2`` on commit 241a78f with the sequence that holds the busiest pattern (Supply bench). Before the diode of W 1 um by L 7.5 um (Cascode bias margin) the matching row read 0.00261, 0.00233 and 0.00317.
 
 .. list-table::
    :header-rows: 1
@@ -201,9 +201,9 @@ The rows below are from ``.ci/run`` on commit 2baf97b in a fresh clone with an e
      - Status
    * - ``unit_sigma``
      - at most 0.004
-     - 0.00261
-     - 0.00233
-     - 0.00317
+     - 0.00177
+     - 0.00155
+     - 0.00216
      - met
    * - ``inl_yield``
      - at least 0.95
@@ -213,45 +213,45 @@ The rows below are from ``.ci/run`` on commit 2baf97b in a fresh clone with an e
      - met
    * - worst endpoint INL of 40 samples (LSB)
      - 0.02 per sample
-     - 0.0094
-     - 0.0084
-     - 0.0115
+     - 0.0085
+     - 0.0075
+     - 0.0102
      - met
    * - ``unit_current`` (uA)
      - 1.9 to 2.1
-     - 1.99982
-     - 1.99980
-     - 1.99980
+     - 1.99986
+     - 1.99986
+     - 1.99984
      - met
    * - ``compliance`` (%)
      - at most 1
-     - 0.114
-     - 0.172
-     - 0.093
+     - 0.075
+     - 0.137
+     - 0.063
      - met
    * - ``settling`` (ns), 1.08 V
      - at most 50
-     - 32.0
-     - 33.6
-     - 30.5
+     - 31.8
+     - 33.5
+     - 30.2
      - met
    * - ``settling_nominal`` (ns), 1.2 V
      - at most 50
+     - 35.6
      - 36.8
-     - 37.8
-     - 35.7
+     - 34.6
      - met
    * - ``supply_current`` (uA), 1.2 V
      - at most 30
-     - 22.82
-     - 22.82
-     - 22.81
+     - 23.12
+     - 23.12
+     - 23.10
      - met
    * - ``complement_error`` (%)
      - at most 0.1
-     - 3.1e-7
-     - 4.7e-7
-     - 2.0e-7
+     - 4.6e-7
+     - 3.3e-7
+     - 1.6e-7
      - met
    * - ``area`` (um2)
      - at most 15,000
@@ -268,7 +268,7 @@ Compliance bench
 Settling bench
 --------------
 
-``benches/settle.sp`` steps the code 0, 8, 0, 3, 5, one code every 100 ns with 100 ps input edges. Each output has 1 pF to ground at its pin and is held at 0.6 V through 5 kohm, and the deck writes the current into each hold source with the inputs. ``benches/settle.py`` finds the code changes from the inputs' mid-supply crossings and judges the steps 0 to 8, 8 to 0 and 3 to 5 on both outputs. The final value of a step is the mean over the last 10 ns before the next input edge (less 1 ns, because the edge feeds through before its mid crossing), and the settling time runs from the input crossing until the current last enters the band of 80 nA around that value. A run fails if a step is more than 10 % from its ideal size (two units per code, with ``OUTN`` moving against ``OUTP``), or if the current still moves by more than the band over the last 10 ns. ``settle_ns`` is the worst of the six. The deck limits the time step to 0.2 ns. At tt and 1.08 V each of the six settling times lies within 0.04 ns of a run with a 0.05 ns step, which took 59 s against 14 s (``signoff sim`` of the ``settle`` bench and of a copy of its deck with the smaller step, ``--corner tt``, in a clone of commit 49fa6d6, timed from the run folders).
+``benches/settle.sp`` steps the code 0, 8, 0, 3, 5, one code every 100 ns with 100 ps input edges. Each output has 1 pF to ground at its pin and is held at 0.6 V through 5 kohm, and the deck writes the current into each hold source with the inputs. ``benches/settle.py`` finds the code changes from the inputs' mid-supply crossings and judges the steps 0 to 8, 8 to 0 and 3 to 5 on both outputs. The final value of a step is the mean over the last 10 ns before the next input edge (less 1 ns, because the edge feeds through before its mid crossing), and the settling time runs from the input crossing until the current last enters the band of 80 nA around that value. A run fails if a step is more than 10 % from its ideal size (two units per code, with ``OUTN`` moving against ``OUTP``), or if the current still moves by more than the band over the last 10 ns. ``settle_ns`` is the worst of the six. The deck limits the time step to 0.2 ns. A copy of the deck with a 0.05 ns step, run beside it with ``signoff sim`` at all five corners and crossings at 1.08 V and 1.2 V on the new supply stimulus (Supply bench), gave ``settle_ns`` within 0.035 ns at 1.08 V and within 0.063 ns at 1.2 V, the largest at ff, 85 C and 1.2 V (36.383 against 36.320 ns). Of the six single settling times the largest difference is 0.107 ns, on ``OUTP`` in the 3 to 5 step at the same point, and at tt and 1.08 V all six lie within 0.032 ns. At tt the smaller step took 59 s against 14 s (timed from the run folders in a clone of commit 49fa6d6).
 
 The worst case is the output that takes the current on the 0 to 8 step at ss and 1.2 V, 37.8 ns. The waveforms of the corner run (``signoff sim benches/design.toml compliance settle supply glitch --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 -j 5`` in a clone of commit 1136a7a) show the following.
 
@@ -336,9 +336,9 @@ With both outputs at 0.6 V the error is 0.2 to 0.5 % of a clock's charge. With t
 Supply bench
 ------------
 
-``benches/supply.sp`` drives the eight inputs with the DWA model's selections of a fixed sequence of 18 counts, at full swing of the block's own supply and clocked at 8.192 MHz, with both outputs at 0.6 V and the block's ground returned through a 0 V source. The sequence (``benches/supply_inputs.inc``, written by ``elkar/dem/supply_stimulus.py`` and checked against it by ``tests/test_supply.py``) holds the counts 0 and 8 and 83 input toggles. ``benches/supply.py`` averages the current out of ``VSS`` over the 16 whole clock periods after two of start-up and refuses a window that is not a whole number of periods. At tt and 1.2 V its trapezoid integration gives 22.825 uA against 22.827 uA with a 0.1 ns step. These figures and the next come from ``signoff sim`` of the ``supply`` bench with ``--corner tt --at vdd=1.2`` in a clone of commit 49fa6d6, in one call with two copies of the deck, one with the smaller step and one with every input held at ``VDD``.
+``benches/supply.sp`` drives the eight inputs with the DWA model's selections of a fixed sequence of 18 counts, at full swing of the block's own supply and clocked at 8.192 MHz, with both outputs at 0.6 V and the block's ground returned through a 0 V source. The sequence (``benches/supply_inputs.inc``, written by ``elkar/dem/supply_stimulus.py`` and checked against it by ``tests/test_supply.py``) holds the counts 0 and 8 and a stretch of eight clocks at count 4. At half scale the DWA pointer moves by four each clock, so the selector swaps the two halves of the array and all eight inputs toggle, the busiest pattern it makes, as when a modulator idles near zero input. The sequence toggles 105 inputs, 99 of them at the edges of the 16 measured clocks. ``benches/supply.py`` averages the current out of ``VSS`` over the 16 whole clock periods after two of start-up and refuses a window that is not a whole number of periods. With the earlier sequence of 83 toggles and no stretch, the trapezoid integration gave 22.825 uA at tt and 1.2 V against 22.827 uA with a 0.1 ns step. That figure and those of the next paragraph, except where a commit is named, come from ``signoff sim`` of the ``supply`` bench with ``--corner tt --at vdd=1.2`` in a clone of commit 49fa6d6, in one call with two copies of the deck, one with the smaller step and one with every input held at ``VDD``.
 
-The current out of ``VSS`` is the sum of the eight units (16 uA), the reference (2 uA), the copy of the reference in ``dac_bias`` and the cascode-gate diode (2 uA each), 22 uA by hand before the drivers. The copy with every input held at ``VDD`` gives 21.76 uA, which puts the two bias branches at about 1.88 uA each at 1.2 V. The 1.07 uA above that in the clocked run is the drivers' switching charge, 2.1 pC over the 77 toggles of the 16 measured clocks, or 27 fC a toggle. At ff and 85 C the block draws 27.6 uA at 1.2 V, 4.8 uA more than at ff and -40 C. The cause was not separated here, and the design review (R15) finds most of a similar excess in the drivers' leakage. The figures at the five corners and crossings are in the next section.
+The current out of ``VSS`` is the sum of the eight units (16 uA), the reference (2 uA), the copy of the reference in ``dac_bias`` and the cascode-gate diode (2 uA each), 22 uA by hand before the drivers. The copy with every input held at ``VDD`` gives 21.76 uA, which puts the two bias branches at about 1.88 uA each at 1.2 V. The 1.07 uA above that in the clocked run is the drivers' switching charge, 2.1 pC over the 77 toggles of the 16 measured clocks of the earlier sequence, or 27 fC a toggle. The present sequence has 22 more toggles in those clocks, which at 27 fC each over 16 periods of 122 ns predicts 0.30 uA more. The runs gave 23.119 uA at tt and 1.2 V on commit 241a78f against 22.796 uA with the earlier sequence on commit 0698088, 0.32 uA more. At ff and 85 C the block draws 28.06 uA at 1.2 V, 5.0 uA more than at ff and -40 C. The cause was not separated here, and the design review (R15) finds most of a similar excess in the drivers' leakage. The figures at the five corners and crossings are in the next section.
 
 Yield
 -----
@@ -410,7 +410,7 @@ The static bench was run outside CI at the crossings on the extracted block at 1
      - 0.0102
      - 0.0075
 
-The compliance, settling and supply benches were run at all three corners and both crossings, at 1.08 V and at 1.2 V, with ``signoff sim benches/design.toml compliance settle supply glitch --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 -j 8`` on commit 0698088. The complement error came from ``signoff sim benches/design.toml static --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 --samples 0`` on the same commit.
+The compliance, settling and supply benches were run at all three corners and both crossings, at 1.08 V and at 1.2 V, with ``signoff sim benches/design.toml compliance settle supply glitch --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 -j 8`` on commit 0698088. The supply rows are from ``signoff sim benches/design.toml supply`` with the same corners and supplies on commit 241a78f, with the sequence that holds the busiest pattern (Supply bench). The complement error came from ``signoff sim benches/design.toml static --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 --samples 0`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -452,18 +452,18 @@ The compliance, settling and supply benches were run at all three corners and bo
      - 36.4
    * - supply (uA), 1.08 V
      - (at most 30)
-     - 22.62
-     - 22.59
-     - 22.63
-     - 22.42
-     - 27.05
+     - 22.91
+     - 22.88
+     - 22.91
+     - 22.70
+     - 27.46
    * - supply (uA), 1.2 V
      - at most 30
-     - 22.80
-     - 22.79
-     - 22.79
-     - 22.59
-     - 27.61
+     - 23.12
+     - 23.12
+     - 23.10
+     - 22.90
+     - 28.06
    * - complement error (%), 1.08 V
      - at most 0.1
      - 4.6e-7
@@ -472,7 +472,7 @@ The compliance, settling and supply benches were run at all three corners and bo
      - 1.1e-7
      - 1.4e-5
 
-Every figure holds at both crossings, so no corner was added. The supply at ff, 85 C and 1.2 V is the highest of all, 2.4 uA under its limit. The compliance of 0.17 % at ff, 85 C and 1.2 V is the largest, and the row is stated at 1.08 V only. Against the old diode (the same commands in clones of commits 49fa6d6 and 1136a7a) the compliance fell at every point, the settling times fell by 0.1 to 1.2 ns, the supply by at most 0.06 uA, and the switching charges of the glitch bench stayed within -5.1 to -8.6 fC on a rising input and +2.9 to +7.4 fC on a falling one.
+Every figure holds at both crossings, so no corner was added. The supply at ff, 85 C and 1.2 V is the highest of all, 1.9 uA under its limit. With the earlier sequence it read 27.61 uA there, and 23.60 uA at tt and 28.49 uA at ff, 85 C, 1.2 V are what a run with every input toggling each clock gave with the old diode (design review, R33), so the present figures lie within 0.5 uA of that bound. The compliance of 0.17 % at ff, 85 C and 1.2 V is the largest, and the row is stated at 1.08 V only. Against the old diode (the same commands in clones of commits 49fa6d6 and 1136a7a) the compliance fell at every point, the settling times fell by 0.1 to 1.2 ns, the supply on the earlier sequence by at most 0.06 uA, and the switching charges of the glitch bench stayed within -5.1 to -8.6 fC on a rising input and +2.9 to +7.4 fC on a falling one.
 
 Cascode bias margin
 -------------------
@@ -575,7 +575,7 @@ The rows of the old diode come from a clone of commit 33e3c92 with the two bias 
      - 0.145
      - 0.194
 
-With the new diode the top segment keeps 13 to 18 mV above its Vdsat at every corner and crossing, where it had -10 to +3 mV. The cascode keeps at least 11 mV, at ss and 85 C, and 18 mV at ff and 85 C. The sigma at ss, -40 C fell from 0.340 % to 0.269 %, and at ff, -40 C from 0.318 % to 0.266 %, so the largest of the five now lies 33 % under the 0.4 % limit. Because that margin exceeds 20 %, the crossing was not added as a corner and no cold sigma row was added. The compliance fell at every corner and crossing, to 0.036 to 0.145 %, because the stack now stays saturated even though the cascode at the hot corners has less room.
+With the new diode the top segment keeps 13 to 18 mV above its Vdsat at every corner and crossing, where it had -10 to +3 mV. The cascode keeps at least 11 mV, at ss and 85 C, and 18 mV at ff and 85 C. Over 200 samples the sigma at ss, -40 C fell from 0.340 % to 0.269 %, and at ff, -40 C from 0.318 % to 0.266 %. The two runs do not draw the same mismatch for each device, because the new diode changes the device order of the extracted netlist (the yield run's worst sample moved from 74 to 148), so each 200-sample figure carries its own spread of about 5 %. Runs of 500 samples at ss, -40 C (``signoff sim benches/design.toml static --corner ss_cold --samples 500``, samples 1 to 500, in the same two trees) gave 0.312 % before and 0.284 % after for ``unit_dev``, and 0.307 % and 0.277 % for the eight elements pooled, about 10 % less. The 300-unit deck of the design review (R20) predicted 9 % for a rise of ``VCAS`` from 0.778 V to 0.80 V. The sigma at ss, -40 C now lies 29 % under the 0.4 % limit on 500 samples. Because that margin exceeds 20 %, the crossing was not added as a corner and no cold sigma row was added. The compliance fell at every corner and crossing, to 0.036 to 0.145 %, because the stack now stays saturated even though the cascode at the hot corners has less room.
 
 Run times
 ---------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The reviews of the architecture found thirty faults in the plan and in the built top cell, most of them ways in which a failing block could pass its checks or CI could overrun. The table gives each one with its failing case, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, medium where it costs time or clarity, and low where it leaves a figure unmeasured.
+The reviews of the architecture found thirty-three faults in the plan and in the built top cell, most of them ways in which a failing block could pass its checks or CI could overrun. The table gives each one with its failing case, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, medium where it costs time or clarity, and low where it leaves a figure unmeasured.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The reviews of the architecture found thirty faults in the plan and in the built
    * - R20
      - The cascode bias leaves the source stack short of saturation at ss, -40 C, where the unit sigma reads 0.340 % over 200 samples (seed 777) with the top segment 10 mV below its Vdsat at a 0.4 V output.
      - medium
-     - The sizing run sized the diode with an ideal 2 uA at three corners, while the drawn copy and mirror pass 1.72 to 1.82 uA. It now simulates the branch as drawn and picks the diode over the three corners and both crossings: W 1 um by L 7.5 um, which raises ``VCAS`` by 16 to 30 mV. The top segment keeps 13 to 18 mV and the cascode at least 11 mV at every corner and crossing, the 200-sample sigma at ss, -40 C is 0.269 % and the largest of the five, and the compliance is 0.036 to 0.145 % (DAC top cell, Cascode bias margin, on commit 0698088). The margin exceeds 20 %, so no corner was added.
+     - The sizing run sized the diode with an ideal 2 uA at three corners, while the drawn copy and mirror pass 1.72 to 1.82 uA. It now simulates the branch as drawn and picks the diode over the three corners and both crossings: W 1 um by L 7.5 um, which raises ``VCAS`` by 16 to 30 mV. The top segment keeps 13 to 18 mV and the cascode at least 11 mV at every corner and crossing, the sigma at ss, -40 C is 0.269 % over 200 samples and 0.284 % over 500, against 0.312 % over 500 with the old diode, and the compliance is 0.036 to 0.145 % (DAC top cell, Cascode bias margin, on commit 0698088). The margin of 29 % exceeds 20 %, so no corner was added.
      - ``tests/test_sizing.py`` (the crossings count in the diode choice, the branch model gives the block's ``VCAS``), ``tests/test_cells.py`` (the branch's sizes equal ``dac_bias``), ``benches/bias.sp`` and ``benches/bias_sat.sp`` in ``benches/design.toml``, ``make yield``
    * - R21 to R25
      - The ring oscillator: the first supply compensation overcorrects, a source-follower supply has no headroom, the bench passes a clock that is not full swing or regular, the runs overrun CI, and larger starving devices do not bring the spread under 2 %.
@@ -122,6 +122,21 @@ The reviews of the architecture found thirty faults in the plan and in the built
      - high and medium
      - Given in the plan's clock-source section.
      - open, with the relaxation oscillator
+   * - R31
+     - The settling figure's worst-of-two-outputs pick, its per-output figures and its band-return interpolation had no case that holds them: a ``min`` for the ``max``, doubled per-output figures and ``+ final`` for ``- final`` each passed every test.
+     - medium
+     - Cases with each output the slower one (hand value 7 ns x ln 200 = 37.09 ns), each per-output figure against its hand value, and a 1 ns waveform whose error crosses the band edge between samples (hand crossing 3.6 ns, to 0.01 ns). No fault was found in ``benches/settle.py``.
+     - ``tests/test_settle.py`` (``test_worse_output_is_reported``, ``test_main_prints_each_output``, ``test_band_return_is_interpolated``), each seen to fail under its mutation in a copy
+   * - R32
+     - The readers' time average and bounds had no case between samples or at the bounds: a ``+`` or ``*`` in the slope of ``tables.time_average``, the supply average from the first sample, a ``max - max`` of the INL limits and a ``<`` for ``<=`` in the compliance sweep each passed.
+     - medium
+     - A ramp over uneven samples with window edges inside the intervals, a 100 uA start-up against 30 uA after it, a data file with limits of 0.02 and 0.03 LSB, a repeated sweep voltage, a table of two rows against one of one row, and windows 0.99e-6 and 1.01e-6 of a period off four whole periods. No fault was found in the scripts.
+     - ``tests/test_tables.py``, ``tests/test_supply.py``, ``tests/test_static.py``, ``tests/test_compliance.py``, each case seen to fail under its mutation in a copy
+   * - R33
+     - The supply sequence toggled 83 inputs in 18 clocks, while a DWA selector at count 4 toggles all eight every clock, so the row was not judged at the highest activity.
+     - medium
+     - The sequence holds eight clocks of count 4 inside the measured window (105 toggles, 99 measured). On the extracted block at 1.2 V the row reads 23.12, 23.12 and 23.10 uA at tt, ss and ff, 22.90 uA at ss, -40 C and 28.06 uA at ff, 85 C, against 22.80, 22.79, 22.79, 22.59 and 27.61 uA with the earlier sequence (DAC top cell, Supply bench and Corner crossings, on commits 241a78f and 0698088). Every point holds under 30 uA.
+     - ``tests/test_dem.py`` (the stretch and its seven all-toggling edges, a sequence too short for it is refused), ``tests/test_supply.py`` (the committed file equals the generator's), row ``supply_current``
 
 Findings of the work on the primitives
 --------------------------------------
