@@ -8,6 +8,7 @@ export PYTHONPATH := $(abspath .)
 
 CELLS := dac_seg dac_cascsw dac_unit dac_array dac_bias dac_vcas dac_drv dac8
 GDS := $(CELLS:%=build/gds/%.gds)
+OSDI := build/osdi/dac8.osdi
 
 .PHONY: all venv build test rtl rules signoff yield sizing stimulus clean
 
@@ -20,10 +21,15 @@ $(VENV)/.installed: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: venv $(GDS)
+build: venv $(GDS) $(OSDI)
 
 build/gds/%.gds: layout/%.py cells/sizing.toml $(wildcard elkar/tech/sky130/*.py) | venv
 	$(PY) layout/$*.py
+
+# compile the Verilog-A model of dac8 for ngspice
+$(OSDI): views/dac8.va
+	@mkdir -p $(@D)
+	openvaf views/dac8.va -o $@
 
 # generators that import the primitives or the generators of their parts
 build/gds/dac_unit.gds: layout/dac_seg.py layout/dac_cascsw.py
@@ -82,4 +88,4 @@ sizing: venv
 	$(PY) -m elkar.sizing
 
 clean:
-	rm -rf build/gds build/signoff build/extracted build/sizing build/tests build/rtl build/yield
+	rm -rf build/gds build/osdi build/lef build/signoff build/extracted build/sizing build/tests build/rtl build/yield
