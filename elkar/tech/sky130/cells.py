@@ -53,12 +53,16 @@ def track(grid, x, y):
 
 def write_cell(path, design, *parts):
     """Write a cell and the cells it places, and say what was written."""
-    from .gds import write_gds
+    from .gds import GdsWriter
 
-    written = write_gds(path, design, *parts)
-    width, height = (design.bbox[1] - design.bbox[0]) / 1000
+    writer = GdsWriter()
+    writer.add(design, *parts)
+    written = writer.write(path)
+    # Print the box of the written shapes on every layer, which can differ from laygo2's bbox by a ring or an overhang
+    box = writer.cells[design.cellname].dbbox()
     placed = f", with {', '.join(part.cellname for part in parts)}" if parts else ""
-    print(f"wrote {written}: {design.cellname}, {width:.2f} um x {height:.2f} um{placed}")
+    print(f"wrote {written}: {design.cellname}, {box.width():.3f} um x {box.height():.3f} um "
+          f"from ({box.left:.3f}, {box.bottom:.3f}){placed}")
     return written
 
 
