@@ -112,7 +112,7 @@ On the extracted cells the driver's falling-edge dip is larger than in the schem
 Area
 ----
 
-The estimate is that of the architecture description (ELKAR architecture, DAC block), written before the layout. The drawn figures are bounding boxes in the GDS files that ``make`` wrote in a clone of commit 49fa6d6, read with the command below. The array is the ``dac_array`` instance of ``dac8``, the band is the box around its ``dac_bias``, ``dac_cascsw``, ``dac_drv`` and ``dac_vcas`` instances, and the outer ring's share is what is left of the whole cell. The total is the area that LVS reported in ``signoff run signoff/dac.toml`` in the same ``make``, which equals the bounding box of ``dac8``.
+The estimate is that of the architecture description (ELKAR architecture, DAC block), written before the layout. The drawn figures are bounding boxes in the GDS files that ``make`` wrote in a clone of commit 49fa6d6, read with the command below, except for the band and the outer ring's share, which are from ``make build`` on commit 36b2b26. The smaller cascode gate diode of commit 0698088 narrowed ``dac_vcas``, so the band now ends 6.90 um short of the array's right edge, and the 6.90 um by 45.00 um beside it, about 310 um2, count in what is left. The array is the ``dac_array`` instance of ``dac8``, the band is the box around its ``dac_bias``, ``dac_cascsw``, ``dac_drv`` and ``dac_vcas`` instances, and the outer ring's share is what is left of the whole cell. The total is the area that LVS reported in ``signoff run signoff/dac.toml`` in the same ``make``, which equals the bounding box of ``dac8``. On commit 36b2b26 the array and the whole cell have the same boxes as on commit 49fa6d6, and the generator prints the whole cell as 74.795 um x 169.150 um. The LEF abstract of ``dac8`` gives the same outline as ``SIZE 74.795 BY 169.150`` with its lower-left corner at (-1.775, -47.750) um.
 
 .. code-block:: text
 
@@ -142,10 +142,10 @@ The estimate is that of the architecture description (ELKAR architecture, DAC bl
      - 8,849 (72.64 x 121.815 um)
    * - cascode and switch row with the drivers under it, bias and diode beside it, one band under the array
      - 2,700
-     - 3,271 (72.695 x 45.00 um)
+     - 2,961 (65.795 x 45.00 um)
    * - outer guard ring and its spacings
      - 1,100
-     - 532
+     - 842
    * - total
      - about 12,300
      - 12,652 (74.795 x 169.15 um), against the 15,000 um2 limit
