@@ -20,7 +20,7 @@ $(VENV)/.installed: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: venv $(GDS)
+build: venv $(GDS) build/lef/dac8.lef
 
 build/gds/%.gds: layout/%.py cells/sizing.toml $(wildcard elkar/tech/sky130/*.py) | venv
 	$(PY) layout/$*.py
@@ -30,6 +30,10 @@ build/gds/dac_unit.gds: layout/dac_seg.py layout/dac_cascsw.py
 build/gds/dac_array.gds: layout/dac_seg.py layout/dac8_floorplan.py
 build/gds/dac8.gds: $(wildcard layout/*.py)
 build/gds/dac_unit.gds build/gds/dac_cascsw.gds build/gds/dac_array.gds build/gds/dac_bias.gds build/gds/dac_vcas.gds build/gds/dac8.gds: $(wildcard elkar/primitives/*.py)
+
+# Write the LEF abstract of the top cell from its GDS
+build/lef/dac8.lef: build/gds/dac8.gds cells/dac8.spice elkar/views/lef.py elkar/schematic.py elkar/tech/sky130/layers.py | venv
+	$(PY) -m elkar.views.lef build/gds/dac8.gds cells/dac8.spice $@
 
 test: venv rtl
 	$(PY) -m pytest tests -q

@@ -1,0 +1,1 @@
+# ELKAR views

@@ -1,0 +1,3 @@
+* one output port, for the LEF abstract tests
+.subckt lef_case OUTP
+.ends
