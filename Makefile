@@ -73,6 +73,15 @@ yield: build
 	signoff sim signoff/dac.toml static --corner tt,ss,ff --samples $(YIELD_SAMPLES) -j $(JOBS) --out build/yield
 	$(PY) -m elkar.yield_table build/yield/spec/values.csv
 
+# Write the datasheet of dac8 from one sign-off run, naming the commit that the run was made on
+.PHONY: datasheet
+DATASHEET_RUN ?= build/signoff/dac
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+RUN_COMMAND ?= signoff run signoff/dac.toml
+datasheet: venv
+	$(PY) -m elkar.views.datasheet --run $(DATASHEET_RUN) --commit "$(RUN_COMMIT)" --command "$(RUN_COMMAND)" \
+		--out doc/datasheet.rst
+
 # Rewrite the supply bench's DWA input sequence; a test holds the committed file equal to it
 stimulus: venv
 	$(PY) -m elkar.dem.supply_stimulus benches/supply_inputs.inc
