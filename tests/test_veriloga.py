@@ -123,6 +123,13 @@ def test_command_needs_signoff(monkeypatch):
     assert veriloga.main(["static"]) == 1
 
 
+def test_failed_simulation_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.08\n.param inl_limit_lsb=0.02\n")
+    with pytest.raises(veriloga.ModelError, match="ngspice failed"):
+        veriloga.run_side("static", tmp_path / "run", header, tmp_path / "no_such_netlist.spice")
+
+
 def test_model_deck(tmp_path):
     deck = veriloga.bench_deck("static", tmp_path / "header.spice", tmp_path / "dut.spice", osdi=tmp_path / "m.osdi")
     lines = deck.splitlines()
