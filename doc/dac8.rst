@@ -340,6 +340,29 @@ Supply bench
 
 The current out of ``VSS`` is the sum of the eight units (16 uA), the reference (2 uA), the copy of the reference in ``dac_bias`` and the cascode-gate diode (2 uA each), 22 uA by hand before the drivers. The copy with every input held at ``VDD`` gives 21.76 uA, which puts the two bias branches at about 1.88 uA each at 1.2 V. The 1.07 uA above that in the clocked run is the drivers' switching charge, 2.1 pC over the 77 toggles of the 16 measured clocks of the earlier sequence, or 27 fC a toggle. The present sequence has 22 more toggles in those clocks, which at 27 fC each over 16 periods of 122 ns predicts 0.30 uA more. The runs gave 23.119 uA at tt and 1.2 V on commit 241a78f against 22.796 uA with the earlier sequence on commit 0698088, 0.32 uA more. At ff and 85 C the block draws 28.06 uA at 1.2 V, 5.0 uA more than at ff and -40 C. The cause was not separated here, and the design review (R15) finds most of a similar excess in the drivers' leakage. The figures at the five corners and crossings are in the next section.
 
+Start-up bench
+--------------
+
+``benches/startup.sp`` holds the code at 8 with both outputs at 0.6 V and switches the 2 uA reference on at 20 ns with a 100 ps edge, from a start at which no reference flows. A marker source rises with it. ``benches/startup.py`` finds the marker's one mid crossing and times the full scale on ``OUTP`` from there with the settling bench's arithmetic, until it last enters the band of 80 nA around its final value, the mean of the last 10 ns of the 30 us run. A run fails if the marker does not cross exactly once, if the final current is more than 10 % from 16 uA, or if it still moves by more than the band at the end. The row ``startup_time`` is a stretch row for the datasheet and gates nothing.
+
+.. list-table:: Start-up time after the reference is switched on, in us
+   :header-rows: 1
+
+   * - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+     - ss, -40 C
+     - ff, 85 C
+   * - 9.54
+     - 10.41
+     - 8.38
+     - 8.52
+     - 10.20
+
+The first three are from ``signoff run -j 6 signoff/dac.toml`` in a clone of commit 3644b97, the two crossings from ``signoff sim benches/design.toml startup --corner tt,ss,ff,ss_cold,ff_hot`` with the deck of commit 5b09c78, which gave the same three figures at the specification's corners. One extracted run takes 19 s on one core.
+
+The time is set by the reference current charging the gates of the array. The 27 active segments of W 8 um by L 13 um hold 2,808 um2 of gate at 8.3 fF/um2 (the LVT model's 4.15 nm oxide), 23 pF, and ``VBN`` must rise to 0.71 V, so 2 uA needs about 8 us before the current settles. The schematic run at tt gave 9.35 us. For the converter this means that the DAC must have its reference for about 10 us before the modulator's output is used.
+
 Yield
 -----
 

@@ -1,7 +1,7 @@
 Dynamic element matching
 ========================
 
-``dwa_selector`` (``rtl/dwa_selector.v``) chooses which of the eight DAC elements carry each thermometer count of the modulator. It uses data weighted averaging: each clock it switches on as many elements as the count asks for, starting at the element after the last one it used and wrapping from element 7 to element 0, so every element is used equally often over time. Element k is ``sel[k]``, the element that input ``D<k>`` of ``dac8`` switches.
+``dwa_selector`` (``rtl/dwa_selector.v``) chooses which of the eight DAC elements carry each thermometer count of the modulator. It uses data weighted averaging: each clock it switches on as many elements as the count asks for, starting at the element after the last one it used and wrapping from element 8 to element 1, so every element is used equally often over time. The elements are numbered 1 to 8 here, as in the rest of this guide and in the reference paper. Element k is ``sel[k-1]``, the element that input ``D<k-1>`` of ``dac8`` switches.
 
 The method and the three others it is compared with come from "Comparison of Dynamic Element Matching Methods in the Delta-Sigma Modulators", section III. ``elkar/dem/`` models all four, and the DWA model is the reference the selector is checked against.
 
@@ -22,7 +22,7 @@ Selector
    * - ``reset``
      - input
      - 1
-     - synchronous, active high: the pointer goes to element 0 and the selects clear
+     - synchronous, active high: the pointer goes to element 1 and the selects clear
    * - ``count``
      - input
      - 4
@@ -30,9 +30,9 @@ Selector
    * - ``sel``
      - output
      - 8
-     - element selects, registered; ``sel[k]`` high switches on element k
+     - element selects, registered; ``sel[k-1]`` high switches on element k
 
-The selects are registered, so the count present at a rising edge shows on ``sel`` just after that edge. The pointer holds the element where the next selection starts, and after reset the first selection starts at element 0.
+The selects are registered, so the count present at a rising edge shows on ``sel`` just after that edge. The pointer holds the element where the next selection starts, and after reset the first selection starts at element 1.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,7 @@ The selects are registered, so the count present at a rising edge shows on ``sel
      - none
      - stays
    * - 1 to 7
-     - that many elements from the pointer on, wrapping past element 7
+     - that many elements from the pointer on, wrapping past element 8
      - moves past the last element used
    * - 8
      - all eight
@@ -98,14 +98,14 @@ The synthesis fails on a multiple driver or a latch. With Yosys 0.69 the selecto
      - 0 to 15, fixed seed, 211 of them above 8
      - DWA model on the counts clamped to 8
 
-The testbench holds reset for two clocks, checks that the selects read 0, and then drives one count a clock. It writes one line per cycle: ``sel[7:0]`` as eight characters, element 7 first and element 0 last. The comparison counts cycles from 1, the first count after reset, and stops at the first cycle that disagrees, naming it. It also fails on a missing line, an extra line, a line that holds ``x`` or ``z`` and a line that is not eight bits. For example, with the fault ``tests/faults/dwa_reuse.patch`` applied, which starts each selection at the last element used, ``make rtl`` stops with::
+The testbench holds reset for two clocks, checks that the selects read 0, and then drives one count a clock. It writes one line per cycle: ``sel[7:0]`` as eight characters, element 8 first and element 1 last. The comparison counts cycles from 1, the first count after reset, and stops at the first cycle that disagrees, naming it. It also fails on a missing line, an extra line, a line that holds ``x`` or ``z`` and a line that is not eight bits. For example, with the fault ``tests/faults/dwa_reuse.patch`` applied, which starts each selection at the last element used, ``make rtl`` stops with::
 
-   compare: FAIL build/rtl/paper_selections.txt: cycle 2: count 3: the RTL selects elements 0 1 2 (00000111) where the DWA reference selects elements 1 2 3 (00001110)
+   compare: FAIL build/rtl/paper_selections.txt: cycle 2: count 3: the RTL selects elements 1 2 3 (00000111) where the DWA reference selects elements 2 3 4 (00001110)
 
 Models
 ------
 
-Each model takes a sequence of counts and returns, for every clock, the sorted list of the elements it selects, numbered 0 to 7. Each refuses a count below 0 or above 8 with ``CountError``, naming the cycle.
+Each model takes a sequence of counts and returns, for every clock, the sorted list of the elements it selects as Python indices 0 to 7, where index i is element i + 1. Each refuses a count below 0 or above 8 with ``CountError``, naming the cycle.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ Each model takes a sequence of counts and returns, for every clock, the sorted l
      - the count's elements drawn at random from all eight, by a generator with the given seed
    * - ``cla(counts)``
      - 3.2
-     - the elements at positions 0 to count - 1 of the swap network of Figure 4; element e sits at position e XOR the bit-reversed clock number
+     - the elements at positions 0 to count - 1 of the swap network of Figure 4; the element of index e sits at position e XOR the bit-reversed clock number
    * - ``ila_rotation(counts)``
      - 3.3
      - a start for each count value, moved on by one element each time that value occurs
@@ -134,7 +134,7 @@ The text of section 3.2 says that input 001 gives out1 and 011 gives out1 + out2
 The paper's tables
 ------------------
 
-``tests/fixtures/dem_table1_cla.csv``, ``dem_table2_ila.csv`` and ``dem_table3_dwa.csv`` hold Tables 1, 2 and 3 as they read in the paper's text. You regenerate them with ``python -m elkar.dem.paper_tables PAPER_TEXT``. Tables 2 and 3 number the elements 1 to 8, so element k of the paper is element k - 1 of the models. Table 2 is captioned as the ILA table but is printed inside section 3.4, whose text refers to Table 2 where it means the DWA table, Table 3.
+``tests/fixtures/dem_table1_cla.csv``, ``dem_table2_ila.csv`` and ``dem_table3_dwa.csv`` hold Tables 1, 2 and 3 as they read in the paper's text. You regenerate them with ``python -m elkar.dem.paper_tables PAPER_TEXT``. Tables 2 and 3 number the elements 1 to 8, as this guide does, so element k of the paper is index k - 1 of the models. Table 2 is captioned as the ILA table but is printed inside section 3.4, whose text refers to Table 2 where it means the DWA table, Table 3.
 
 ``tests/test_dem.py`` recomputes each row with the models, comparing the selected elements as sets.
 
@@ -145,7 +145,7 @@ The paper's tables
      - Rows recomputed
      - Result
    * - 1, CLA
-     - element no. 0 to 7, position of In0, selected elements
+     - element no. (Table 1 counts 0 to 7), position of In0, selected elements
      - all agree
    * - 1, CLA
      - the three switching-frequency rows

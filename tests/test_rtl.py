@@ -56,7 +56,7 @@ def test_one_cycle_late_fails(simulated, tmp_path, capsys):
     report(f"one cycle late: {error.strip()}")
     assert code == 1
     assert ("cycle 1: count 1: the RTL selects no element (00000000) "
-            "where the DWA reference selects element 0 (00000001)") in error
+            "where the DWA reference selects element 1 (00000001)") in error
 
 
 def test_one_cycle_early_fails(simulated, tmp_path, capsys):
@@ -64,8 +64,8 @@ def test_one_cycle_early_fails(simulated, tmp_path, capsys):
     code, error = run(tmp_path, counts, [*lines[1:], "00011000"], capsys)
     report(f"one cycle early: {error.strip()}")
     assert code == 1
-    assert ("cycle 1: count 1: the RTL selects elements 1 2 3 (00001110) "
-            "where the DWA reference selects element 0 (00000001)") in error
+    assert ("cycle 1: count 1: the RTL selects elements 2 3 4 (00001110) "
+            "where the DWA reference selects element 1 (00000001)") in error
 
 
 def test_late_after_agreeing_cycles_names_the_first_mismatch(simulated, tmp_path, capsys):
@@ -73,7 +73,7 @@ def test_late_after_agreeing_cycles_names_the_first_mismatch(simulated, tmp_path
     code, error = run(tmp_path, counts, [*lines[:4], *lines[3:7]], capsys)
     report(f"late from cycle 5: {error.strip()}")
     assert code == 1
-    assert "cycle 5: count 3: the RTL selects elements 0 1 2 6 7 (11000111)" in error
+    assert "cycle 5: count 3: the RTL selects elements 1 2 3 7 8 (11000111)" in error
 
 
 def test_missing_line_fails(simulated, tmp_path, capsys):

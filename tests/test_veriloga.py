@@ -171,9 +171,31 @@ def test_swapped_outputs_fail(tmp_path, extracted_static):
     result = subprocess.run(["patch", "-p1", "-i", str(SWAP_PATCH)], cwd=copy, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    # The static bench's own post script refuses a full scale that flows out of OUTP, so
-    # the swapped model fails the comparison before any level is compared.
     osdi = compile_model(copy / "views" / "dac8.va", tmp_path)
-    with pytest.raises(veriloga.ModelError, match="full scale .* is not positive"):
-        model_static(osdi, tmp_path)
-    print("veriloga test: swapped outputs refused by benches/static.py")
+    model = model_static(osdi, tmp_path)
+    ratio, name = veriloga.deviation_ratio("static", extracted_static, model)
+    print(f"veriloga test: swapped outputs, ratio {ratio:.3g} at {name}")
+    assert ratio > 1
+    assert model["level8_ua"] < 0.001
+    assert model["outn_level8_ua"] > 15.9
+
+
+def test_static_levels_missing_fails(tmp_path):
+    with pytest.raises(veriloga.ModelError, match="is missing"):
+        veriloga.static_levels(tmp_path)
+
+
+def test_static_levels_garbled_fails(tmp_path):
+    rows = ["code level outn limit"] + [f"{code} {code * 2e-6} {16e-6 - code * 2e-6} 0.02" for code in range(9)]
+    rows[4] = "3 6e-6 abc 0.02"
+    (tmp_path / "static_levels.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(veriloga.ModelError, match="garbled"):
+        veriloga.static_levels(tmp_path)
+
+
+def test_static_levels_in_microamps(tmp_path):
+    rows = ["code level outn limit"] + [f"{code} {code * 2e-6} {16e-6 - code * 2e-6} 0.02" for code in range(9)]
+    (tmp_path / "static_levels.txt").write_text("\n".join(rows) + "\n")
+    figures = veriloga.static_levels(tmp_path)
+    assert figures["level3_ua"] == pytest.approx(6.0)
+    assert figures["outn_level3_ua"] == pytest.approx(10.0)

@@ -20,7 +20,8 @@ def bit_string(selection):
 
 
 def describe(bits):
-    chosen = sorted(ELEMENTS - 1 - k for k, bit in enumerate(bits) if bit == "1")
+    # name the elements 1 to 8, as the DAC's documents do; bit k of the selects is element k + 1
+    chosen = sorted(ELEMENTS - k for k, bit in enumerate(bits) if bit == "1")
     if not chosen:
         return f"no element ({bits})"
     noun = "element" if len(chosen) == 1 else "elements"

@@ -1,6 +1,7 @@
 # Verilog-A model against the extracted block
 
 import argparse
+import importlib.util
 import math
 import os
 import re
@@ -133,6 +134,9 @@ def run_side(bench, folder, header, netlist, osdi=None):
     if result.returncode != 0 or re.search(r"^\s*(Error|error:)", log_text, re.MULTILINE):
         raise ModelError(f"ngspice failed on {deck} (exit {result.returncode}); see {folder / 'run.log'}")
 
+    if bench == "static":
+        return static_levels(folder)
+
     # read the figures with the bench's own post script
     environment["SIGNOFF_DIR"] = str(folder)
     post = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=ROOT, env=environment,
@@ -141,6 +145,25 @@ def run_side(bench, folder, header, netlist, osdi=None):
     if post.returncode != 0:
         raise ModelError(f"benches/{bench}.py failed on {folder} (exit {post.returncode}): {post.stderr.strip()}")
     return parse_figures(post.stdout, f"benches/{bench}.py on {folder}")
+
+
+def static_levels(folder):
+    """The nine levels of each output as the static deck wrote them.
+
+    The static post script refuses a full scale that is not positive, which would leave a model
+    with swapped outputs without a figure, so the levels are read from the deck's file instead.
+    """
+    path = ROOT / "benches" / "static.py"
+    specification = importlib.util.spec_from_file_location("static_bench", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    try:
+        levels, complements, _ = module.read_levels(folder / module.DATA_FILE)
+    except module.InputError as error:
+        raise ModelError(str(error)) from None
+    figures = {f"level{code}_ua": level * 1e6 for code, level in enumerate(levels)}
+    figures.update({f"outn_level{code}_ua": level * 1e6 for code, level in enumerate(complements)})
+    return figures
 
 
 def compare(bench, header, netlist, osdi, folder):
