@@ -1,7 +1,7 @@
 Design review
 =============
 
-The reviews of the architecture found thirty-three faults in the plan and in the built top cell, most of them ways in which a failing block could pass its checks or CI could overrun. The table gives each one with its failing case, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, medium where it costs time or clarity, and low where it leaves a figure unmeasured.
+The reviews of the architecture found thirty-three faults in the plan and in the built top cell, and the work on the views five more, most of them ways in which a failing block could pass its checks or CI could overrun. The table gives each one with its failing case, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, medium where it costs time or clarity, and low where it leaves a figure unmeasured.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +263,41 @@ Findings of the work on the dynamic benches
      - low
      - None in the block. The common node swings by 184 mV between the outputs at 1.2 V, against 87 mV at 1.08 V, both at tt (the glitch run in a clone of commit 49fa6d6). A load that holds both outputs near one voltage keeps the error under 0.5 %, and the loop study must name it.
      - ``benches/glitch.sp`` at the corners and crossings, ``doc/dac8.rst``
+
+Findings of the work on the views
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - A Verilog-A model with ``OUTP`` and ``OUTN`` swapped gave no figure at all on the static comparison, because the static post script refuses a full scale that is not positive, and the sign-off did not count the error as the row failing (``signoff run -j 6 signoff/dac.toml`` on commit 3644b97).
+     - high
+     - The static comparison reads the nine levels of each output from the deck's file, so the swapped model gets a ratio far above 1.
+     - ``[[fault]] veriloga_swapped_outputs``, ``tests/test_veriloga.py``
+   * - V2
+     - The model settles both outputs as the taking one does, so the releasing output settles 2.6 ns (8.8 %) later in the model than in the extracted block at tt.
+     - low
+     - None. One time constant per element keeps the model simple, and the slower side is the conservative one. The tolerance is 15 %.
+     - row ``veriloga_settle`` (ratio 0.588), ``doc/views.rst``
+   * - V3
+     - The reference charges about 23 pF of array gate before the units conduct, so the full scale needs 8.4 to 10.4 us after ``IREF`` is applied at the three corners. The model's ``IREF`` node has no capacitance and starts at once.
+     - low
+     - None in the block, because the converter's reference comes up once at power-on. The datasheet gives the time and the model's limits name it.
+     - stretch row ``startup_time``, ``doc/dac8.rst`` (Start-up bench)
+   * - V4
+     - A LEF with its shapes moved to a lower-left corner at (0, 0) and ``FOREIGN dac8 1.775 47.750`` failed the sign-off's ``lef`` check at every pin and piece of metal, as if the offset were not applied.
+     - low
+     - The LEF keeps the GDS coordinates and moves the corner with ``ORIGIN 1.775 47.750``, which LEF defines as the same placement, and the check passes it.
+     - sign-off ``lef`` and ``rebuilt`` on ``dac8``
+   * - V5
+     - The symbol check compares pin boxes, instance nodes and subcircuit ports, and cannot see the text drawn beside a pin, so a symbol whose ``OUTP`` and ``OUTN`` labels alone were swapped would pass.
+     - low
+     - None. Found by reasoning over the check. The pin names on the boxes are what netlisting uses.
+     - ``doc/views.rst`` names it

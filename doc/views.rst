@@ -143,7 +143,7 @@ A factor of 2 in any element, in ``gout``, in the settling time or in ``isupply`
 Limits of the model
 -------------------
 
-- The defaults hold at tt. The model has no process, supply or temperature dependence beyond the reference scaling, so it does not reproduce the slower settling at 1.2 V (35.6 ns at tt) or the spread between corners.
+- The defaults hold at tt. The model has no process, supply or temperature dependence beyond the reference scaling, so it does not reproduce the slower settling at 1.2 V (35.6 ns at tt) or the spread between corners. Against the extracted block at ss and ff (``signoff sim signoff/dac.toml veriloga_static`` and ``veriloga_settle`` with ``--corner ss,ff`` on commit 19a216d, outside CI) its levels stay within 0.6 nA and the settling ratios are 0.50 (ss) and 0.65 (ff), because the block's own settling of the taking output moves only from 30.2 ns (ff) to 33.5 ns (ss).
 - Both outputs settle as the taking output does. The releasing output of the block settles about 2.5 ns sooner, which the model does not show.
 - The compliance curve is a straight chord. The block's current bends down near 0.4 V, where the model is 5.5 nA high.
 - The switching charge of each pulse (Switching charge, in the user guide to the DAC top cell) and the start-up of about 9.5 us after the reference is applied are not modelled. The model's ``IREF`` node has no capacitance, so its elements start at once.

@@ -28,6 +28,8 @@ Each bench is an ngspice deck in `benches/` with a Python post script beside it 
 | `compliance` | `dac8` | all elements on one output swept from 0.4 V to 0.8 V, then on the other: the worse change of current |
 | `settle` | `dac8` | code steps 0 to 8, 8 to 0 and 3 to 5 into 1 pF held at 0.6 V through 5 kohm: the worst time to within 80 nA |
 | `supply` | `dac8` | DWA selections clocked at 8.192 MHz at 1.2 V: the average current out of `VSS` |
+| `startup` | `dac8` | code 8 with the 2 uA reference switched on at 20 ns: the time until the full scale settles within 80 nA |
+| `veriloga_*` | `dac8` | the static, compliance, settling and supply benches run on the extracted block and on the Verilog-A model: the model's worst departure over its tolerance |
 | `dip` | `dac_unit` | one unit on `dac_drv` and one on plain inverters: the switch common-node dip (design only) |
 | `glitch` | `dac8` | one element pulsed at 8.192 MHz with the outputs at 0.6 V and 0.4 V apart: charge error per edge and per pulse (design only) |
 
@@ -46,9 +48,13 @@ Each bench is an ngspice deck in `benches/` with a Python post script beside it 
 
 `elkar/rules.py` is the ELKAR ring rule, which extraction cannot replace: every array of equal gates must sit in a closed, contacted tap ring of the right type, with a dummy on every perimeter position. `elkar/dem/` holds the models of the four dynamic element matching methods of the reference paper (DER, CLA, ILA by rotation and by addition, DWA) and the checks of its tables. `doc/` holds the user guide to the cells, the primitives, the DEM work and the design review.
 
+## Views
+
+`views/` holds what you need to place and simulate `dac8` without its generators: the xschem symbol `dac8.sym` with a testbench `dac8_tb.sch`, the LEF abstract `dac8.lef`, which `make build` writes again from the GDS and sign-off holds equal to the built one, and the Verilog-A model `dac8.va`, which `make build` compiles with OpenVAF into `build/osdi/dac8.osdi`. Four command benches of `signoff/dac.toml` run the model beside the extracted block. `doc/views.rst` describes the three views and `doc/datasheet.rst` is the datasheet, which `make datasheet` writes from one sign-off run.
+
 ## Commands
 
-On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every cell. Then:
+On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, xschem and OpenVAF), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every cell. Then:
 
 | Command | What it does |
 |---|---|
@@ -59,6 +65,7 @@ On a fresh machine you need the tools of the SKY130 analog flow on `PATH` (ngspi
 | `make yield` | runs the static bench of `dac8` on 500 samples at tt, ss and ff in one `signoff sim` call and pools the element sigmas (`elkar/yield_table.py`); about 20 minutes with `JOBS=4` |
 | `make sizing` | runs the unit-cell sizing again and rewrites `cells/sizing.toml` |
 | `make stimulus` | rewrites `benches/supply_inputs.inc`, the DWA input sequence of the supply bench, from `elkar/dem/supply_stimulus.py` |
+| `make datasheet` | writes `doc/datasheet.rst` and its three plots from the sign-off run in `build/signoff/dac`; give `RUN_COMMIT=<commit>` when the run was made on another commit than the tree's |
 | `make clean` | removes built layouts, extraction and sign-off output |
 
 The two times were taken in a clone of commit 49fa6d6 on a machine with 8 cores. `rm -rf build && time env HOME=$(mktemp -d) make`, held to 4 cores with `taskset -c 0-3`, took 12 minutes 9 s, and `make yield JOBS=4` took 20 minutes 21 s. `signoff run` uses every core that it is allowed unless `-j` says otherwise.
@@ -67,6 +74,6 @@ The two times were taken in a clone of commit 49fa6d6 on a machine with 8 cores.
 
 ## Sign-off
 
-`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and CI accepts it, but it is not a sign-off. The rows of `signoff/pending` today name parts that `signoff/dac.toml` does not check yet (the converter study, the views and the two oscillators) and one `tool:` row, so they cover no failing item. `make` ended in `SIGNOFF PASS dac` in a clone of commit 49fa6d6, and again in a clone of commit f665041 with the shared lock beside it. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
+`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and CI accepts it, but it is not a sign-off. The rows of `signoff/pending` today name parts that `signoff/dac.toml` does not check yet (the converter study and the two oscillators) and one `tool:` row, so they cover no failing item. `make` ended in `SIGNOFF PASS dac` in a clone of commit 49fa6d6, and again in a clone of commit f665041 with the shared lock beside it. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
 
 `.ci/run` installs what it needs, runs `make test`, `make build`, `make rules` and sign-off, prints `signoff/pending` and the time of each stage.
