@@ -34,13 +34,76 @@ def bit_reverse(value, bits=STAGES):
     return result
 
 
+class Selector:
+    """One model's state, giving one clock's selection at a time."""
+
+    def __init__(self):
+        self.cycle = 0
+
+    def select(self, count):
+        self.cycle += 1
+        return self.choose(check_count(count, self.cycle))
+
+    def choose(self, count):
+        raise NotImplementedError
+
+
+class DerSelector(Selector):
+    def __init__(self, seed):
+        super().__init__()
+        self.generator = random.Random(seed)
+
+    def choose(self, count):
+        return sorted(self.generator.sample(range(ELEMENTS), count))
+
+
+class ClaSelector(Selector):
+    def choose(self, count):
+        clock = self.cycle - 1
+        return sorted(cla_position(position, clock) for position in range(count))
+
+
+class IlaSelector(Selector):
+    def __init__(self, step):
+        super().__init__()
+        self.step = step
+        self.pointers = [0] * (ELEMENTS + 1)
+
+    def choose(self, count):
+        selection = run_from(self.pointers[count], count)
+        self.pointers[count] = (self.pointers[count] + self.step(count)) % ELEMENTS
+        return selection
+
+
+class DwaSelector(Selector):
+    def __init__(self):
+        super().__init__()
+        self.pointer = 0
+
+    def choose(self, count):
+        selection = run_from(self.pointer, count)
+        self.pointer = (self.pointer + count) % ELEMENTS
+        return selection
+
+
+def rotation_step(count):
+    return 1
+
+
+def addition_step(count):
+    return count
+
+
+def selections(selector, counts):
+    return [selector.select(count) for count in checked(counts)]
+
+
 def der(counts, seed):
     """Dynamic element randomization, section 3.1 of the paper.
 
     Each clock a seeded generator draws the count's elements at random from all eight.
     """
-    generator = random.Random(seed)
-    return [sorted(generator.sample(range(ELEMENTS), count)) for count in checked(counts)]
+    return selections(DerSelector(seed), counts)
 
 
 def cla_position(element, clock):
@@ -57,19 +120,11 @@ def cla(counts):
 
     A count of x takes the elements at positions 0 to x - 1, as Table 1 does.
     """
-    selections = []
-    for clock, count in enumerate(checked(counts)):
-        selections.append(sorted(cla_position(position, clock) for position in range(count)))
-    return selections
+    return selections(ClaSelector(), counts)
 
 
 def ila(counts, step):
-    pointers = [0] * (ELEMENTS + 1)
-    selections = []
-    for count in checked(counts):
-        selections.append(run_from(pointers[count], count))
-        pointers[count] = (pointers[count] + step(count)) % ELEMENTS
-    return selections
+    return selections(IlaSelector(step), counts)
 
 
 def ila_rotation(counts):
@@ -77,7 +132,7 @@ def ila_rotation(counts):
 
     Each input level keeps its own start, which moves on by one element each time the level occurs.
     """
-    return ila(counts, lambda count: 1)
+    return ila(counts, rotation_step)
 
 
 def ila_addition(counts):
@@ -85,7 +140,7 @@ def ila_addition(counts):
 
     Each input level keeps its own start, which moves on past the elements the level just used.
     """
-    return ila(counts, lambda count: count)
+    return ila(counts, addition_step)
 
 
 def dwa(counts):
@@ -93,9 +148,4 @@ def dwa(counts):
 
     One pointer for all levels: each selection starts at the element after the last one used.
     """
-    pointer = 0
-    selections = []
-    for count in checked(counts):
-        selections.append(run_from(pointer, count))
-        pointer = (pointer + count) % ELEMENTS
-    return selections
+    return selections(DwaSelector(), counts)
