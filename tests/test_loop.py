@@ -7,6 +7,8 @@ import numpy as np
 import pytest
 
 from elkar.dem import loop
+from elkar.dem.models import (ClaSelector, CountError, DerSelector, DwaSelector, IlaSelector, addition_step,
+                              rotation_step)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -65,6 +67,54 @@ def test_ntf_zero_poles_and_gain():
     assert facts["ntf_zero_band"] == pytest.approx(0.77, abs=0.005)
     assert facts["ntf_pole_radius"] < 0.8
     assert 3.0 < facts["ntf_hinf"] < 3.5
+
+
+# Quantizer and DAC
+
+@pytest.mark.parametrize("value, level", (
+    (-100.0, -3), (-2.01, -3), (-1.99, -1), (-0.01, -1), (0.01, 1), (1.99, 1), (2.01, 3), (100.0, 3),
+))
+def test_quantizer_levels(value, level):
+    report(f"quantizer input {value} gives level {level}")
+    assert loop.quantize(value) == level
+
+
+@pytest.mark.parametrize("scheme", loop.SCHEMES)
+def test_equal_elements_feed_back_the_level(scheme):
+    report(f"{scheme}: equal elements feed back the level itself")
+    feedback = loop.feedback_rule(scheme, [1.0] * 8, loop.DER_SEED)
+    levels = [-3, 3, -1, 1, 1, 3, -3, -1] * 4
+    assert [feedback(level) for level in levels] == levels
+
+
+def test_no_dem_takes_the_first_elements():
+    # Raise element 1 by 0.08 and lower the others by 0.01: every level uses element 1.
+    weights = [1.08] + [0.99] * 7
+    feedback = loop.feedback_rule("none", weights, loop.DER_SEED)
+    expected = {level: level + (0.08 - 0.01 * (level + 3) + 0.01 * (4 - level)) / 2 for level in loop.LEVELS}
+    report(f"no DEM feeds back {[round(feedback(level), 4) for level in loop.LEVELS]}")
+    for level in loop.LEVELS:
+        assert feedback(level) == pytest.approx(expected[level], abs=1e-12)
+
+
+def test_start_up_is_discarded():
+    weights = loop.weights_of(EQUAL)
+    whole, _ = loop.simulate(weights, "ideal", samples=4096, startup=0)
+    late, _ = loop.simulate(weights, "ideal", samples=4096, startup=256)
+    report("the run after 256 start-up clocks continues the run from clock 0")
+    assert np.array_equal(late[:4096 - 256], whole[256:])
+
+
+@pytest.mark.parametrize("make", (lambda: DerSelector(1), ClaSelector, lambda: IlaSelector(rotation_step),
+                                  lambda: IlaSelector(addition_step), DwaSelector))
+@pytest.mark.parametrize("count", (9, -1))
+def test_step_wise_selector_refuses_a_count_out_of_range(make, count):
+    selector = make()
+    report(f"{type(selector).__name__} refuses count {count} on the third clock")
+    selector.select(1)
+    selector.select(8)
+    with pytest.raises(CountError, match=rf"cycle 3: count {count} is outside 0 to 8"):
+        selector.select(count)
 
 
 # Second calculation for SNDR

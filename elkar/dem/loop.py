@@ -149,7 +149,7 @@ def simulate(weights, scheme, samples=SAMPLES, startup=STARTUP, seed=DER_SEED):
     clocks = np.arange(startup + samples)
     drive = (TONE_INPUT * np.sin(2 * np.pi * tone_bin(samples) * clocks / samples)).tolist()
 
-    # step the loop clock by clock
+    # Feed the one DAC into all three feedbacks. The errors of the inner two are shaped by the loop.
     x1 = x2 = x3 = 0.0
     levels = []
     errors = []
