@@ -19,8 +19,15 @@ def report(text):
 
 def element_currents(levels):
     """Each element's current in A, from the OUTP levels of codes 0 to 8 in uA."""
+    missing = [f"level{code}_ua" for code in range(ELEMENTS + 1) if f"level{code}_ua" not in levels]
+    if missing:
+        raise ModelError(f"the static run gave no {', '.join(missing)}")
     values = [levels[f"level{code}_ua"] for code in range(ELEMENTS + 1)]
     return [(values[code] - values[code - 1]) * 1e-6 for code in range(1, ELEMENTS + 1)]
+
+
+def write_currents(path, currents):
+    path.write_text("".join(f"element{k}_ua = {current * 1e6:.9f}\n" for k, current in enumerate(currents, start=1)))
 
 
 def main():
@@ -35,7 +42,7 @@ def main():
         levels = run_side("static", folder / "static", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         path = folder / CURRENTS_FILE
         currents = element_currents(levels)
-        path.write_text("".join(f"element{k}_ua = {current * 1e6:.9f}\n" for k, current in enumerate(currents, start=1)))
+        write_currents(path, currents)
         report(f"wrote {path}")
 
         # run every scheme on the currents read back from the file

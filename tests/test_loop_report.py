@@ -25,18 +25,18 @@ def write_run(folder, values):
     return folder
 
 
-@pytest.mark.parametrize("values", [[90.0, 80.0, 85.0], [80.0, 90.0, 85.0], [85.0, 90.0, 80.0]])
+@pytest.mark.parametrize("values", [[90.0, 80.0, 81.0], [80.0, 90.0, 81.0], [81.0, 90.0, 80.0]])
 def test_spread_takes_the_lowest_as_worst(values):
     print(f"loop_report test: spread of {values}")
-    assert loop_report.spread(values) == (80.0, 85.0, 90.0)
+    assert loop_report.spread(values) == (80.0, 81.0, 90.0)
 
 
 def test_table_over_samples(tmp_path):
-    samples = loop_report.read_run(write_run(tmp_path, [(95.0, 101.0), (97.0, 103.0), (96.0, 100.0)]))
+    samples = loop_report.read_run(write_run(tmp_path, [(95.0, 101.0), (99.0, 103.0), (96.0, 100.0)]))
     text = loop_report.table(samples)
     rows = text.split("   * - ")
     dwa = [row for row in rows if row.startswith("DWA")][0].split("\n     - ")[1:]
-    assert [float(value) for value in dwa] == [95.0, 96.0, 97.0, 100.0, 101.0, 103.0]
+    assert [float(value) for value in dwa] == [95.0, 96.0, 99.0, 100.0, 101.0, 103.0]
 
 
 def test_missing_log_fails(tmp_path):
