@@ -1,7 +1,7 @@
 Design review
 =============
 
-The reviews of the architecture found thirty-three faults in the plan and in the built top cell, and the work on the views five more, most of them ways in which a failing block could pass its checks or CI could overrun. The table gives each one with its failing case, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, medium where it costs time or clarity, and low where it leaves a figure unmeasured.
+The reviews of the architecture found thirty-three faults in the plan and in the built top cell, the work on the views five more and the loop study one, most of them ways in which a failing block could pass its checks or CI could overrun. The table gives each one with its failing case, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, medium where it costs time or clarity, and low where it leaves a figure unmeasured.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The reviews of the architecture found thirty-three faults in the plan and in the
    * - R11
      - At 3.072 MHz and OSR 64 the band ends at 24 kHz, below the harmonics of the 20 kHz tone.
      - medium
-     - The loop runs at 8.192 MHz, OSR 64, band 64 kHz.
-     - open, with the loop model
+     - The loop runs at 8.192 MHz, OSR 64, band 64 kHz, prints ``h2`` and ``h3`` for every scheme, and takes its spectrum and its DAC error from the quantizer output.
+     - ``tests/test_loop.py`` (the NTF integral and the 1 % element against second calculations), the ``loop`` bench in ``signoff run -j 6 signoff/dac.toml`` on commit 586b186 (40 samples at tt), ``doc/dem.rst`` (Converter loop study)
    * - R12
      - A rule that calls any sub-cell repeated on a grid an array flags the four vias of ``dac_unit``, and with the dummy ring deleted the 27 active segments still look like a complete grid.
      - high
@@ -101,7 +101,7 @@ The reviews of the architecture found thirty-three faults in the plan and in the
      - With the outputs held 0.4 V apart, one element's charge error per up-down pulse grows about tenfold, and no bench switches with split outputs.
      - low
      - Measured with ``benches/glitch.sp`` at the corners and crossings and recorded in the cell notes. The loop study must name it as an error it does not model.
-     - ``doc/dac8.rst`` (switching charge). The loop study is open.
+     - ``doc/dac8.rst`` (switching charge), and ``doc/dem.rst`` (Converter loop study), which names it among the dynamic errors the loop leaves out
    * - R19
      - The kit's decks do not check the NPC enclosure of a poly contact outside the core (licon.15).
      - medium
@@ -301,3 +301,21 @@ Findings of the work on the views
      - low
      - None. Found by reasoning over the check. The pin names on the boxes are what netlisting uses.
      - ``doc/views.rst`` names it
+
+Findings of the loop study
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The stretch row ``loop_sfdr_dwa`` (100 dB on the worst of 40 samples) is missed by sample 31 at 99.98 dB, its third harmonic. The ideal DAC in the same loop gives 102.0 dB, from the 2-bit quantizer's own third harmonic at -6 dBFS, so the bound leaves the DAC 2 dB. The sign-off refuses a pending row under a stretch row ("nothing fails under the pending row").
+     - low
+     - None in the block, because a stretch row gates nothing and the element errors behind it are the sized mismatch. The miss stands in ``signoff/pending`` as the project row ``elkar:stretch:loop_sfdr_dwa`` with its best figure, and the sign-off prints it as missed on every run.
+     - the ``loop`` bench, ``signoff/pending``, ``doc/dem.rst`` (Converter loop study)

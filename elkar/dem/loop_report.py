@@ -11,6 +11,7 @@ from elkar.dem import loop
 
 FIGURE = re.compile(r"^\s*((?:sndr|sfdr)_[a-z_]+_db)\s*=\s*(\S+)\s*$")
 SAMPLE_FOLDER = re.compile(r"^tt_sample_(\d+)$")
+DECIMATION = 16
 TITLES = {"ideal": "ideal DAC", "none": "no DEM", "der": "DER", "cla": "CLA", "ila_rot": "ILA, rotation",
           "ila_add": "ILA, addition", "dwa": "DWA"}
 
@@ -20,7 +21,7 @@ class ReportError(Exception):
 
 
 def report(text):
-    print(f"loop_report: {text}", flush=True)
+    print(f"loop_report: {text}", file=sys.stderr, flush=True)
 
 
 def read_sample(path):
@@ -85,14 +86,21 @@ def plot(currents, path, caption):
     import numpy as np
 
     weights = loop.weights_of(loop.check_currents(currents))
-    figure, axes = plt.subplots(len(loop.SCHEMES), 1, figsize=(6.4, 9.6), sharex=True)
+    figure, axes = plt.subplots(len(loop.SCHEMES), 1, figsize=(6.0, 8.4), sharex=True)
     for axis, scheme in zip(axes, loop.SCHEMES):
         report(f"spectrum of {scheme}")
         levels, _ = loop.simulate(weights, scheme)
         power = loop.power_spectrum(levels)
         frequencies = np.arange(len(power)) * loop.CLOCK_HZ / len(levels)
         tone = loop.TONE_LEVELS ** 2 / 2
-        axis.semilogx(frequencies[1:] / 1e3, 10 * np.log10(power[1:] / tone + 1e-30), linewidth=0.6)
+
+        # draw up to twice the band bin by bin and the shaped noise above it as the peak of each group of bins
+        edge = 2 * len(levels) // (2 * loop.OSR)
+        groups = (len(power) - edge) // DECIMATION
+        tail = power[edge:edge + groups * DECIMATION].reshape(groups, DECIMATION)
+        shown = np.concatenate([power[1:edge], tail.max(axis=1)])
+        where = np.concatenate([frequencies[1:edge], frequencies[edge:edge + groups * DECIMATION:DECIMATION]])
+        axis.semilogx(where / 1e3, 10 * np.log10(shown / tone + 1e-30), linewidth=0.6)
         axis.axvline(loop.CLOCK_HZ / (2 * loop.OSR) / 1e3, color="grey", linestyle="--", linewidth=0.8)
         axis.set_ylim(-160, 10)
         axis.set_ylabel("dBc")
@@ -102,7 +110,7 @@ def plot(currents, path, caption):
     axes[-1].set_xlabel("frequency (kHz); the dashed line is the band edge, 64 kHz")
     figure.suptitle(caption, fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    figure.savefig(path, dpi=72)
     plt.close(figure)
 
 

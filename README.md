@@ -28,6 +28,7 @@ Each bench is an ngspice deck in `benches/` with a Python post script beside it 
 | `compliance` | `dac8` | all elements on one output swept from 0.4 V to 0.8 V, then on the other: the worse change of current |
 | `settle` | `dac8` | code steps 0 to 8, 8 to 0 and 3 to 5 into 1 pF held at 0.6 V through 5 kohm: the worst time to within 80 nA |
 | `supply` | `dac8` | DWA selections clocked at 8.192 MHz at 1.2 V: the average current out of `VSS` |
+| `loop` | `dac8` | the element currents of each of 40 samples at tt from the static operating points, through the third-order CIFB loop with each DEM scheme: in-band SNDR, SFDR and the second and third harmonics |
 | `startup` | `dac8` | code 8 with the 2 uA reference switched on at 20 ns: the time until the full scale settles within 80 nA |
 | `veriloga_*` | `dac8` | the static, compliance, settling and supply benches run on the extracted block and on the Verilog-A model: the model's worst departure over its tolerance |
 | `dip` | `dac_unit` | one unit on `dac_drv` and one on plain inverters: the switch common-node dip (design only) |
@@ -46,7 +47,7 @@ Each bench is an ngspice deck in `benches/` with a Python post script beside it 
 | `unit_array` | a unit cell in a common-centroid map of elements by segments, a full ring of dummy units, the series chain of each element and the gate and source rails |
 | `guard_ring` | a closed tap ring around a box, p+ or n+ in an n-well, contacted along every side and strapped to met1 |
 
-`elkar/rules.py` is the ELKAR ring rule, which extraction cannot replace: every array of equal gates must sit in a closed, contacted tap ring of the right type, with a dummy on every perimeter position. `elkar/dem/` holds the models of the four dynamic element matching methods of the reference paper (DER, CLA, ILA by rotation and by addition, DWA) and the checks of its tables. `doc/` holds the user guide to the cells, the primitives, the DEM work and the design review.
+`elkar/rules.py` is the ELKAR ring rule, which extraction cannot replace: every array of equal gates must sit in a closed, contacted tap ring of the right type, with a dummy on every perimeter position. `elkar/dem/` holds the models of the four dynamic element matching methods of the reference paper (DER, CLA, ILA by rotation and by addition, DWA), the checks of its tables and the third-order CIFB loop of its section IV (`elkar/dem/loop.py`), which the `loop` bench runs on the extracted element currents. `doc/` holds the user guide to the cells, the primitives, the DEM work and the design review.
 
 ## Views
 
@@ -74,6 +75,6 @@ The two times were taken in a clone of commit 49fa6d6 on a machine with 8 cores.
 
 ## Sign-off
 
-`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and CI accepts it, but it is not a sign-off. The rows of `signoff/pending` today name parts that `signoff/dac.toml` does not check yet (the converter study and the two oscillators) and one `tool:` row, so they cover no failing item. `make` ended in `SIGNOFF PASS dac` in a clone of commit 49fa6d6, and again in a clone of commit f665041 with the shared lock beside it. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
+`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and CI accepts it, but it is not a sign-off. The rows of `signoff/pending` today name parts that `signoff/dac.toml` does not check yet (the two oscillators), one `tool:` row and one project row for the stretch row `loop_sfdr_dwa`, which is missed by 0.02 dB and gates nothing, so they cover no failing item. `make` ended in `SIGNOFF PASS dac` in a clone of commit 49fa6d6, and again in a clone of commit f665041 with the shared lock beside it. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
 
 `.ci/run` installs what it needs, runs `make test`, `make build`, `make rules` and sign-off, prints `signoff/pending` and the time of each stage.
