@@ -237,7 +237,7 @@ The stretch row ``loop_sfdr_dwa`` asks for 100 dB on the worst sample and is mis
 
 The seven schemes take 0.6 s on one core for one sample. A whole sample, with the nine operating points on the extracted block, took 3 to 11 s of wall time in the run above, on six cores at once.
 
-The tests in ``tests/test_loop.py`` check the model against second calculations. With the ideal DAC, the in-band quantization noise (the harmonic groups left out) is -99.51 dB against -99.39 dB from the sum of the squared NTF over the same bins with a uniform error of step 2, within the 2 dB allowed. With element 4 made 1 % high and no DEM, the SNDR predicted from the reported DAC error power is 69.26 dB against the 69.27 dB measured, within 1 dB, and the second harmonic rises from -116.3 to -88.3 dBc. With equal elements DWA gives the ideal SNDR, and with a 0.5 % spread it beats no DEM by 27.8 dB.
+The tests in ``tests/test_loop.py`` check the model against second calculations. With the ideal DAC, the in-band quantization noise (the harmonic groups left out) is -99.51 dB against -99.39 dB from the sum of the squared NTF over the same bins with a uniform error of step 2, within the 2 dB allowed. With element 4 made 1 % high and no DEM, the SNDR predicted from the reported DAC error power is 69.26 dB against the 69.27 dB measured, within 1 dB, and the second harmonic rises from -116.3 to -88.3 dBc. With equal elements DWA gives the ideal SNDR, and with a 0.5 % spread it beats no DEM by 27.8 dB. On a synthetic output with the second and third harmonics at -80 and -90 dBc, and the other way round, ``h2``, ``h3``, ``sfdr`` and ``sndr`` agree with their hand values within 0.05 dB.
 
 The loop leaves out the dynamic errors of the block. Each element is a fixed current, measured at the static operating points with both outputs at 0.6 V, so neither the switching charge of each pulse (R18, Switching charge in the user guide to the DAC top cell) nor the finite output impedance (0.075 % over 0.4 V at tt, Compliance bench) enters it. The modulator's integrator holds both outputs near one voltage, where the switching charge is smallest. The start-up after the reference is applied (about 9.5 us) is not modelled either.
 

@@ -263,3 +263,24 @@ def test_run_refuses_an_unknown_scheme():
     report("run refuses the scheme rotate")
     with pytest.raises(loop.LoopError, match="unknown scheme 'rotate'"):
         loop.run(EQUAL, schemes=("ideal", "rotate"), progress=report)
+
+
+# spectral figures of a synthetic output against hand values
+@pytest.mark.parametrize("second_dbc, third_dbc", [(-80.0, -90.0), (-90.0, -80.0)])
+def test_harmonics_and_spur_against_hand_values(second_dbc, third_dbc):
+    count = loop.SAMPLES
+    tone = loop.tone_bin(count)
+    clocks = np.arange(count)
+    amplitude = loop.TONE_LEVELS
+    levels = amplitude * np.sin(2 * np.pi * tone * clocks / count)
+    for harmonic, dbc in ((2, second_dbc), (3, third_dbc)):
+        levels = levels + amplitude * 10 ** (dbc / 20) * np.sin(2 * np.pi * harmonic * tone * clocks / count)
+    result = loop.figures("none", levels, np.zeros(count))
+    print(f"test_loop: synthetic harmonics {second_dbc} and {third_dbc} dBc give {result}")
+
+    # by hand: the larger harmonic is the spur, and both together are the noise and distortion
+    assert result["h2_none_dbc"] == pytest.approx(second_dbc, abs=0.05)
+    assert result["h3_none_dbc"] == pytest.approx(third_dbc, abs=0.05)
+    assert result["sfdr_none_db"] == pytest.approx(-max(second_dbc, third_dbc), abs=0.05)
+    expected = -10 * math.log10(10 ** (second_dbc / 10) + 10 ** (third_dbc / 10))
+    assert result["sndr_none_db"] == pytest.approx(expected, abs=0.05)
