@@ -27,7 +27,7 @@ def test_element_currents_against_hand_values():
 
 
 def test_currents_survive_the_file(tmp_path):
-    currents = [2.0e-6 + k * 1e-9 for k in range(8)]
+    currents = [2.0e-6 + k * 1.234567e-10 for k in range(8)]
     path = tmp_path / bench.CURRENTS_FILE
     bench.write_currents(path, currents)
     assert loop.read_currents(path) == pytest.approx(currents, rel=1e-9)
