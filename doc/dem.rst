@@ -233,7 +233,7 @@ The table is printed by ``python -m elkar.dem.loop_report build/signoff/dac/spec
 
    Quantizer output spectra of sample 1 at tt for each scheme, relative to the tone, written by ``python -m elkar.dem.loop_report build/signoff/dac/spec/loop --sample 1 --plot doc/dem_spectra.png`` from ``signoff run -j 6 signoff/dac.toml`` on commit 586b186. Above twice the band each point is the peak of 16 bins.
 
-The stretch row ``loop_sfdr_dwa`` asks for 100 dB on the worst sample and is missed by sample 31 at 99.98 dB, where the largest spur is its third harmonic. The ideal DAC in the same loop already has its third harmonic at -102.0 dBc, from the 2-bit quantizer at -6 dBFS, so the bound leaves the DAC 2 dB. The miss is listed in ``signoff/pending`` as a project row, because the sign-off refuses a pending row under a stretch row. The SNDR row, 95 dB, is met with 96.6 dB.
+The stretch row ``loop_sfdr_dwa`` asks for 100 dB on the worst sample and is missed by sample 31 at 99.98 dB, where the largest spur is its third harmonic. The ideal DAC in the same loop already has its third harmonic at -102.0 dBc, from the 2-bit quantizer at -6 dBFS, so the bound leaves the DAC 2 dB. The miss is listed in ``signoff/pending`` as the row ``elkar:loop:sfdr_dwa``, narrowed from the locked pending row of the loop study, because the lock check takes only rows that drop or narrow a locked row. The SNDR row, 95 dB, is met with 96.6 dB.
 
 The seven schemes take 0.6 s on one core for one sample. A whole sample, with the nine operating points on the extracted block, took 3 to 11 s of wall time in the run above, on six cores at once.
 

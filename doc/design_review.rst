@@ -317,5 +317,5 @@ Findings of the loop study
    * - L1
      - The stretch row ``loop_sfdr_dwa`` (100 dB on the worst of 40 samples) is missed by sample 31 at 99.98 dB, its third harmonic. The ideal DAC in the same loop gives 102.0 dB, from the 2-bit quantizer's own third harmonic at -6 dBFS, so the bound leaves the DAC 2 dB. The sign-off refuses a pending row under a stretch row ("nothing fails under the pending row").
      - low
-     - None in the block, because a stretch row gates nothing and the element errors behind it are the sized mismatch. The miss stands in ``signoff/pending`` as the project row ``elkar:stretch:loop_sfdr_dwa`` with its best figure, and the sign-off prints it as missed on every run.
+     - None in the block, because a stretch row gates nothing and the element errors behind it are the sized mismatch. The miss stands in ``signoff/pending`` as the row ``elkar:loop:sfdr_dwa``, narrowed from the locked loop row, with its best figure, and the sign-off prints it as missed on every run.
      - the ``loop`` bench, ``signoff/pending``, ``doc/dem.rst`` (Converter loop study)
