@@ -123,8 +123,10 @@ def test_written_shapes_are_on_the_grid(tmp_path):
 def test_layer_map_agrees_with_the_kit():
     print(f"reading {LAYER_TABLE}")
     assert LAYER_TABLE.is_file(), f"the kit's layer table is missing at {LAYER_TABLE}"
+    # The table names urpm without a purpose, which is its drawing layer
     kit = {}
-    for name, layer, datatype in re.findall(r"<name>(\w+\.\w+) - (\d+)/(\d+)</name>", LAYER_TABLE.read_text()):
-        kit[name] = (int(layer), int(datatype))
+    for name, purpose, layer, datatype in re.findall(r"<name>(\w+)(?:\.(\w+))? - (\d+)/(\d+)</name>",
+                                                     LAYER_TABLE.read_text()):
+        kit[f"{name}.{purpose or 'drawing'}"] = (int(layer), int(datatype))
     for (name, purpose), numbers in layers.GDS_LAYERS.items():
         assert kit.get(f"{name}.{purpose}") == numbers, f"{name}.{purpose}"

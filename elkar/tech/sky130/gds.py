@@ -75,7 +75,7 @@ class GdsWriter:
         xy = np.sort(np.asarray(rect.xy), axis=0)
         x0, y0 = xy[0] - [rect.hextension, rect.vextension]
         x1, y1 = xy[1] + [rect.hextension, rect.vextension]
-        cell.shapes(self.layer(rect.layer[0], "drawing")).insert(kdb.Box(int(x0), int(y0), int(x1), int(y1)))
+        cell.shapes(self.layer(rect.layer[0], rect.layer[1])).insert(kdb.Box(int(x0), int(y0), int(x1), int(y1)))
 
     def _path(self, cell, path):
         points = [kdb.Point(int(x), int(y)) for x, y in np.asarray(path.xy)]

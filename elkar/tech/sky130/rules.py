@@ -117,6 +117,50 @@ M4_2_SPACE_UM = 0.3  # m4.2
 M4_3_VIA3_ENCLOSURE_UM = 0.065  # m4.3
 M4_4A_AREA_UM2 = 0.24  # m4.4a
 
+# MiM capacitor, from the kit's KLayout mask-rule deck. Magic checks capm.4
+# and capm.5 from the via3 cut grown by via3.4, which comes to the same
+# 0.14 um, and capm.11 against unrelated met3 at 1.34 um.
+CAPM_1_WIDTH_UM = 1.0  # capm.1
+CAPM_2A_SPACE_UM = 0.84  # capm.2a
+CAPM_2B_BOTTOM_PLATE_SPACE_UM = 1.2  # capm.2b
+CAPM_3_M3_ENCLOSURE_UM = 0.14  # capm.3
+CAPM_4_VIA3_ENCLOSURE_UM = 0.14  # capm.4
+CAPM_5_VIA3_SPACE_UM = 0.14  # capm.5
+CAPM_6_SIDE_MAX_UM = 20.0  # capm.6, as the kit's older KLayout deck states it
+CAPM_8_VIA2_SPACE_UM = 0.14  # capm.8
+CAPM_11_M3_SPACE_UM = 0.5  # capm.11
+CAPM_11_MAGIC_M3_SPACE_UM = 1.34  # capm.11, as Magic checks it
+M3_3CD_HUGE_SPACE_UM = 0.4  # m3.3cd, met3 wider than 3 um
+
+# MiM sizes of the kit's Magic device generator (wmin, lmin, wmax, lmax)
+MIM_DEVICE_SIDE_MIN_UM = 2.0
+MIM_DEVICE_SIDE_MAX_UM = 30.0
+
+# Precision poly resistor. urpm.* repeat the rpm.* values in the kit's
+# decks; Magic grows its own URPM 0.2 um around the resistor and its heads.
+POLY_3_RESISTOR_WIDTH_UM = 0.33  # poly.3
+POLY_9_RESISTOR_SPACE_UM = 0.48  # poly.9, to poly, diff and tap
+URPM_1A_WIDTH_UM = 1.27  # urpm.1a
+URPM_2_SPACE_UM = 0.84  # urpm.2
+RPM_3_RESISTOR_ENCLOSURE_UM = 0.2  # rpm.3
+RPM_4_PSDM_ENCLOSURE_UM = 0.11  # rpm.4
+RPM_5_NPC_ENCLOSURE_UM = 0.095  # rpm.5
+RPM_6_NSDM_SPACE_UM = 0.2  # rpm.6
+RPM_7_POLY_SPACE_UM = 0.2  # rpm.7
+LICON_1B_RESISTOR_CONTACT_WIDTH_UM = 0.19  # licon.1b
+LICON_1C_RESISTOR_CONTACT_LENGTH_UM = 2.0  # licon.1c
+LICON_2B_RESISTOR_CONTACT_SPACE_UM = 0.35  # licon.2b
+LICON_2D_RESISTOR_CONTACT_OTHER_SPACE_UM = 0.51  # licon.2d
+XPC_EXTEND_UM = 2.16  # Magic's licon.1c + li.5, the head measured from its own resistor edge
+XPC_LI_WIDTH_UM = 0.35  # Magic's licon.1b + 2 * li.5
+
+# xhigh_po_0p35 sizes of the kit's Magic device generator (w, lmin). Magic
+# extracts the body 0.08 um short at each end and adds the 0.16 um back.
+XHIGH_PO_0P35_WIDTH_UM = 0.35
+XHIGH_PO_DEVICE_LENGTH_MIN_UM = 0.5
+XHIGH_PO_EXTRACTION_END_UM = 0.08
+UHRPOLY_WIDTH_UM = 0.35  # Magic's P+ poly.1a on the shortened body
+
 # Pitches of the kit's standard-cell technology LEF; the poly pitch is the
 # width of its unithd placement site
 POLY_PITCH_UM = 0.46
@@ -137,6 +181,16 @@ LU_3_TAP_DISTANCE_UM = 15.0  # LU.3, P-diffusion to N-tap
 LVT_LENGTH_MIN_UM = POLY_1B_LVT_LENGTH_UM
 LVT_LENGTH_MAX_UM = 20.0
 LVT_FINGER_WIDTH_MIN_UM = DIFFTAP_2_CHANNEL_WIDTH_UM
+
+# MiM range of the ELKAR template: the tighter of the rules and the kit's
+# device generator, which also keeps the aspect ratio within capm.6
+MIM_SIDE_MIN_UM = max(CAPM_1_WIDTH_UM, MIM_DEVICE_SIDE_MIN_UM)
+MIM_SIDE_MAX_UM = min(CAPM_6_SIDE_MAX_UM, MIM_DEVICE_SIDE_MAX_UM)
+
+# Shortest xhigh_po body of the ELKAR template. Magic applies its width rule
+# to the body less 0.08 um at each end, which needs more than the device
+# generator's lmin.
+XHIGH_PO_LENGTH_MIN_UM = max(XHIGH_PO_DEVICE_LENGTH_MIN_UM, UHRPOLY_WIDTH_UM + 2 * XHIGH_PO_EXTRACTION_END_UM)
 
 NM_PER_UM = 1000
 GRID_NM = 5

@@ -472,6 +472,182 @@ def via_stack_cellname(params):
     return f"via_{bottom}_{top}_{columns}x{rows}"
 
 
+# MiM capacitor
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# The bottom plate reaches past the capm on the left by a met3 strip that
+# can land a via2 at capm.8 from the capm, and the BOT pin sits on it.
+BOT_STRIP_NM = nm(rules.VIA2_1A_SIZE_UM + 2 * rules.M3_4_VIA2_ENCLOSURE_UM)
+
+
+def mim_cap_parameters(params):
+    """Checked capm width (along x) and length (along y) in nm."""
+    for key in ("width_um", "length_um"):
+        if params is None or key not in params:
+            raise ValueError(f"{key} is missing")
+    return (_length_um(params, "width_um", rules.MIM_SIDE_MIN_UM, rules.MIM_SIDE_MAX_UM),
+            _length_um(params, "length_um", rules.MIM_SIDE_MIN_UM, rules.MIM_SIDE_MAX_UM))
+
+
+def mim_cap_layout(params):
+    """Shapes, pins and size of a MiM capacitor: capm on a met3 plate, the top plate raised to met4."""
+    width, length = mim_cap_parameters(params)
+    m3_enclosure = nm(rules.CAPM_3_M3_ENCLOSURE_UM)
+    via_enclosure = nm(rules.CAPM_4_VIA3_ENCLOSURE_UM)
+    via, via_pitch = nm(rules.VIA3_1_SIZE_UM), nm(rules.VIA3_1_SIZE_UM) + nm(rules.VIA3_2_SPACE_UM)
+    m4_enclosure = nm(rules.M4_3_VIA3_ENCLOSURE_UM)
+
+    # draw the bottom plate and the capm over it
+    capm = (BOT_STRIP_NM + m3_enclosure, m3_enclosure, BOT_STRIP_NM + m3_enclosure + width, m3_enclosure + length)
+    shapes = Shapes()
+    plate = shapes.add("met3", 0, 0, capm[2] + m3_enclosure, capm[3] + m3_enclosure)
+    shapes.add("capm", *capm)
+
+    # fill the capm with via3 cuts at the capm.4 enclosure
+    columns = _centred_row((capm[0] + capm[2]) / 2, _count(width - 2 * via_enclosure, via, via_pitch), via, via_pitch)
+    rows = _centred_row((capm[1] + capm[3]) / 2, _count(length - 2 * via_enclosure, via, via_pitch), via, via_pitch)
+    for cx in columns:
+        for cy in rows:
+            shapes.add("via3", cx, cy, cx + via, cy + via)
+
+    # cover the cuts with the met4 top plate, kept inside the capm
+    top = shapes.add("met4", columns[0] - m4_enclosure, rows[0] - m4_enclosure,
+                     columns[-1] + via + m4_enclosure, rows[-1] + via + m4_enclosure)
+    pins = {"TOP": top, "BOT": (0, 0, BOT_STRIP_NM, plate[3])}
+    return {"shapes": shapes, "pins": pins, "size": (plate[2], plate[3]),
+            "pin_layers": {"TOP": "met4", "BOT": "met3"}, "capm": capm}
+
+
+def mim_cap_cellname(params):
+    width, length = mim_cap_parameters(params)
+    return f"mim_cap_w{width}_l{length}"
+
+
+# xhigh_po poly resistor
+
+POLY_RES_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
+RES_WIDTH_NM = nm(rules.XHIGH_PO_0P35_WIDTH_UM)
+RES_CONTACT_NM = nm(rules.LICON_1B_RESISTOR_CONTACT_WIDTH_UM)
+RES_CONTACT_LENGTH_NM = nm(rules.LICON_1C_RESISTOR_CONTACT_LENGTH_UM)
+
+# Each head holds one licon.1b by licon.1c contact from the marker edge, in
+# poly that ends licon.8a beyond it, and Magic's xpc starts 0.08 um inside
+# the marker, so the head meets its 2.16 um extension exactly.
+RES_HEAD_NM = RES_CONTACT_LENGTH_NM + nm(rules.LICON_8A_POLY_ENCLOSURE_ONE_SIDE_UM)
+RES_GAP_NM = max(nm(rules.POLY_9_RESISTOR_SPACE_UM),
+                 nm(rules.LICON_2B_RESISTOR_CONTACT_SPACE_UM) - (RES_WIDTH_NM - RES_CONTACT_NM),
+                 nm(rules.LI_3_SPACE_UM), nm(rules.M1_2_SPACE_UM))
+RES_PITCH_NM = RES_WIDTH_NM + RES_GAP_NM
+RES_RAIL_NM = MCON + 2 * nm(rules.M1_5_MCON_ENCLOSURE_ONE_SIDE_UM)
+
+
+def poly_res_parameters(params):
+    """Checked segment body length in nm, segments in series and strings in parallel."""
+    if params is None or "length_um" not in params:
+        raise ValueError("length_um is missing")
+    length = _length_um(params, "length_um", minimum=rules.XHIGH_PO_LENGTH_MIN_UM)
+    segments = _count_param(params, "segments", 1)
+    parallel = _count_param(params, "parallel", 1, default=1)
+    return length, segments, parallel
+
+
+def poly_res_layout(params):
+    """Shapes, pins and size of straight xhigh_po segments in series strings, joined on li1 at alternating ends."""
+    length, segments, parallel = poly_res_parameters(params)
+    contact_side = (RES_WIDTH_NM - RES_CONTACT_NM) // 2
+    m1_space = nm(rules.M1_2_SPACE_UM)
+    m1_end = nm(rules.M1_5_MCON_ENCLOSURE_ONE_SIDE_UM)
+    heads = {"bottom": (-RES_HEAD_NM, 0), "top": (length, length + RES_HEAD_NM)}
+
+    # draw the segments, their markers and contacts, left to right
+    shapes = Shapes()
+    count = segments * parallel
+    xs = [index * RES_PITCH_NM for index in range(count)]
+    for x in xs:
+        shapes.add("poly", x, -RES_HEAD_NM, x + RES_WIDTH_NM, length + RES_HEAD_NM)
+        shapes.add("poly.res", x, 0, x + RES_WIDTH_NM, length)
+        shapes.add("licon1", x + contact_side, -RES_CONTACT_LENGTH_NM, x + contact_side + RES_CONTACT_NM, 0)
+        shapes.add("licon1", x + contact_side, length, x + contact_side + RES_CONTACT_NM, length + RES_CONTACT_LENGTH_NM)
+
+    # join each string's segments on li1 at alternating ends, and cover its two end heads
+    ends = {"A": [], "B": []}
+    for string in range(parallel):
+        first = string * segments
+        for position in range(segments - 1):
+            y0, y1 = heads["top" if position % 2 == 0 else "bottom"]
+            shapes.add("li1", xs[first + position], y0, xs[first + position + 1] + RES_WIDTH_NM, y1)
+        last = first + segments - 1
+        ends["A"].append((xs[first], "bottom"))
+        ends["B"].append((xs[last], "bottom" if segments % 2 == 0 else "top"))
+    for x, side in ends["A"] + ends["B"]:
+        shapes.add("li1", x, heads[side][0], x + RES_WIDTH_NM, heads[side][1])
+
+    # contact the end heads to met1 pads
+    mcon_x = contact_side + (RES_CONTACT_NM - MCON) // 2
+    rows = {side: _centred_row((y0 + y1) / 2, _count(RES_HEAD_NM - 2 * m1_end, MCON, MCON_PITCH), MCON, MCON_PITCH)
+            for side, (y0, y1) in heads.items()}
+    pads = {net: [[x, heads[side][0], x + RES_WIDTH_NM, heads[side][1]] for x, side in places]
+            for net, places in ends.items()}
+    for x, side in ends["A"] + ends["B"]:
+        for cy in rows[side]:
+            shapes.add("mcon", x + mcon_x, cy, x + mcon_x + MCON, cy + MCON)
+    pins = {"A": tuple(pads["A"][0]), "B": tuple(pads["B"][-1])}
+
+    # join the strings: A on a met1 rail below, B on a met1 rail above or, when it ends below too, on met2
+    if parallel > 1:
+        low_rail_top = -RES_HEAD_NM - m1_space
+        for pad in pads["A"]:
+            pad[1] = low_rail_top - RES_RAIL_NM
+        pins["A"] = shapes.add("met1", xs[0], low_rail_top - RES_RAIL_NM, pads["A"][-1][2], low_rail_top)
+        if segments % 2 == 1:
+            high_rail_bottom = length + RES_HEAD_NM + m1_space
+            for pad in pads["B"]:
+                pad[3] = high_rail_bottom + RES_RAIL_NM
+            pins["B"] = shapes.add("met1", pads["B"][0][0], high_rail_bottom, xs[-1] + RES_WIDTH_NM,
+                                   high_rail_bottom + RES_RAIL_NM)
+        else:
+            via_half = nm(rules.VIA_1A_SIZE_UM) // 2
+            via_y = -RES_HEAD_NM // 2
+            middles = [pad[0] + RES_WIDTH_NM // 2 for pad in pads["B"]]
+            for middle in middles:
+                shapes.add("via", middle - via_half, via_y - via_half, middle + via_half, via_y + via_half)
+            side = via_half + nm(rules.M2_4_VIA_ENCLOSURE_UM)
+            end = via_half + nm(rules.M2_5_VIA_ENCLOSURE_ONE_SIDE_UM)
+            shapes.add("met2", middles[0] - end, via_y - side, middles[-1] + end, via_y + side)
+    for pad in pads["A"] + pads["B"]:
+        shapes.add("met1", *pad)
+
+    # draw the implants and markers over every segment
+    poly = (xs[0], -RES_HEAD_NM, xs[-1] + RES_WIDTH_NM, length + RES_HEAD_NM)
+    shapes.add("npc", *_grow_box(poly, nm(rules.RPM_5_NPC_ENCLOSURE_UM)))
+    shapes.add("psdm", *_grow_box(poly, nm(rules.RPM_4_PSDM_ENCLOSURE_UM)))
+    urpm = list(_grow_box(poly, nm(rules.RPM_3_RESISTOR_ENCLOSURE_UM)))
+    short = nm(rules.URPM_1A_WIDTH_UM) - (urpm[2] - urpm[0])
+    if short > 0:
+        urpm[0] -= snap_up(short / 2)
+        urpm[2] += snap_up(short / 2)
+    shapes.add("urpm", *urpm)
+
+    # put the origin at the lower left of everything drawn
+    box = np.array([box for _, box in shapes.rects])
+    x0, y0 = int(box[:, 0].min()), int(box[:, 1].min())
+    x1, y1 = int(box[:, 2].max()), int(box[:, 3].max())
+    shapes = shapes.shifted(-x0, -y0)
+    pins = {net: (b[0] - x0, b[1] - y0, b[2] - x0, b[3] - y0) for net, b in pins.items()}
+    return {"shapes": shapes, "pins": pins, "size": (x1 - x0, y1 - y0),
+            "poly": (poly[0] - x0, poly[1] - y0, poly[2] - x0, poly[3] - y0)}
+
+
+def _grow_box(box, by):
+    return box[0] - by, box[1] - by, box[2] + by, box[3] + by
+
+
+def poly_res_cellname(params):
+    length, segments, parallel = poly_res_parameters(params)
+    return f"poly_res_l{length}_s{segments}_p{parallel}"
+
+
 # laygo2 templates
 
 PIN_LAYERS = {"nmos_lvt": "met1", "pmos_lvt": "met1", "ptap": "met1", "ntap": "met1"}
@@ -489,16 +665,20 @@ def make_template(template_name, layout, cellname, origin_at_zero=True):
 
     def pins(params):
         built = layout(params)
-        return {key: Pin(xy=np.array([[box[0], box[1]], [box[2], box[3]]]), layer=[_pin_layer(template_name, key, params), "pin"],
-                         netname=key, name=key)
+        layers = built.get("pin_layers", {})
+        return {key: Pin(xy=np.array([[box[0], box[1]], [box[2], box[3]]]),
+                         layer=[layers.get(key) or _pin_layer(template_name, key, params), "pin"], netname=key, name=key)
                 for key, box in built["pins"].items()}
 
     def generate(name=None, shape=None, pitch=None, transform="R0", netmap=None, params=None):
         built = layout(params)
         elements = {}
+        # a shape layer may name its purpose, as poly.res does
         for index, (layer, box) in enumerate(built["shapes"].rects):
-            elements[f"{layer}_{index}"] = Rect(xy=np.array([[box[0], box[1]], [box[2], box[3]]]),
-                                                layer=[layer, "drawing"])
+            layer_name, _, purpose = layer.partition(".")
+            purpose = purpose or "drawing"
+            elements[f"{layer_name}_{purpose}_{index}"] = Rect(xy=np.array([[box[0], box[1]], [box[2], box[3]]]),
+                                                               layer=[layer_name, purpose])
         return VirtualInstance(name=name, libname=LIBRARY, cellname=cellname(params), xy=np.array([0, 0]),
                                native_elements=elements, shape=shape, pitch=pitch, transform=transform,
                                unit_size=np.array(built["size"]), pins=pins(params), params=dict(params))
@@ -518,3 +698,5 @@ pmos_lvt = make_template("pmos_lvt", pmos_lvt_layout, pmos_lvt_cellname)
 ptap = make_template("ptap", ptap_layout, ptap_cellname)
 ntap = make_template("ntap", ntap_layout, ntap_cellname)
 via_stack = make_template("via_stack", via_stack_layout, via_stack_cellname, origin_at_zero=False)
+mim_cap = make_template("mim_cap", mim_cap_layout, mim_cap_cellname)
+poly_res = make_template("poly_res", poly_res_layout, poly_res_cellname)
