@@ -12,6 +12,211 @@ By default the contact columns alternate between ``S`` and ``D`` and every gate 
 
 ``pmos_lvt`` adds psdm over the row and an n-well 0.18 um around the diffusion (difftap.8), and raises its poly contacts so that they stay 0.235 um from the p+ diffusion (licon.9 with psd.5a). ``ptap`` and ``ntap`` are contacted tap strips with a met1 rail, ``ntap`` inside its own n-well. Every template keeps its diffusion and taps at least 0.135 um inside its outline, half of difftap.3, and its implants reach the outline, so that templates abut cleanly.
 
+MiM capacitor
+-------------
+
+``mim_cap`` draws one ``sky130_fd_pr__cap_mim_m3_1``. The capm rectangle sits on a met3 bottom plate that encloses it by 0.14 um and reaches 0.47 um past it on the left, where a 0.33 um met3 strip holds the ``BOT`` pin and can land a via2 at 0.205 um from the capm. An array of via3 cuts at their minimum size and pitch fills the capm at its 0.14 um enclosure, and a met4 top plate covers the cuts by 0.065 um and stays inside the capm, so that it adds little met4 over bare met3. The capm size is the ``w`` and ``l`` that Magic extracts, ``w`` along x.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Range
+     - Meaning
+   * - ``width_um``
+     - um
+     - 2 to 20, on the 0.005 um grid
+     - capm width along x, the device's ``w``
+   * - ``length_um``
+     - um
+     - 2 to 20, on the 0.005 um grid
+     - capm length along y, the device's ``l``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - ``TOP``
+     - met4
+     - top plate, the device's first terminal
+   * - ``BOT``
+     - met3
+     - bottom plate, on the strip left of the capm
+
+The floor of 2 um is the smallest size of the kit's Magic device generator for this capacitor, which is above capm.1 (1 um). The ceiling of 20 um is the value of capm.6 as the kit's older KLayout deck states it, below the generator's 30 um, and with the floor it also keeps the aspect ratio within 20. The template refuses a size outside that range, off the grid, missing or not a number with a ``ValueError``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Value (um)
+     - Held by
+   * - capm.1, width
+     - 1.0
+     - the 2 um floor
+   * - capm.2a, capm to capm
+     - 0.84
+     - one capm per instance, for the placing cell
+   * - capm.2b, bottom plate to bottom plate
+     - 1.2
+     - for the placing cell
+   * - capm.3, met3 enclosure of capm
+     - 0.14
+     - the bottom plate
+   * - capm.4, capm enclosure of via3
+     - 0.14
+     - the via3 array
+   * - capm.5, capm to via3
+     - 0.14
+     - no other via3 in the template
+   * - capm.8, capm to via2
+     - 0.14
+     - the ``BOT`` strip, 0.205 um for a centred via2
+   * - capm.11, capm to other met3
+     - 0.5 in the KLayout deck, 1.34 in Magic
+     - for the placing cell
+   * - via3.1, via3.2, m4.3
+     - 0.2, 0.2, 0.065
+     - the cut array and the top plate
+
+The capm.* values come from the kit's KLayout mask-rule deck (its capm section) and agree with Magic's technology file (its MiM cap section), which checks capm.4 and capm.5 from the cut grown by via3.4 and capm.11 against unrelated met3 at 1.34 um. The kit holds no design-rule manual here. Every value is named after its rule in ``elkar/tech/sky130/rules.py``.
+
+``elkar.sizing.passives.mim_cap_capacitance_f(params)`` gives the nominal capacitance of an instance in F as ``ca (w + dw) (l + dw)``, with ``ca`` (``sw_cap_mim_ca``, 2.0 fF/um2) and ``dw`` (``sw_cap_mim_dw``, 0.15 um) read at run time from the nominal parameters of the kit's combined continuous models. The model has no perimeter term. The reader checks that the subcircuit still has this area-only form and a single capacitor, and fails with a ``KitError`` that names the file when the form, the parameter or the file is not what it knows.
+
+The demonstration cell ``mim_cap_demo`` is one 5 um by 5 um capacitor with its ports ``TOP`` and ``BOT`` on the template's pins. Its extent is 5.61 um by 5.28 um from the origin.
+
+Poly resistor
+-------------
+
+``poly_res`` draws straight ``sky130_fd_pr__res_xhigh_po_0p35`` segments, 0.35 um wide, upright and 0.48 um apart (poly.9). Each segment is poly with the poly.res marker over its body and a head of 2.08 um at each end, which holds one 0.19 um by 2.0 um contact (licon.1b, licon.1c) from the marker's edge under li1. The segments of a string are joined by li1 across their heads at alternating ends, top then bottom, so the poly never bends. One rectangle each of npc, psdm and urpm covers every segment, by 0.095 um, 0.11 um and 0.2 um, and urpm is widened to 1.27 um where it would be narrower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Range
+     - Meaning
+   * - ``length_um``
+     - um
+     - 0.51 and more, on the 0.005 um grid
+     - body length of each segment, the marker's length and the device's ``l``
+   * - ``segments``
+     -
+     - 1 and more
+     - segments in series in each string
+   * - ``parallel``
+     -
+     - 1 and more, default 1
+     - strings side by side, joined at both ends
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Place
+   * - ``A``
+     - met1
+     - the bottom head of the first segment, or with several strings the met1 rail below them
+   * - ``B``
+     - met1
+     - the free head of the last segment, or the met1 rail above the strings, or with an even number of segments the last string's pad, which a met2 rail joins to the others
+
+Magic extracts each segment as one ``sky130_fd_pr__res_xhigh_po_0p35`` with ``l`` equal to the marker's length and no ``w``, because its resistor body starts 0.08 um inside each end of the marker and it adds the 0.16 um back. Its third terminal is the substrate under the resistor, so a cell that places the template taps the substrate and names that net in its schematic. The floor of 0.51 um comes from Magic's width rule on that shortened body (0.35 um), which a body of the kit generator's 0.50 um fails. A bad length or a count that is not a whole number of at least 1 is refused with a ``ValueError``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Value (um)
+     - Held by
+   * - poly.3, resistor width
+     - 0.33
+     - the 0.35 um device width
+   * - poly.9, resistor to poly, diff or tap
+     - 0.48
+     - the segment gap, and the ring of ``poly_res_demo``
+   * - urpm.1a, urpm width
+     - 1.27
+     - the urpm rectangle
+   * - urpm.2, urpm spacing
+     - 0.84
+     - for the placing cell
+   * - rpm.3, rpm.4, rpm.5, urpm, psdm and npc enclosure
+     - 0.2, 0.11, 0.095
+     - the implant rectangles
+   * - rpm.6, rpm.7, urpm to nsdm and to other poly
+     - 0.2, 0.2
+     - for the placing cell
+   * - licon.1b, licon.1c, resistor contact
+     - 0.19 by 2.0
+     - one contact per head
+   * - licon.2b, resistor contacts
+     - 0.35
+     - 0.64 um between neighbouring heads
+   * - Magic's head extension (licon.1c with li.5)
+     - 2.16
+     - the 2.08 um head and the 0.08 um that Magic counts inside the marker
+   * - Magic's resistor contact li1 width
+     - 0.35
+     - li1 over the whole head
+
+The values come from the kit's KLayout decks and Magic's technology file. Both decks state urpm.1a and urpm.2 with the values of rpm.1a and rpm.2, and the older deck states poly.3 and poly.9 for urpm resistors too. rpm.3 to rpm.7 are stated for rpm resistors, and the template holds them for urpm as well, which are the margins that Magic draws around an xhigh_po of its own (its cifoutput of URPM, PSDM and NPC). The head, li1 and width rules are Magic's (its poly resistor and contact sections).
+
+``elkar.sizing.passives.poly_res_resistance_ohm(params)`` gives the nominal zero-bias resistance of an instance in ohm, segments times the segment resistance over the strings. A segment is its body, ``rs (l - 0.0592) / (weff - 0.0672 (0.69 - w))``, and two heads of ``188.2 / (weff - 0.0672 (0.69 - w) + 1.41)``, with ``weff = w - 0.056 + 2 sw_polycd``. The sheet resistance ``sw_sky130_fd_pr__res_xhigh_po_rs`` (2000 ohm), the head factor ``sw_poly_head_res`` (1), ``sw_polycd`` (0 at tt), every coefficient of the two expressions and the width of the fixed-width device are read at run time from the kit's combined continuous models, and the reader refuses a subcircuit whose heads, body or effective size have another form. The value leaves out the wiring and the voltage coefficients.
+
+The demonstration cell ``poly_res_demo`` is four 10 um segments in series between ``A`` and ``B``, in a p+ guard ring on ``VSS`` that keeps poly.9 from the resistor and psd.2 from its p+ implant. Its extent is 5.16 um by 16.48 um from (-0.96, -0.96).
+
+Demonstration runs
+------------------
+
+Both cells were built with ``make build`` and passed ``make rules`` and ``signoff run signoff/ring.toml --only drc,lvs,pex -v`` on commit 6add56c. The ring rule finds no MOS device in either cell, so it checks nothing there, and the NPC rule reads the eight resistor contacts of ``poly_res_demo`` as poly contacts with 0.175 um of NPC around them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - drc
+     - lvs
+     - Area from LVS (um2)
+     - Wiring capacitance (fF)
+   * - ``mim_cap_demo``
+     - no violation
+     - 1 device and 2 ports match
+     - 29.621
+     - 4.251
+   * - ``poly_res_demo``
+     - no violation
+     - 4 devices and 3 ports match
+     - 85.037
+     - 2.914
+
+The extracted netlists were simulated with the kit models that sign-off supplies, with ``signoff sim`` at tt, 27 C, an AC run at 1 MHz for the capacitor and a DC run at 1 mV for the resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal function
+     - Extracted netlist
+   * - ``mim_cap_demo``, capacitance between the plates (fF)
+     - 53.045
+     - 55.369
+   * - ``mim_cap_demo``, capacitance at ``TOP`` with ``BOT`` and the substrate grounded (fF)
+     -
+     - 56.037
+   * - ``poly_res_demo``, resistance from ``A`` to ``B`` (kohm)
+     - 294.186
+     - 294.186
+
+The extracted capacitor is the kit device of 5 um by 5 um, 53.045 fF, and Magic adds 2.324 fF of met4 over met3 between the plates, which it counts over the capm as well, 0.667 fF from ``TOP`` to the substrate and 1.259 fF from ``BOT``. The resistor's wiring has no resistance in a ``c`` extraction, so the extracted resistance is the model's own. At ss the same runs give 63.672 fF and 338.219 kohm, and at ff 47.809 fF and 250.060 kohm.
+
+In ngspice the body of the kit's xhigh_po model does not follow its temperature coefficients. A 10 um segment on the kit's typical library gave 73,546.6 ohm at 25 C, 73,546.4 ohm at 27 C and 73,530.4 ohm at 85 C, where the model's own coefficient of -0.247 %/K would take the body 14 % lower at 85 C. Only the heads change. The body's value depends on the voltage across it, which most likely makes ngspice treat it as a behavioural resistor without its model's temperature terms. A ring whose frequency rests on this resistor is therefore simulated without the resistor's temperature drift.
+
 Primitives
 ----------
 

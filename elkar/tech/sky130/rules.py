@@ -136,8 +136,9 @@ M3_3CD_HUGE_SPACE_UM = 0.4  # m3.3cd, met3 wider than 3 um
 MIM_DEVICE_SIDE_MIN_UM = 2.0
 MIM_DEVICE_SIDE_MAX_UM = 30.0
 
-# Precision poly resistor. urpm.* repeat the rpm.* values in the kit's
-# decks; Magic grows its own URPM 0.2 um around the resistor and its heads.
+# Precision poly resistor, from the kit's KLayout decks and Magic. The decks
+# state rpm.3 to rpm.7 for rpm only, and Magic draws urpm, psdm and npc
+# around an xhigh_po of its own with the same margins.
 POLY_3_RESISTOR_WIDTH_UM = 0.33  # poly.3
 POLY_9_RESISTOR_SPACE_UM = 0.48  # poly.9, to poly, diff and tap
 URPM_1A_WIDTH_UM = 1.27  # urpm.1a

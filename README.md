@@ -14,6 +14,8 @@ ELKAR (Element Layout Kit for Arrays and Rings) is a Python layout-primitive lib
 | `dac_vcas` | the long NMOS diode that closes the cascode-gate branch, in a p+ guard ring | `VCAS VSS` |
 | `dac_drv` | the make-before-break driver of one switch pair | `D SWP SWN VDD VSS` |
 | `dac8` | the DAC: `dac_array`, nine `dac_cascsw` (the reference's switch held on), eight `dac_drv`, `dac_bias` and `dac_vcas` in one guard ring | `VDD VSS IREF D0`...`D7 OUTP OUTN` |
+| `mim_cap_demo` | one 5 um by 5 um `mim_cap`, for the ring oscillator's sign-off | `TOP BOT` |
+| `poly_res_demo` | four 10 um `poly_res` segments in series, in a p+ guard ring | `A B VSS` |
 
 The sizes of the unit come from `cells/sizing.toml`, which `make sizing` writes from fresh ngspice runs (`elkar/sizing/`). The SPICE schematics in `cells/` are written to the same numbers, and a test holds them equal. The layout generators in `layout/` read the file at run time and write `build/gds/<cell>.gds`.
 
@@ -36,7 +38,7 @@ Each bench is an ngspice deck in `benches/` with a Python post script beside it 
 
 ## Library
 
-`elkar/tech/sky130/` holds the kit's layer map, the rule numbers, the placement and routing grids and the templates `nmos_lvt`, `pmos_lvt`, `ptap`, `ntap` and `via_stack`, all written on laygo2's template, grid and database classes. laygo2's own GDS export needs gdspy, so the project writes GDS with `klayout.db` instead, keeping every placed cell as a named sub-cell.
+`elkar/tech/sky130/` holds the kit's layer map, the rule numbers, the placement and routing grids and the templates `nmos_lvt`, `pmos_lvt`, `ptap`, `ntap`, `via_stack`, the MiM capacitor `mim_cap` and the 2 kohm per square poly resistor `poly_res`, all written on laygo2's template, grid and database classes. laygo2's own GDS export needs gdspy, so the project writes GDS with `klayout.db` instead, keeping every placed cell as a named sub-cell.
 
 `elkar/primitives/` draws from those templates:
 
