@@ -112,11 +112,31 @@ The reviews of the architecture found thirty-three faults in the plan and in the
      - medium
      - The sizing run sized the diode with an ideal 2 uA at three corners, while the drawn copy and mirror pass 1.72 to 1.82 uA. It now simulates the branch as drawn and picks the diode over the three corners and both crossings: W 1 um by L 7.5 um, which raises ``VCAS`` by 16 to 30 mV. The top segment keeps 13 to 18 mV and the cascode at least 11 mV at every corner and crossing, the sigma at ss, -40 C is 0.269 % over 200 samples and 0.284 % over 500, against 0.312 % over 500 with the old diode, and the compliance is 0.036 to 0.145 % (DAC top cell, Cascode bias margin, on commit 0698088). The margin of 29 % exceeds 20 %, so no corner was added.
      - ``tests/test_sizing.py`` (the crossings count in the diode choice, the branch model gives the block's ``VCAS``), ``tests/test_cells.py`` (the branch's sizes equal ``dac_bias``), ``benches/bias.sp`` and ``benches/bias_sat.sp`` in ``benches/design.toml``, ``make yield``
-   * - R21 to R25
-     - The ring oscillator: the first supply compensation overcorrects, a source-follower supply has no headroom, the bench passes a clock that is not full swing or regular, the runs overrun CI, and larger starving devices do not bring the spread under 2 %.
-     - high and medium
-     - Given in the plan's clock-source section.
-     - open, with the ring oscillator
+   * - R21
+     - The ring's first compensation, a resistor share sized to cancel 1/VDD, overcorrects to +64 to +71 %/V, and the plain ring's slope varies from corner to corner.
+     - high
+     - The share was compared with the plain ring and a restored ring at all five corners and crossings before layout. The resistor share moved every corner by about +65 to +75 %/V (+14, +27, +11 %/V at tt, ss, ff, +101 %/V at ss, -40 C and -63 %/V at ff, 85 C), so ``ring_osc`` uses none. Its restoring inverters balance the ramps instead, at +4, +13 and +2 %/V. The resistor branch is not drawn, so it takes nothing from the supply row.
+     - ``doc/ring_osc.rst`` (Schematic study, ``signoff sim benches/ring_design.toml`` on commit 05e3da4), row ``supply_sensitivity`` in ``signoff run signoff/ring.toml``
+   * - R22
+     - A local ring supply from an LVT source follower leaves 0.28 to 0.46 V where the ring needs about 0.8 V.
+     - high
+     - Dropped. Not built.
+     - none needed
+   * - R23
+     - The bench passes a clock that is not full swing, has a runt pulse, idles high, or is never stopped while it runs.
+     - high
+     - ``benches/clock.py`` refuses a run unless every measured period goes below 10 % and above 90 % of VDD and every period and high time lies within 5 % of its mean, and unless ``CLK`` falls below 10 % within two periods of ``EN`` falling. The ring bench ends with ``EN`` low for 400 ns. Crossings while ``EN`` is low are counted into ``idle_toggles``, and a level above 10 % without a crossing is refused.
+     - ``tests/test_ring_bench.py`` (each bound just inside and just past, a runt, an 80 % swing, a clock held high after ``EN`` falls, idle toggles counted), rows ``duty``, ``idle_toggles`` and ``frequency`` in ``signoff run signoff/ring.toml``
+   * - R24
+     - With three supplies in every run the oscillators need 138 transients each and push CI past 60 minutes.
+     - high
+     - The sensitivity has its own bench (``ring_supply``, three transients in one run, at the three corners only), so the 40 samples and the 1.2 V rows take one transient each. The first bench was timed on the extracted cell before the 40 samples were committed, and ``.ci/run`` was timed under ``taskset -c 0,1``.
+     - ``doc/ring_osc.rst`` (Sign-off), the CI stage times in the closing note
+   * - R25
+     - Larger starving devices do not bring the plain ring's spread under 2 %.
+     - medium
+     - The mismatch was switched on one device group at a time before layout. The bias diodes give 1.22 %, the starvers 0.39 % and the restoring gates 0.29 %, and the whole ring 1.25 % over 40 samples at tt, against a design aim of about 1.6 %.
+     - ``benches/ring_study/mismatch_parts.py`` with ``tests/test_ring_study.py``, ``doc/ring_osc.rst`` (Mismatch budget), row ``frequency_spread`` in ``signoff run signoff/ring.toml``
    * - R26 to R30
      - The relaxation oscillator: the reset switch makes the frequency follow VDD, the spread misses 1.5 %, the comparator tail has no headroom, the corners miss the frequency extremes, and the start time can pass without a start.
      - high and medium

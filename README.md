@@ -16,12 +16,13 @@ ELKAR (Element Layout Kit for Arrays and Rings) is a Python layout-primitive lib
 | `dac8` | the DAC: `dac_array`, nine `dac_cascsw` (the reference's switch held on), eight `dac_drv`, `dac_bias` and `dac_vcas` in one guard ring | `VDD VSS IREF D0`...`D7 OUTP OUTN` |
 | `mim_cap_demo` | one 5 um by 5 um `mim_cap`, for the ring oscillator's sign-off | `TOP BOT` |
 | `poly_res_demo` | four 10 um `poly_res` segments in series, in a p+ guard ring | `A B VSS` |
+| `ring_osc` | the 8.192 MHz clock: three current-starved stages with MiM node capacitors, restored by weak inverters, an enable NAND and an output buffer, in guard rings (`doc/ring_osc.rst`) | `VDD VSS IREF EN CLK` |
 
 The sizes of the unit come from `cells/sizing.toml`, which `make sizing` writes from fresh ngspice runs (`elkar/sizing/`). The SPICE schematics in `cells/` are written to the same numbers, and a test holds them equal. The layout generators in `layout/` read the file at run time and write `build/gds/<cell>.gds`.
 
 ## Benches
 
-Each bench is an ngspice deck in `benches/` with a Python post script beside it where the figures need more than a measure. `signoff/dac.toml` runs them on the extracted cells at tt, ss and ff, and `benches/design.toml` holds the same corners with the two crossings (ss at -40 C, ff at 85 C) for runs while designing.
+Each bench is an ngspice deck in `benches/` with a Python post script beside it where the figures need more than a measure. `signoff/dac.toml` and `signoff/ring.toml` run them on the extracted cells at tt, ss and ff, and `benches/design.toml` and `benches/ring_design.toml` hold the same corners with the two crossings (ss at -40 C, ff at 85 C) for runs while designing. `benches/ring_study/` holds the plan's two ring forms that the ring's schematic study compared, and the script of its mismatch budget.
 
 | Bench | Cell | Stimulus and figures |
 |---|---|---|
@@ -31,6 +32,8 @@ Each bench is an ngspice deck in `benches/` with a Python post script beside it 
 | `settle` | `dac8` | code steps 0 to 8, 8 to 0 and 3 to 5 into 1 pF held at 0.6 V through 5 kohm: the worst time to within 80 nA |
 | `supply` | `dac8` | DWA selections clocked at 8.192 MHz at 1.2 V: the average current out of `VSS` |
 | `loop` | `dac8` | the element currents of each of 40 samples at tt from the static operating points, through the third-order CIFB loop with each DEM scheme: in-band SNDR, SFDR and the second and third harmonics |
+| `ring` | `ring_osc` | `EN` low for 200 ns, high to 3320 ns, low for 400 ns: frequency, duty, start time, idle toggles and supply current over ten periods after the first three |
+| `ring_supply` | `ring_osc` | three transients at the supply and 50 mV either side: the supply sensitivity of the frequency |
 | `startup` | `dac8` | code 8 with the 2 uA reference switched on at 20 ns: the time until the full scale settles within 80 nA |
 | `veriloga_*` | `dac8` | the static, compliance, settling and supply benches run on the extracted block and on the Verilog-A model: the model's worst departure over its tolerance |
 | `dip` | `dac_unit` | one unit on `dac_drv` and one on plain inverters: the switch common-node dip (design only) |
