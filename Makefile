@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath .)
 
 CELLS := dac_seg dac_cascsw dac_unit dac_array dac_bias dac_vcas dac_drv dac8
-RING_CELLS := mim_cap_demo poly_res_demo
+RING_CELLS := mim_cap_demo poly_res_demo ring_osc
 GDS := $(CELLS:%=build/gds/%.gds) $(RING_CELLS:%=build/gds/%.gds)
 OSDI := build/osdi/dac8.osdi
 
@@ -36,7 +36,7 @@ $(OSDI): views/dac8.va
 build/gds/dac_unit.gds: layout/dac_seg.py layout/dac_cascsw.py
 build/gds/dac_array.gds: layout/dac_seg.py layout/dac8_floorplan.py
 build/gds/dac8.gds: $(wildcard layout/*.py)
-build/gds/dac_unit.gds build/gds/dac_cascsw.gds build/gds/dac_array.gds build/gds/dac_bias.gds build/gds/dac_vcas.gds build/gds/dac8.gds build/gds/poly_res_demo.gds: $(wildcard elkar/primitives/*.py)
+build/gds/dac_unit.gds build/gds/dac_cascsw.gds build/gds/dac_array.gds build/gds/dac_bias.gds build/gds/dac_vcas.gds build/gds/dac8.gds build/gds/poly_res_demo.gds build/gds/ring_osc.gds: $(wildcard elkar/primitives/*.py)
 
 # Write the LEF abstract of the top cell from its GDS
 build/lef/dac8.lef: build/gds/dac8.gds cells/dac8.spice elkar/views/lef.py elkar/schematic.py elkar/tech/sky130/layers.py | venv

@@ -106,6 +106,62 @@ def test_mirror_row_has_both_drains_and_one_gate():
     assert row.params["nets"] == ["VDD", "PB", "VDD", "OUT", "VDD", "OUT", "VDD", "PB", "VDD"]
 
 
+@pytest.mark.parametrize("reference, outputs, pattern", [
+    (1, [1, 1, 1, 1], "DBACE"),
+    (1, [1, 1, 1], "DBAC"),
+    (2, [2, 2], "ABCCBA"),
+    (1, [2, 2, 2], "BCDADCB"),
+    (2, [1, 1], "ABCA"),
+])
+def test_mirror_pattern_of_several_outputs(reference, outputs, pattern):
+    report(f"mirror of {reference} reference unit(s) and outputs {outputs}")
+    assert mirror_pattern(reference, outputs) == pattern
+    centre = (len(pattern) - 1) / 2
+    for letter, count in zip("ABCDE", [reference] + outputs):
+        places = [index for index, value in enumerate(pattern) if value == letter]
+        assert len(places) == count
+        if count % 2 == 0:
+            assert sum(places) / len(places) == pytest.approx(centre)
+
+
+def test_single_units_alternate_about_the_reference():
+    report("five single units: the reference in the middle, the outputs alternately left and right")
+    pattern = mirror_pattern(1, [1, 1, 1, 1])
+    centre = len(pattern) // 2
+    assert pattern[centre] == "A"
+    assert [pattern[centre - 1], pattern[centre + 1], pattern[centre - 2], pattern[centre + 2]] == list("BCDE")
+
+
+@pytest.mark.parametrize("outputs", [[], [1, 0], [1, True], [1, 1.5], True])
+def test_mirror_pattern_refuses_bad_output_counts(outputs):
+    report(f"mirror with outputs {outputs!r}")
+    with pytest.raises(ValueError):
+        mirror_pattern(1, outputs)
+
+
+def test_mirror_row_of_several_outputs_has_a_strap_for_each():
+    report("placing an NMOS mirror row with four outputs")
+    design = Design(name="mirror", libname="test")
+    row = current_mirror(design, sky130.placement_grid(), [0, 0], "n", 2.0, 8.0, reference_units=1, output_units=1,
+                         reference_net="IREF", output_net=["SN1", "SN2", "PB", "SN3"], gate_net="NG",
+                         source_net="VSS")
+    assert sorted(row.pins) == ["IREF", "NG", "PB", "SN1", "SN2", "SN3", "VSS"]
+    assert row.params["nets"] == ["VSS", "PB", "VSS", "SN1", "VSS", "IREF", "VSS", "SN2", "VSS", "SN3", "VSS"]
+    assert row.params["dummies"] == 1
+
+
+@pytest.mark.parametrize("outputs, units, message", [
+    (["SN1", "SN2"], [1, 1, 1], "one count for each"),
+    (["SN1", "IREF"], 1, "must differ"),
+    ("OUT", [1, 1], "one count for the one output"),
+])
+def test_mirror_row_refuses_mismatched_outputs(outputs, units, message):
+    report(f"mirror row with outputs {outputs!r} and units {units!r}")
+    with pytest.raises(ValueError, match=message):
+        current_mirror(None, sky130.placement_grid(), [0, 0], "n", 2.0, 8.0, reference_units=1, output_units=units,
+                       reference_net="IREF", output_net=outputs)
+
+
 @pytest.mark.parametrize("fingers, nets", [
     (1, ["OUTP", "COM", "OUTN"]),
     (2, ["COM", "OUTP", "COM", "OUTN", "COM"]),
@@ -150,6 +206,60 @@ def test_guard_ring_refuses_bad_parameters(params, message):
     from elkar.primitives.guard_ring import guard_ring_template
     with pytest.raises(ValueError, match=message):
         guard_ring_template.generate(params=params)
+
+
+def test_guard_ring_bar_makes_two_closed_rings(tmp_path):
+    from elkar.primitives.guard_ring import BAR_SPAN_NM, RING_SPACE_NM, RING_WIDTH_NM
+    report("p+ ring around two tap strips with a bar between them")
+    design = Design(name="barred", libname="test")
+    lower = sky130.ptap.generate(name="LOW", params={"width_um": 4.6, "height_um": 1.36})
+    upper = sky130.ptap.generate(name="HIGH", params={"width_um": 4.6, "height_um": 1.36})
+    design.place(lower, sky130.placement_grid(), [0, 0])
+    upper.xy = [0, 1360 + BAR_SPAN_NM]
+    design.append(upper)
+    ring = guard_ring(design, (0, 0, 4600, 2 * 1360 + BAR_SPAN_NM), "p", bars=[1360])
+    assert "TAP_BAR1" in ring.pins
+    path = sky130.write_gds(tmp_path / "barred.gds", design)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    taps = kdb.Region(top.begin_shapes_rec(layout.layer(*layers.gds_layer("tap")))).merged()
+    frame = next(polygon for polygon in taps.each() if polygon.holes() > 0)
+    report(f"the ring's tap has {frame.holes()} holes")
+    assert frame.holes() == 2
+    enclosed = sorted((polygon.bbox() for polygon in taps.each() if polygon.holes() == 0), key=lambda box: box.bottom)
+    bar = kdb.Region(frame) & kdb.Region(kdb.Box(0, enclosed[0].top, 4600, enclosed[1].bottom))
+    gaps = [bar.bbox().bottom - enclosed[0].top, enclosed[1].bottom - bar.bbox().top]
+    report(f"strip tap to bar tap: {gaps} nm, bar {bar.bbox().height()} nm")
+    assert all(gap * layout.dbu == pytest.approx(sky130.rules.DIFFTAP_3_SPACE_UM) for gap in gaps)
+    assert bar.bbox().height() == RING_WIDTH_NM and RING_SPACE_NM + RING_WIDTH_NM < BAR_SPAN_NM
+    contacts = kdb.Region(top.begin_shapes_rec(layout.layer(*layers.gds_layer("licon1"))))
+    close = contacts.space_check(int(sky130.rules.LICON_2_SPACE_UM * 1000))
+    report(f"contact pairs under licon.2: {close.count()}")
+    assert close.count() == 0
+
+
+@pytest.mark.parametrize("bars, message", [
+    ([0], "must rise from the bottom"),
+    ([2.0, 2.5], "must rise from the bottom"),
+    ([9.5], "leave room below the top"),
+    (["low"], "not a length"),
+    (2.0, "must be a list"),
+])
+def test_guard_ring_refuses_bad_bars(bars, message):
+    from elkar.primitives.guard_ring import guard_ring_template
+    report(f"ring 10 um high with bars_um = {bars!r}")
+    with pytest.raises(ValueError, match=message):
+        guard_ring_template.generate(params={"kind": "p", "inner_width_um": 4, "inner_height_um": 10, "bars_um": bars})
+
+
+def test_guard_ring_bar_just_fits():
+    from elkar.primitives.guard_ring import BAR_SPAN_NM, guard_ring_template
+    report("bars one span apart and one span below the top")
+    span = BAR_SPAN_NM / 1000
+    ring = guard_ring_template.generate(params={"kind": "n", "inner_width_um": 4, "inner_height_um": 10,
+                                                "bars_um": [2.0, 2.0 + span + 0.005, 10 - span - 0.005]})
+    assert {"TAP_BAR1", "TAP_BAR2", "TAP_BAR3"} <= set(ring.pins)
 
 
 # The array that proves them

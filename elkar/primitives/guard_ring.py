@@ -13,6 +13,10 @@ TAP_ENCLOSURE_NM = nm(rules.LICON_7_TAP_ENCLOSURE_ONE_SIDE_UM)
 RING_WIDTH_NM = CONTACT + 2 * TAP_ENCLOSURE_NM
 RAIL_WIDTH_NM = MCON + 2 * nm(rules.M1_5_MCON_ENCLOSURE_ONE_SIDE_UM)
 
+# A bar across the ring keeps the ring's spacing on both sides, so the box
+# gives up this much height to it
+BAR_SPAN_NM = 2 * RING_SPACE_NM + RING_WIDTH_NM
+
 # Contacts are spread a little wider than their minimum pitch, so that
 # rounding each one to the grid never closes a space below the rule.
 LICON_PITCH_NM = CONTACT + nm(rules.LICON_2_SPACE_UM) + rules.GRID_NM
@@ -54,6 +58,7 @@ def _grow(box, by):
 
 
 def guard_ring_parameters(params):
+    """Kind, inner width and height in nm, and the heights in nm of the bars across the ring."""
     kind = params.get("kind")
     if kind not in KINDS:
         raise ValueError(f"kind = {kind!r} must be 'p' (p+ tap) or 'n' (n+ tap in n-well)")
@@ -68,12 +73,33 @@ def guard_ring_parameters(params):
         if value <= 0:
             raise ValueError(f"{key} = {params[key]!r} must be positive")
         sizes.append(value)
-    return kind, sizes[0], sizes[1]
+    width, height = sizes
+    bars = params.get("bars_um", [])
+    if isinstance(bars, (str, int, float)):
+        raise ValueError(f"bars_um = {bars!r} must be a list of heights in um")
+    heights = []
+    for value in bars:
+        try:
+            heights.append(nm(float(value)))
+        except (TypeError, ValueError):
+            raise ValueError(f"bars_um holds {value!r}, which is not a length on the {rules.GRID_UM} um grid") from None
+    floor = 0
+    for bar in heights:
+        if bar <= floor or bar + BAR_SPAN_NM >= height:
+            raise ValueError(f"bars_um = {list(bars)} must rise from the bottom with {BAR_SPAN_NM / 1000:g} um "
+                             f"between them and leave room below the top at {height / 1000:g} um")
+        floor = bar + BAR_SPAN_NM
+    return kind, width, height, heights
 
 
 def guard_ring_layout(params):
-    """A closed tap ring around the box (0, 0, width, height), contacted along every side."""
-    kind, width, height = guard_ring_parameters(params)
+    """A closed tap ring around the box (0, 0, width, height), contacted along every side.
+
+    Each bar crosses the ring above the height it is given, with the ring's
+    spacing below and above it, which makes one ring around each part of
+    the box.
+    """
+    kind, width, height, bars = guard_ring_parameters(params)
     shapes = Shapes()
 
     # draw the tap frame at the rule spacing, its implant reaching in to meet the templates' own
@@ -106,14 +132,27 @@ def guard_ring_layout(params):
         "TAP_LEFT": (left - rail, bottom - rail, left + rail, top + rail),
         "TAP_RIGHT": (right - rail, bottom - rail, right + rail, top + rail),
     }
+
+    # draw each bar as a side of the ring, its contacts a pitch clear of the sides' own
+    for index, bar in enumerate(bars):
+        tap = (inner[0], bar + RING_SPACE_NM, inner[2], bar + RING_SPACE_NM + RING_WIDTH_NM)
+        shapes.add("tap", *tap)
+        shapes.add(KINDS[kind]["implant"], 0, bar, width, bar + BAR_SPAN_NM)
+        middle = (tap[1] + tap[3]) // 2
+        for layer, size, pitch in (("licon1", CONTACT, LICON_PITCH_NM), ("mcon", MCON, MCON_PITCH_NM)):
+            for x in spread(left + pitch, right - pitch, pitch):
+                shapes.add(layer, x - size // 2, middle - size // 2, x + size // 2, middle + size // 2)
+        shapes.add("li1", left - li_half, middle - li_half, right + li_half, middle + li_half)
+        pins[f"TAP_BAR{index + 1}"] = shapes.add("met1", left - rail, middle - rail, right + rail, middle + rail)
+
     well_outline = _grow(outer, nm(rules.DIFFTAP_10_NTAP_NWELL_ENCLOSURE_UM)) if KINDS[kind]["well"] else outer
     size = (well_outline[2] - well_outline[0], well_outline[3] - well_outline[1])
     return {"shapes": shapes, "pins": pins, "size": size, "outline": well_outline}
 
 
 def guard_ring_cellname(params):
-    kind, width, height = guard_ring_parameters(params)
-    return f"guard_ring_{kind}_w{width}_h{height}"
+    kind, width, height, bars = guard_ring_parameters(params)
+    return f"guard_ring_{kind}_w{width}_h{height}" + "".join(f"_b{bar}" for bar in bars)
 
 
 guard_ring_template = make_template("guard_ring", guard_ring_layout, guard_ring_cellname, origin_at_zero=False)
@@ -127,11 +166,13 @@ def ring_margin_nm(kind="p"):
     return margin
 
 
-def guard_ring(design, box, kind="p", name="RING"):
-    """Place a closed tap ring around box (x0, y0, x1, y1) in nm, and return the instance."""
+def guard_ring(design, box, kind="p", name="RING", bars=()):
+    """Place a closed tap ring around box (x0, y0, x1, y1) in nm, with a bar above each y in bars, and return it."""
     x0, y0, x1, y1 = (int(value) for value in box)
-    instance = guard_ring_template.generate(name=name, params={
-        "kind": kind, "inner_width_um": (x1 - x0) / 1000, "inner_height_um": (y1 - y0) / 1000})
+    params = {"kind": kind, "inner_width_um": (x1 - x0) / 1000, "inner_height_um": (y1 - y0) / 1000}
+    if bars:
+        params["bars_um"] = [(int(y) - y0) / 1000 for y in bars]
+    instance = guard_ring_template.generate(name=name, params=params)
     instance.xy = np.array([x0, y0])
     design.append(instance)
     return instance
