@@ -112,6 +112,9 @@ def test_mirror_row_has_both_drains_and_one_gate():
     (2, [2, 2], "ABCCBA"),
     (1, [2, 2, 2], "BCDADCB"),
     (2, [1, 1], "ABCA"),
+    (2, [4, 2], "BACBBCAB"),
+    (2, [2, 6], "CACBCCBCAC"),
+    (2, [6, 2], "BABCBBCBAB"),
 ])
 def test_mirror_pattern_of_several_outputs(reference, outputs, pattern):
     report(f"mirror of {reference} reference unit(s) and outputs {outputs}")
@@ -152,6 +155,7 @@ def test_mirror_row_of_several_outputs_has_a_strap_for_each():
 
 @pytest.mark.parametrize("outputs, units, message", [
     (["SN1", "SN2"], [1, 1, 1], "one count for each"),
+    (["SN1", "SN2", "SN3"], [1, 1], "one count for each"),
     (["SN1", "IREF"], 1, "must differ"),
     ("OUT", [1, 1], "one count for the one output"),
 ])
