@@ -9,7 +9,7 @@ XPS1 SP1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
 XPI1 C1 A1 SP1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
 XNI1 C1 A1 SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 XNS1 SN1 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8
-XC1 C1 VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XC1 C1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 XPR1 R1 C1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3
 XNR1 R1 C1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3
 * stage 2
@@ -17,7 +17,7 @@ XPS2 SP2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
 XPI2 C2 R1 SP2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
 XNI2 C2 R1 SN2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 XNS2 SN2 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8
-XC2 C2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XC2 C2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 XPR2 R2 C2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3
 XNR2 R2 C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3
 * stage 3, restored by the enable gate
@@ -25,7 +25,7 @@ XPS3 SP3 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
 XPI3 C3 R2 SP3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
 XNI3 C3 R2 SN3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 XNS3 SN3 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8
-XC3 C3 VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XC3 C3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 * enable gate, low EN holds X3 high, A1 low and every capacitor charged
 XPG1 X3 C3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3
 XPG2 X3 EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3

@@ -339,3 +339,53 @@ Findings of the loop study
      - low
      - None in the block, because a stretch row gates nothing and the element errors behind it are the sized mismatch. The miss stands in ``signoff/pending`` as the row ``elkar:loop:sfdr_dwa``, narrowed from the locked loop row, with its best figure, and the sign-off prints it as missed on every run.
      - the ``loop`` bench, ``signoff/pending``, ``doc/dem.rst`` (Converter loop study)
+
+Findings of the ring oscillator study
+-------------------------------------
+
+A review of the restored ring, given only the specification and the plan, worked its cases through the schematic before the layout, at the three corners, both crossings and both crossings with the capacitor corner the other way. The last finding came from the first extracted runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - O1
+     - The supply sensitivity misses 30 %/V at both crossings with opposite signs, +57 %/V at ss, -40 C and -41 %/V at ff, 85 C (+43 and -36 %/V with the capacitor corner the other way). The restoring inverters cancel the ramps only while the sum of the thresholds is near VDD. No restoring length or width and no fixed resistor share closed the gap of 82 to 148 %/V between the two.
+     - high
+     - Open. A share from VDD through a PMOS diode (W 0.42, L 1) and 0.8 Mohm into ``IREF``, which flows only where the thresholds are low, with the restoring PMOS at W 1.68 um, gave +1, +7, 0, +22, -24, +17 and -21 %/V at the seven corners in the review's schematic runs, with an ideal resistor. It needs the kit's poly resistor, recentring and a new layout, and is not built. The crossings are not corners of the specification, so no row covers them.
+     - ``doc/ring_osc.rst`` (Schematic study, Corner crossings)
+   * - O2
+     - The design crossings pair R and C as the DAC does, which partly cancels the MiM spread. ss, -40 C with C high ran at 5.83 MHz and ff, 85 C with C low at 10.28 MHz, outside the window of 6.144 to 10.24 MHz, because the restoring inverters' delay is a large share of the period.
+     - medium
+     - Open, with O1. The three corners of the specification pass.
+     - the review's schematic runs, ``doc/ring_osc.rst`` (Corner crossings)
+   * - O3
+     - With ``EN`` low, ``CLK`` goes high at power-up until the reference has charged the starvers' gates, for 60 to 337 ns after a 100 ns supply ramp at every corner, and crosses mid-supply twice at ss, -40 C on a 5 us ramp.
+     - medium
+     - Open. Gating the output with ``EN`` in a static gate keeps ``CLK`` low whatever the bias does. The bench starts from the operating point, so it does not see this.
+     - none yet
+   * - O4
+     - When ``EN`` falls 0.87 to 0.90 of a period after a rising edge, one more full-swing pulse of 0.16 to 0.24 of the high time leaves ``CLK``, and a high phase cut by ``EN`` can be as short as 0.53 of normal. ``CLK`` is below 10 % of VDD within 0.29 periods at every phase, so the bench's stop check passes.
+     - medium
+     - Open. A clock-gating latch that takes ``EN`` while ``CLK`` is low and stops the ring from the latched enable removes both.
+     - none yet
+   * - O5
+     - At ss, -40 C and 1.03 V the PMOS bias leaves the copy ``XN1`` 0.195 V against its 0.127 V saturation voltage, so it carries 1.83 uA, and the PMOS starver has 0.193 V against 0.142 V when the stage switches.
+     - low
+     - None. An ideal copy moved that crossing only from +57 to +53 %/V.
+     - the review's schematic runs
+   * - O6
+     - The extracted ring moves +86, +92 and +87 %/V at tt, ss and ff against +4, +13 and +2 %/V on the schematic. The wiring between each starver and its inverter device (``SP1`` to ``SP3``, ``SN1`` to ``SN3``) carries 16 to 20 fF, because the starvers sit in the matched mirror rows away from the stages. That charge is shared onto the node capacitor at each switching, by an amount that grows with VDD. 18 fF added to those nodes in the schematic gave +53, +65 and +47 %/V.
+     - high
+     - Open. The row ``supply_sensitivity`` stands in ``signoff/pending`` with its figures. The fix is a layout with each starver beside its inverter device on a shared diffusion, so that those nodes carry a few fF, traded against the matching of the mirror rows.
+     - row ``supply_sensitivity`` in ``signoff run signoff/ring.toml``, ``doc/ring_osc.rst`` (Sign-off)
+   * - O7
+     - ngspice drops the temperature coefficient of the xhigh_po body, because the kit writes the body as a voltage-dependent resistor. One 10 um segment gave 73,546.6 ohm at 25 C and 73,530.4 ohm at 85 C, where the model's -1.47e-3 per kelvin gives about 8 % less.
+     - medium
+     - None in the ring, which has no resistor. The relaxation oscillator's period rests on one, so its sign-off must carry the drift another way.
+     - ``doc/primitives.rst`` (poly_res)

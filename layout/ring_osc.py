@@ -22,7 +22,7 @@ rules = sky130.rules
 # Mirror rows, each device one unit of two fingers
 NMOS_MIRROR = {"finger_width_um": 2.0, "length_um": 8.0, "reference": "IREF", "outputs": ["SN1", "SN2", "PB", "SN3"]}
 PMOS_MIRROR = {"finger_width_um": 4.0, "length_um": 4.0, "reference": "PB", "outputs": ["SP1", "SP2", "SP3"]}
-CAPACITOR = {"width_um": 4.8, "length_um": 4.8}
+CAPACITOR = {"width_um": 3.9, "length_um": 3.9}
 TAP_HEIGHT_UM = 0.68
 
 # Logic columns from the left: name, NMOS and PMOS as (instance, W um, L um, column nets, gate nets)
