@@ -76,6 +76,7 @@ rules:
 
 signoff: build
 	signoff run signoff/dac.toml
+	signoff run signoff/ring.toml
 
 # Run the static bench on 500 samples at every corner in one call, then pool the element sigmas
 YIELD_SAMPLES ?= 500
