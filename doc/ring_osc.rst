@@ -224,7 +224,7 @@ The bias diodes set the spread, because every stage shares their error while the
 Layout
 ------
 
-``layout/ring_osc.py`` draws the cell in 101.620 um by 19.790 um, 2,011 um2 with its guard ring against the 2,500 um2 row. The NMOS starvers, the reference diode and its copy share one mirror row on the ``current_mirror`` primitive, five units of two fingers of W 2 um and L 8 um with ``IREF`` as the reference and ``SN1``, ``SN2``, ``PB`` and ``SN3`` as outputs, with a dummy finger at each end. The PMOS bias diode and starvers share a second row, four units of two fingers of W 4 um and L 4 um. The logic sits in one slice per stage above the stage's MiM capacitor, with the buffer columns at the left, so the three stages are drawn alike. One p+ ring surrounds the cell and closes around the NMOS mirror too, and the PMOS rows sit in n-well rings. Every port is labelled on metal in the top cell. ``signoff run`` passes drc, lvs and pex on ``ring_osc``, ``mim_cap_demo`` and ``poly_res_demo``.
+``layout/ring_osc.py`` draws the cell in 101.620 um by 19.790 um, 2,011 um2 with its guard ring against the 2,500 um2 row. The NMOS starvers, the reference diode and its copy share one mirror row on the ``current_mirror`` primitive, five units of two fingers of W 2 um and L 8 um with ``IREF`` as the reference and ``SN1``, ``SN2``, ``PB`` and ``SN3`` as outputs, with a dummy finger at each end. The PMOS bias diode and starvers share a second row, four units of two fingers of W 4 um and L 4 um. The PMOS mirror sits in its own n-well ring above the NMOS row at the left. The logic sits at the right in one NMOS row and one PMOS row between tap strips, cut into one slice per stage, with the buffer columns at the left. Each stage's MiM capacitor lies on met3 and met4 over the NMOS mirror at the same offset from its slice. One p+ ring surrounds the cell, and a bar across it closes the ring around the NMOS mirror too. The mirrors are not common-centroid, because each device is one unit, so a linear gradient across the NMOS row does not cancel over the three stages. Stage 3 drives the enable NAND in place of a restoring inverter, and its node carries 1.7 fF more wiring. Every port is labelled on metal in the top cell. ``signoff run`` passes drc, lvs and pex on ``ring_osc``, ``mim_cap_demo`` and ``poly_res_demo``.
 
 The extracted netlist carries 10 to 12 fF of wiring on each node capacitor, 16 to 20 fF on each node between a starver and its inverter device (``SP1`` to ``SP3``, ``SN1`` to ``SN3``), because the starvers lie in the matched rows, and 51 fF on ``PB``. The node capacitors were cut from 4.8 to 3.9 um to bring the frequency back into its rows.
 
