@@ -20,9 +20,14 @@ LIBRARY = "elkar_ring"
 rules = sky130.rules
 
 # Mirror rows, each device one unit of two fingers
-NMOS_MIRROR = {"finger_width_um": 2.0, "length_um": 8.0, "reference": "IREF", "outputs": ["SN1", "SN2", "PB", "SN3"]}
-PMOS_MIRROR = {"finger_width_um": 4.0, "length_um": 4.0, "reference": "PB", "outputs": ["SP1", "SP2", "SP3"]}
-CAPACITOR = {"width_um": 3.9, "length_um": 3.9}
+# The starvers' drains sit in the mirror units nearest the stages, each with a strap over its own unit only
+NMOS_MIRROR = {"finger_width_um": 2.0, "length_um": 8.0, "reference": "IREF", "outputs": ["SN1", "SN2", "SN3", "PB"],
+               "pattern": "ABCDE", "local": ["SN1", "SN2", "SN3"]}
+PMOS_MIRROR = {"finger_width_um": 4.0, "length_um": 4.0, "reference": "PB", "outputs": ["SP1", "SP2", "SP3"],
+               "pattern": "ABCD", "local": ["SP1", "SP2", "SP3"]}
+CAPACITOR = {"width_um": 5.7, "length_um": 4.8}
+RESTORE_LENGTH_UM = 1.0
+SP_ROW_GAP_UM = 1.36
 TAP_HEIGHT_UM = 0.68
 
 # Logic columns from the left: name, NMOS and PMOS as (instance, W um, L um, column nets, gate nets)
@@ -30,10 +35,10 @@ BUFFER = [
     ("B4", ("XNB4", 0.84, 0.35, ["VSS", "CLK"], ["B3"]), ("XPB4", 0.84, 0.35, ["VDD", "CLK", "VDD"], ["B3", "B3"])),
     ("B3", ("XNB3", 0.42, 0.35, ["VSS", "B3"], ["B2"]), ("XPB3", 0.84, 0.35, ["VDD", "B3"], ["B2"])),
     ("B2", ("XNB2", 0.42, 0.35, ["VSS", "B2"], ["B1"]), ("XPB2", 0.84, 0.35, ["VDD", "B2"], ["B1"])),
-    ("B1", ("XNB1", 0.42, 0.35, ["VSS", "B1"], ["R1"]), ("XPB1", 0.84, 0.35, ["VDD", "B1"], ["R1"])),
+    ("B1", ("XNB1", 0.42, 0.35, ["VSS", "B1"], ["A1"]), ("XPB1", 0.84, 0.35, ["VDD", "B1"], ["A1"])),
 ]
 STAGE_INPUTS = {1: "A1", 2: "R1", 3: "R2"}
-NAND = ("G", ("XNG", 0.84, 3.0, ["X3", "G3", "VSS"], ["C3", "EN"]), ("XPG", 0.42, 3.0, ["VDD", "X3", "VDD"], ["C3", "EN"]))
+NAND = ("G", ("XNG", 0.84, 1.5, ["X3", "G3", "VSS"], ["C3", "EN"]), ("XPG", 0.42, 1.5, ["VDD", "X3", "VDD"], ["C3", "EN"]))
 ENABLE_INVERTER = ("A", ("XNA1", 0.42, 0.35, ["VSS", "A1"], ["X3"]), ("XPA1", 0.84, 0.35, ["VDD", "A1"], ["X3"]))
 
 
@@ -44,8 +49,8 @@ def stage_columns(stage):
                 (f"XPI{stage}", 0.84, 0.35, [source_p, node], [gate]))
     if stage == 3:
         return [inverter, NAND]
-    restore = (f"R{stage}", (f"XNR{stage}", 0.42, 3.0, ["VSS", f"R{stage}"], [node]),
-               (f"XPR{stage}", 0.42, 3.0, ["VDD", f"R{stage}"], [node]))
+    restore = (f"R{stage}", (f"XNR{stage}", 0.42, RESTORE_LENGTH_UM, ["VSS", f"R{stage}"], [node]),
+               (f"XPR{stage}", 0.42, RESTORE_LENGTH_UM, ["VDD", f"R{stage}"], [node]))
     return [inverter, restore]
 
 
@@ -114,6 +119,7 @@ class Router:
     def __init__(self, design):
         self.design = design
         self.verticals = []
+        self.rows = []
         self.obstacles = []
 
     def avoid(self, boxes):
@@ -140,14 +146,32 @@ class Router:
         return (x - MET2_HALF_NM, y0, x + MET2_HALF_NM, y1)
 
 
+    def row(self, net, y, x0, x1):
+        """A met3 row, refused where its via landings would reach another net's row at the same height."""
+        x0, x1 = min(x0, x1), max(x0, x1)
+        reach = VIA2_M2_HALF_NM + nm(rules.MET3_PITCH_UM)
+        for other, oy, ox0, ox1 in self.rows:
+            if other != net and abs(oy - y) < MET3_ROW_PITCH_NM and ox0 < x1 + reach and x0 < ox1 + reach:
+                raise ValueError(f"{net} row at y = {y} nm runs into {other} from x = {ox0} to {ox1} nm")
+        self.rows.append((net, y, x0, x1))
+        return met3(self.design, y, x0, x1)
+
+
 def template_met2(instance, layout):
     """Absolute met2 boxes that a MOS template draws inside an instance placed R0."""
     x, y = (int(value) for value in instance.xy)
     return [(x0 + x, y0 + y, x1 + x, y1 + y) for layer, (x0, y0, x1, y1) in layout["shapes"].rects if layer == "met2"]
 
 
+def outside_local_straps(instance, layout, nets):
+    """A mirror's met2 jumpers, less those under the local straps that the routes land on."""
+    straps = [cells.box_of(instance.pins[net]) for net in nets]
+    return [box for box in template_met2(instance, layout)
+            if not any(strap[0] <= (box[0] + box[2]) // 2 <= strap[2] for strap in straps)]
+
+
 def logic_columns():
-    return BUFFER + stage_columns(1) + stage_columns(2) + stage_columns(3) + [ENABLE_INVERTER]
+    return stage_columns(1) + stage_columns(2) + stage_columns(3) + [ENABLE_INVERTER] + BUFFER[::-1]
 
 
 def build():
@@ -159,9 +183,11 @@ def build():
     nmos_mirror = current_mirror(design, grid, [0, 0], "n", NMOS_MIRROR["finger_width_um"],
                                  NMOS_MIRROR["length_um"], reference_units=1, output_units=1, dummies=1,
                                  reference_net=NMOS_MIRROR["reference"], output_net=NMOS_MIRROR["outputs"],
-                                 gate_net="NG", source_net="VSS", name="XNMIRROR")
+                                 gate_net="NG", source_net="VSS", name="XNMIRROR", pattern=NMOS_MIRROR["pattern"],
+                                 local_straps=NMOS_MIRROR["local"])
     nmos_box = cells.box_of(nmos_mirror)
-    router.avoid(template_met2(nmos_mirror, templates.nmos_lvt_layout(nmos_mirror.params)))
+    router.avoid(outside_local_straps(nmos_mirror, templates.nmos_lvt_layout(nmos_mirror.params),
+                                      NMOS_MIRROR["local"]))
     upper_y = nmos_box[3] + BAR_SPAN_NM
 
     # place the PMOS mirror above the ring's bar in an n-well ring
@@ -171,12 +197,13 @@ def build():
     pmos_mirror = current_mirror(None, grid, [0, 0], "p", pmos_params["finger_width_um"], pmos_params["length_um"],
                                  reference_units=1, output_units=1, dummies=1, reference_net=PMOS_MIRROR["reference"],
                                  output_net=PMOS_MIRROR["outputs"], gate_net="PG", source_net="VDD",
-                                 name="XPMIRROR")
+                                 name="XPMIRROR", pattern=PMOS_MIRROR["pattern"], local_straps=PMOS_MIRROR["local"])
     pmos_mirror.xy = np.array([pmos_x, pmos_y])
     design.append(pmos_mirror)
     pmos_box = cells.box_of(pmos_mirror)
     pmos_ring = guard_ring(design, pmos_box, "n", name="XRING_P")
-    router.avoid(template_met2(pmos_mirror, templates.pmos_lvt_layout(pmos_mirror.params)))
+    router.avoid(outside_local_straps(pmos_mirror, templates.pmos_lvt_layout(pmos_mirror.params),
+                                      PMOS_MIRROR["local"]))
     pmos_ring_box = (pmos_box[0] - ring_margin_nm("n"), pmos_box[1] - ring_margin_nm("n"),
                      pmos_box[2] + ring_margin_nm("n"), pmos_box[3] + ring_margin_nm("n"))
 
@@ -268,7 +295,10 @@ def build():
     # join each stage: the inverter drains, the restoring gates and the capacitor pad
     nmos_straps = {net: cells.box_of(nmos_mirror.pins[net]) for net in nmos_mirror.pins}
     pmos_straps = {net: cells.box_of(pmos_mirror.pins[net]) for net in pmos_mirror.pins}
-    sp_rows = {}
+    sn_rows = {1: pad_y + MET3_ROW_PITCH_NM, 2: pad_y + 2 * MET3_ROW_PITCH_NM, 3: pad_y + 2 * MET3_ROW_PITCH_NM}
+    if sn_rows[2] + MET3_ROW_PITCH_NM > local_row:
+        raise ValueError("the starved sources' rows run into the local joins")
+    sp_rows = {stage: row_y[-1] + nm(SP_ROW_GAP_UM) * stage for stage in (1, 2, 3)}
     for stage in (1, 2, 3):
         inverter, node = f"I{stage}", f"C{stage}"
         load = f"R{stage}" if stage < 3 else "G"
@@ -279,47 +309,48 @@ def build():
         cells.wire(design, "met4", (x_of(inverter, 1) - MET4_HALF_NM, top[3] - MET4_HALF_NM,
                                     x_of(inverter, 1) + MET4_HALF_NM, pad_y))
         router.vertical(node, x_of(load, 0), [pin(load, "n", node), pin(load, "p", node)], rows=[local_row])
-        met3(design, local_row, x_of(inverter, 1), x_of(load, 0))
+        router.row(node, local_row, x_of(inverter, 1), x_of(load, 0))
 
-        # feed the starved sources from the mirror rows
+        # feed the starved sources from their mirror units, SN on met3 and SP on met4 rows kept apart
         source_n, source_p = f"SN{stage}", f"SP{stage}"
-        router.vertical(source_n, x_of(inverter, 2), [nmos_straps[source_n], pin(inverter, "n", source_n)])
-        sp_rows[stage] = centre_y(pmos_straps[source_p])
-        router.vertical(source_p, x_of(inverter, 2), [pin(inverter, "p", source_p)], rows=[sp_rows[stage]])
+        unit_x = (nmos_straps[source_n][0] + nmos_straps[source_n][2]) // 2
+        router.vertical(source_n, unit_x, [nmos_straps[source_n]], rows=[sn_rows[stage]])
+        router.vertical(source_n, x_of(inverter, 2), [pin(inverter, "n", source_n)], rows=[sn_rows[stage]])
+        router.row(source_n, sn_rows[stage], unit_x, x_of(inverter, 2))
+        unit_x = (pmos_straps[source_p][0] + pmos_straps[source_p][2]) // 2
+        for x, strap in ((unit_x, pmos_straps[source_p]), (x_of(inverter, 2), pin(inverter, "p", source_p))):
+            router.vertical(source_p, x, [strap], reach=[sp_rows[stage]])
+            cells.via(design, x, sp_rows[stage], "met2", "met4")
+        cells.wire(design, "met4", (min(unit_x, x_of(inverter, 2)), sp_rows[stage] - MET4_HALF_NM,
+                                    max(unit_x, x_of(inverter, 2)), sp_rows[stage] + MET4_HALF_NM))
 
         # join the inverter's gates
         gate = STAGE_INPUTS[stage]
         rows = {"A1": [a1_row], "R1": [r1_row], "R2": [second_row]}[gate]
         router.vertical(gate, x_of(inverter, 0), [pin(inverter, "n", gate), pin(inverter, "p", gate)], rows=rows)
 
-    # run the starved sources' met3 rows from the PMOS mirror straps
-    for stage, y in sp_rows.items():
-        start = pmos_box[0] + 2 * MET2_PITCH_NM + (stage - 1) * MET2_PITCH_NM
-        router.vertical(f"SP{stage}", start, [pmos_straps[f"SP{stage}"]], rows=[y])
-        met3(design, y, start, x_of(f"I{stage}", 2))
-
     # join the restored outputs to the next stage and the buffer
     router.vertical("R1", x_of("R1", 2), [pin("R1", "n", "R1"), pin("R1", "p", "R1")], rows=[r1_row])
     router.vertical("R2", x_of("R2", 2), [pin("R2", "n", "R2"), pin("R2", "p", "R2")], rows=[second_row])
-    router.vertical("R1", x_of("B1", 2), [pin("B1", "n", "R1"), pin("B1", "p", "R1")], rows=[r1_row])
-    met3(design, r1_row, x_of("B1", 2), x_of("I2", 0))
-    met3(design, second_row, x_of("R2", 2), x_of("I3", 0))
+    router.row("R1", r1_row, x_of("R1", 2), x_of("I2", 0))
+    router.row("R2", second_row, x_of("R2", 2), x_of("I3", 0))
 
     # close the loop through the enable gate and its inverter
-    router.vertical("X3", x_of("G", 4), [pin("G", "n", "X3"), pin("G", "p", "X3")], rows=[local_row])
+    router.vertical("X3", x_of("G", 6), [pin("G", "n", "X3"), pin("G", "p", "X3")], rows=[local_row])
     router.vertical("X3", x_of("A", 2), [pin("A", "n", "X3"), pin("A", "p", "X3")], rows=[local_row])
-    met3(design, local_row, x_of("G", 4), x_of("A", 2))
+    router.row("X3", local_row, x_of("G", 6), x_of("A", 2))
     router.vertical("A1", x_of("A", 0), [pin("A", "n", "A1"), pin("A", "p", "A1")], rows=[a1_row])
-    met3(design, a1_row, x_of("I1", 0), x_of("A", 0))
+    router.vertical("A1", x_of("B1", 0), [pin("B1", "n", "A1"), pin("B1", "p", "A1")], rows=[a1_row])
+    router.row("A1", a1_row, x_of("I1", 0), x_of("B1", 0))
     enable = router.vertical("EN", x_of("G", 2), [pin("G", "n", "EN"), pin("G", "p", "EN")])
 
-    # chain the buffer, alternating rows so that neighbouring joins keep apart
+    # chain the buffer to the right, alternating rows so that neighbouring joins keep apart
     for index, (driver, load) in enumerate((("B1", "B2"), ("B2", "B3"), ("B3", "B4"))):
         row = local_row if index % 2 == 0 else second_row
-        router.vertical(driver, x_of(driver, 0), [pin(driver, "n", driver), pin(driver, "p", driver)], rows=[row])
-        router.vertical(driver, x_of(load, 2), [pin(load, "n", driver), pin(load, "p", driver)], rows=[row])
-        met3(design, row, x_of(load, 2), x_of(driver, 0))
-    clock = router.vertical("CLK", x_of("B4", 0), [pin("B4", "n", "CLK"), pin("B4", "p", "CLK")])
+        router.vertical(driver, x_of(driver, 2), [pin(driver, "n", driver), pin(driver, "p", driver)], rows=[row])
+        router.vertical(driver, x_of(load, 0), [pin(load, "n", driver), pin(load, "p", driver)], rows=[row])
+        router.row(driver, row, x_of(driver, 2), x_of(load, 0))
+    clock = router.vertical("CLK", x_of("B4", 2), [pin("B4", "n", "CLK"), pin("B4", "p", "CLK")])
 
     # close the two diodes and carry PB up to the PMOS mirror
     iref_x = nmos_box[0] + 2 * MET2_PITCH_NM

@@ -12,7 +12,7 @@ from elkar.primitives import current_mirror, guard_ring, mirror_pattern, switch_
 from elkar.primitives.unit_array import (centroid_offsets, common_centroid_map, endpoint_inl_lsb, gradient_inl_lsb,
                                          row_by_row_map)
 from elkar.tech import sky130
-from elkar.tech.sky130 import layers
+from elkar.tech.sky130 import cells, layers, rules, templates
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
@@ -164,6 +164,50 @@ def test_mirror_row_refuses_mismatched_outputs(outputs, units, message):
     with pytest.raises(ValueError, match=message):
         current_mirror(None, sky130.placement_grid(), [0, 0], "n", 2.0, 8.0, reference_units=1, output_units=units,
                        reference_net="IREF", output_net=outputs)
+
+
+def test_mirror_row_takes_an_explicit_pattern_with_local_straps():
+    report("NMOS mirror row in the order ABCDE with the three starved drains strapped locally")
+    design = Design(name="mirror", libname="test")
+    row = current_mirror(design, sky130.placement_grid(), [0, 0], "n", 2.0, 8.0, reference_units=1, output_units=1,
+                         reference_net="IREF", output_net=["SN1", "SN2", "SN3", "PB"], gate_net="NG",
+                         source_net="VSS", pattern="ABCDE", local_straps=["SN1", "SN2", "SN3"])
+    assert row.params["nets"] == ["VSS", "IREF", "VSS", "SN1", "VSS", "SN2", "VSS", "SN3", "VSS", "PB", "VSS"]
+    full = cells.box_of(row.pins["IREF"])
+    locals_ = [cells.box_of(row.pins[net]) for net in ("SN1", "SN2", "SN3")]
+    lengths = [box[2] - box[0] for box in locals_]
+    report(f"full strap {full[2] - full[0]} nm, local straps {lengths} nm")
+    assert all(length * (box[3] - box[1]) >= rules.M1_6_AREA_UM2 * 1e6 for length, box in zip(lengths, locals_))
+    assert max(lengths) < (full[2] - full[0]) / 20
+    assert locals_[0][2] < locals_[1][0] and locals_[1][2] < locals_[2][0]
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("ABCDD", "1 unit"),
+    ("ABCD", "1 unit"),
+    ("ABCDEF", "other than"),
+    (["A", "B", "C", "D", "E"], "string"),
+])
+def test_mirror_row_refuses_a_bad_pattern(pattern, message):
+    report(f"mirror row with pattern {pattern!r}")
+    with pytest.raises(ValueError, match=message):
+        current_mirror(None, sky130.placement_grid(), [0, 0], "n", 2.0, 8.0, reference_units=1, output_units=1,
+                       reference_net="IREF", output_net=["SN1", "SN2", "SN3", "PB"], pattern=pattern)
+
+
+@pytest.mark.parametrize("local", [["SN4"], ["SN1", "SN4"], ["SN4", "SN1"], "SN1", ["VSS"]])
+def test_mirror_row_refuses_a_local_strap_off_its_drains(local):
+    report(f"mirror row with local straps {local!r}")
+    with pytest.raises(ValueError, match="must be True, False or a list"):
+        current_mirror(None, sky130.placement_grid(), [0, 0], "n", 2.0, 8.0, reference_units=1, output_units=1,
+                       reference_net="IREF", output_net=["SN1", "SN2"], source_net="VSS", local_straps=local)
+
+
+def test_template_refuses_a_local_strap_on_the_source():
+    report("nmos template with the source named as a local strap")
+    with pytest.raises(ValueError, match="not one of the drain nets"):
+        templates.nmos_lvt_layout({"finger_width_um": 1.0, "length_um": 1.0, "nets": ["S", "D", "S"],
+                                   "local_nets": ["S"]})
 
 
 @pytest.mark.parametrize("fingers, nets", [

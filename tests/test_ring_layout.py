@@ -103,3 +103,40 @@ def test_router_keeps_clear_of_template_met2():
         blocked.avoid([jumper])
         with pytest.raises(ValueError, match="template's met2"):
             blocked.vertical("A", x, [STRAP])
+
+
+def test_router_refuses_rows_of_two_nets_that_meet():
+    reach = ring_osc.VIA2_M2_HALF_NM + ring_osc.MET3_ROW_PITCH_NM
+    report(f"two met3 rows at one height, their ends {reach} nm and {reach - 5} nm apart")
+    routes = router()
+    routes.row("A", 10000, 0, 5000)
+    routes.row("B", 10000, 5000 + reach, 9000)
+    routes = router()
+    routes.row("A", 10000, 0, 5000)
+    with pytest.raises(ValueError, match="runs into A"):
+        routes.row("C", 10000, 5000 + reach - 5, 9000)
+    routes.row("A", 10000, 5000 + reach - 5, 9000)
+    routes.row("D", 10000 + ring_osc.MET3_ROW_PITCH_NM, 0, 9000)
+
+
+def test_router_refuses_a_row_that_meets_another_from_the_left():
+    reach = ring_osc.VIA2_M2_HALF_NM + ring_osc.MET3_ROW_PITCH_NM
+    report(f"a met3 row placed left of an earlier one, {reach} nm and {reach - 5} nm short of it")
+    routes = router()
+    routes.row("A", 10000, 5000 + reach, 9000)
+    routes.row("B", 10000, 0, 5000)
+    routes = router()
+    routes.row("A", 10000, 5000 + reach, 9000)
+    with pytest.raises(ValueError, match="runs into A"):
+        routes.row("C", 10000, 0, 5005)
+
+
+def test_starved_sources_reach_their_mirror_units_on_local_straps(built):
+    design, _ = built
+    instances = design.virtual_instances
+    for mirror, prefix in (("XNMIRROR", "SN"), ("XPMIRROR", "SP")):
+        full = cells.box_of(instances[mirror].pins["VDD" if prefix == "SP" else "VSS"])
+        lengths = [cells.box_of(instances[mirror].pins[f"{prefix}{stage}"]) for stage in (1, 2, 3)]
+        lengths = [box[2] - box[0] for box in lengths]
+        report(f"{mirror}: source strap {full[2] - full[0]} nm, {prefix} straps {lengths} nm")
+        assert max(lengths) < (full[2] - full[0]) / 20

@@ -78,12 +78,37 @@ def mirror_pattern(reference_units, output_units):
     return half + middle + half[::-1]
 
 
+def _checked_pattern(pattern, letters, counts):
+    if not isinstance(pattern, str):
+        raise ValueError(f"pattern = {pattern!r} must be a string of unit letters")
+    for letter, count in zip(letters, counts):
+        if pattern.count(letter) != count:
+            raise ValueError(f"pattern {pattern} must hold {count} unit(s) of {letter}")
+    if len(pattern) != sum(counts):
+        raise ValueError(f"pattern {pattern} holds letters other than {letters}")
+    return pattern
+
+
+def _local_nets(local_straps, names):
+    if local_straps is True:
+        return list(names)
+    if local_straps is False:
+        return []
+    if isinstance(local_straps, str) or any(net not in names for net in local_straps):
+        raise ValueError(f"local_straps = {local_straps!r} must be True, False or a list of the nets {names}")
+    return list(local_straps)
+
+
 def current_mirror(design, grid, mn, polarity, finger_width_um, length_um, reference_units=2, output_units=2,
-                   dummies=1, reference_net="REF", output_net="OUT", gate_net="G", source_net="S", name="XMIRROR"):
+                   dummies=1, reference_net="REF", output_net="OUT", gate_net="G", source_net="S", name="XMIRROR",
+                   pattern=None, local_straps=False):
     """Place a mirror row whose reference and output units interleave on one diffusion.
 
     output_net is one net, or a list of nets with output_units a count for
-    each or one count for all.
+    each or one count for all. pattern, when given, replaces the mirrored
+    order with its own letters. local_straps, True or a list of nets, runs
+    those straps only over their own units, which keeps a switching drain off
+    the row-long straps beside it.
     """
     if isinstance(output_net, str):
         outputs = [output_net]
@@ -98,7 +123,10 @@ def current_mirror(design, grid, mn, polarity, finger_width_um, length_um, refer
     names = [reference_net] + outputs
     if len(set(names)) != len(names):
         raise ValueError(f"reference and output nets {names} must differ")
-    pattern = mirror_pattern(reference_units, counts if len(outputs) > 1 else counts[0])
+    if pattern is None:
+        pattern = mirror_pattern(reference_units, counts if len(outputs) > 1 else counts[0])
+    else:
+        pattern = _checked_pattern(pattern, "A" + OUTPUT_LETTERS[:len(outputs)], [reference_units] + counts)
     drains = dict(zip("A" + OUTPUT_LETTERS, names))
     nets = [source_net]
     for letter in pattern:
@@ -106,7 +134,8 @@ def current_mirror(design, grid, mn, polarity, finger_width_um, length_um, refer
     template = {"n": sky130.nmos_lvt, "p": sky130.pmos_lvt}[polarity]
     instance = template.generate(name=name, params={
         "finger_width_um": finger_width_um, "length_um": length_um, "nets": nets,
-        "gates": [gate_net] * (len(nets) - 1), "source": source_net, "dummies": dummies})
+        "gates": [gate_net] * (len(nets) - 1), "source": source_net, "dummies": dummies,
+        "local_nets": _local_nets(local_straps, names)})
     if design is not None:
         design.place(instance, grid, mn)
     legend = ", ".join(f"{letter} = {net}" for letter, net in zip("A" + OUTPUT_LETTERS, names))

@@ -1,5 +1,7 @@
 # SKY130 LVT templates on laygo2
 
+import math
+
 import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
@@ -126,7 +128,13 @@ def mos_lvt_parameters(params):
         raise ValueError(f"nets = {nets} put one net on both sides of a finger")
     if set(gates) & set(nets):
         raise ValueError(f"gates = {gates} share a name with the column nets {nets}")
-    p.update(fingers=fingers, nets=nets, gates=gates, source=source)
+    local = params.get("local_nets", [])
+    if isinstance(local, str) or not all(isinstance(net, str) for net in local):
+        raise ValueError(f"local_nets = {local!r} must be a list of net names")
+    for net in local:
+        if net == source or net not in nets:
+            raise ValueError(f"local net {net!r} is not one of the drain nets {sorted(set(nets) - {source})}")
+    p.update(fingers=fingers, nets=nets, gates=gates, source=source, local_nets=list(local))
     return p
 
 
@@ -288,12 +296,17 @@ def mos_lvt_layout(params, polarity):
             for y in (via_y, centers[net]):
                 shapes.add("via", middle - via_half, y - via_half, middle + via_half, y + via_half)
 
-    # draw the straps
+    # draw the straps, a local one only over its own columns with a via landing beyond each end
+    spans = {name: (METAL_MARGIN, cell_width - METAL_MARGIN) for name in strap_y}
+    reach = snap_up(max(via_end, math.ceil(rules.M1_6_AREA_UM2 * 1e6 / STRAP_NM / 2)))
+    for name in p["local_nets"]:
+        own = [x0 + cx for index, cx in enumerate(columns) if nets[index] == name]
+        spans[name] = (own[0] + CONTACT // 2 - reach, own[-1] + CONTACT // 2 + reach)
     for name, (y0, y1) in strap_y.items():
-        shapes.add("met1", METAL_MARGIN, y0, cell_width - METAL_MARGIN, y1)
+        shapes.add("met1", spans[name][0], y0, spans[name][1], y1)
 
     shapes = shapes.shifted(0, -bottom)
-    pins = {name: (METAL_MARGIN, y0 - bottom, cell_width - METAL_MARGIN, y1 - bottom) for name, (y0, y1) in strap_y.items()}
+    pins = {name: (spans[name][0], y0 - bottom, spans[name][1], y1 - bottom) for name, (y0, y1) in strap_y.items()}
     return {"shapes": shapes, "pins": pins, "size": (cell_width, cell_height)}
 
 
@@ -304,6 +317,8 @@ def mos_lvt_cellname(params, polarity):
     plain = ["S" if index % 2 == 0 else "D" for index in range(p["fingers"] + 1)]
     if (p["nets"], p["gates"], p["source"]) != (plain, ["G"] * p["fingers"], "S"):
         name += "_" + "_".join(p["nets"]) + "__" + "_".join(p["gates"])
+    if p["local_nets"]:
+        name += "__local_" + "_".join(p["local_nets"])
     return name
 
 
