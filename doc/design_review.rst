@@ -115,7 +115,7 @@ The reviews of the architecture found thirty-three faults in the plan and in the
    * - R21
      - The ring's first compensation, a resistor share sized to cancel 1/VDD, overcorrects to +64 to +71 %/V, and the plain ring's slope varies from corner to corner.
      - high
-     - The share was compared with the plain ring and a restored ring at all five corners and crossings before layout. The resistor share moved every corner by about +65 to +75 %/V (+14, +27, +11 %/V at tt, ss, ff, +101 %/V at ss, -40 C and -63 %/V at ff, 85 C), so ``ring_osc`` uses none. Its restoring inverters balance the ramps instead, at +4, +13 and +2 %/V. The resistor branch is not drawn, so it takes nothing from the supply row.
+     - The share was compared with the plain ring and a restored ring at all five corners and crossings before layout. The resistor share moved every corner by about +65 to +75 %/V (+14, +27, +11 %/V at tt, ss, ff, +101 %/V at ss, -40 C and -63 %/V at ff, 85 C), so ``ring_osc`` uses none. Its restoring inverters balance the ramps instead, at +4, +13 and +2 %/V on that schematic, and at +11.2, +17.8 and +13.6 %/V on the extracted cell of commit 926c45b. The resistor branch is not drawn, so it takes nothing from the supply row.
      - ``doc/ring_osc.rst`` (Schematic study, ``signoff sim benches/ring_design.toml`` on commit 05e3da4), row ``supply_sensitivity`` in ``signoff run signoff/ring.toml``
    * - R22
      - A local ring supply from an LVT source follower leaves 0.28 to 0.46 V where the ring needs about 0.8 V.
@@ -135,7 +135,7 @@ The reviews of the architecture found thirty-three faults in the plan and in the
    * - R25
      - Larger starving devices do not bring the plain ring's spread under 2 %.
      - medium
-     - The mismatch was switched on one device group at a time before layout. The bias diodes give 1.22 %, the starvers 0.39 % and the restoring gates 0.29 %, and the whole ring 1.25 % over 40 samples at tt, against a design aim of about 1.6 %.
+     - The mismatch was switched on one device group at a time before layout. The bias diodes give 1.22 %, the starvers 0.39 % and the restoring gates 0.29 %, and the whole ring 1.25 % over 40 samples at tt, against a design aim of about 1.6 %. With the restoring inverters at L 1 um (commit 926c45b) the schematic gives 1.44 %, 0.46 %, 0.56 % and 1.55 %, and the extracted cell 1.48 % in the sign-off.
      - ``benches/ring_study/mismatch_parts.py`` with ``tests/test_ring_study.py``, ``doc/ring_osc.rst`` (Mismatch budget), row ``frequency_spread`` in ``signoff run signoff/ring.toml``
    * - R26 to R30
      - The relaxation oscillator: the reset switch makes the frequency follow VDD, the spread misses 1.5 %, the comparator tail has no headroom, the corners miss the frequency extremes, and the start time can pass without a start.
@@ -343,7 +343,7 @@ Findings of the loop study
 Findings of the ring oscillator study
 -------------------------------------
 
-A review of the restored ring, given only the specification and the plan, worked its cases through the schematic before the layout, at the three corners, both crossings and both crossings with the capacitor corner the other way. The last finding came from the first extracted runs.
+A review of the restored ring, given only the specification and the plan, worked its cases through the schematic before the layout, at the three corners, both crossings and both crossings with the capacitor corner the other way. Findings O6 and O7 came from the first extracted runs, O8 and O9 from the second layout.
 
 .. list-table::
    :header-rows: 1
@@ -357,7 +357,7 @@ A review of the restored ring, given only the specification and the plan, worked
    * - O1
      - The supply sensitivity misses 30 %/V at both crossings with opposite signs, +57 %/V at ss, -40 C and -41 %/V at ff, 85 C (+43 and -36 %/V with the capacitor corner the other way). The restoring inverters cancel the ramps only while the sum of the thresholds is near VDD. No restoring length or width and no fixed resistor share closed the gap of 82 to 148 %/V between the two.
      - high
-     - Open. A share from VDD through a PMOS diode (W 0.42, L 1) and 0.8 Mohm into ``IREF``, which flows only where the thresholds are low, with the restoring PMOS at W 1.68 um, gave +1, +7, 0, +22, -24, +17 and -21 %/V at the seven corners in the review's schematic runs, with an ideal resistor. It needs the kit's poly resistor, recentring and a new layout, and is not built. The crossings are not corners of the specification, so no row covers them.
+     - Open. On the extracted cell of commit 926c45b the crossings read +67.4 %/V at ss, -40 C and -59.0 %/V at ff, 85 C. A share from VDD through a PMOS diode (W 0.42, L 1) and 0.8 Mohm into ``IREF``, which flows only where the thresholds are low, with the restoring PMOS at W 1.68 um, gave +1, +7, 0, +22, -24, +17 and -21 %/V at the seven corners in the review's schematic runs, with an ideal resistor. It needs the kit's poly resistor, recentring and a new layout, and is not built. The crossings are not corners of the specification, so no row covers them.
      - ``doc/ring_osc.rst`` (Schematic study, Corner crossings)
    * - O2
      - The design crossings pair R and C as the DAC does, which partly cancels the MiM spread. ss, -40 C with C high ran at 5.83 MHz and ff, 85 C with C low at 10.28 MHz, outside the window of 6.144 to 10.24 MHz, because the restoring inverters' delay is a large share of the period.
@@ -367,12 +367,12 @@ A review of the restored ring, given only the specification and the plan, worked
    * - O3
      - With ``EN`` low, ``CLK`` goes high at power-up until the reference has charged the starvers' gates, for 60 to 337 ns after a 100 ns supply ramp at every corner, and crosses mid-supply twice at ss, -40 C on a 5 us ramp.
      - medium
-     - Open. Gating the output with ``EN`` in a static gate keeps ``CLK`` low whatever the bias does. The bench starts from the operating point, so it does not see this.
-     - none yet
+     - Fixed in commit 926c45b. ``CLK`` is buffered from the enable inverter's output ``A1``, which ``EN`` low holds low through the NAND whatever the bias and the ramps do. With a 100 ns supply ramp ``CLK`` peaks at 0.19 V while the supply is under the thresholds and stays under 10 % of VDD once VDD passes 0.56 to 0.87 V at the five corners, and it crosses half of a 0.5 V supply once at ff, 85 C. The bench starts from the operating point, so no row covers it.
+     - power-up runs of the extracted cell outside the benches, ``doc/ring_osc.rst`` (Sign-off)
    * - O4
      - When ``EN`` falls 0.87 to 0.90 of a period after a rising edge, one more full-swing pulse of 0.16 to 0.24 of the high time leaves ``CLK``, and a high phase cut by ``EN`` can be as short as 0.53 of normal. ``CLK`` is below 10 % of VDD within 0.29 periods at every phase, so the bench's stop check passes.
      - medium
-     - Open. A clock-gating latch that takes ``EN`` while ``CLK`` is low and stops the ring from the latched enable removes both.
+     - Open. With ``CLK`` taken from ``A1`` since commit 926c45b, ``EN`` falling during a high phase now ends that phase within the buffer's delay, so a short high pulse remains possible. A clock-gating latch that takes ``EN`` while ``CLK`` is low and stops the ring from the latched enable removes it, and is not built.
      - none yet
    * - O5
      - At ss, -40 C and 1.03 V the PMOS bias leaves the copy ``XN1`` 0.195 V against its 0.127 V saturation voltage, so it carries 1.83 uA, and the PMOS starver has 0.193 V against 0.142 V when the stage switches.
@@ -382,10 +382,20 @@ A review of the restored ring, given only the specification and the plan, worked
    * - O6
      - The extracted ring moves +86, +92 and +87 %/V at tt, ss and ff against +4, +13 and +2 %/V on the schematic. The wiring between each starver and its inverter device (``SP1`` to ``SP3``, ``SN1`` to ``SN3``) carries 16 to 20 fF, because the starvers sit in the matched mirror rows away from the stages. That charge is shared onto the node capacitor at each switching, by an amount that grows with VDD. 18 fF added to those nodes in the schematic gave +53, +65 and +47 %/V.
      - high
-     - Open. The row ``supply_sensitivity`` stands in ``signoff/pending`` with its figures. The fix is a layout with each starver beside its inverter device on a shared diffusion, so that those nodes carry a few fF, traded against the matching of the mirror rows.
+     - Fixed in commit 926c45b without moving the starvers out of the mirror rows. Their drains are strapped only over their own units, ``SN`` runs on short met3 rows and ``SP`` on met4 rows 1.36 um apart, which leaves 3 to 6 fF on those nodes. The buffer moved from ``R1`` to ``A1``, and the restoring inverters (L 1 um), the NAND (L 1.5 um) and the MiM (5.7 x 4.8 um) were recentred on the extracted cell: 11.2, 17.8 and 13.6 %/V at tt, ss and ff, at 8.216 MHz at tt, 1.2 V.
      - row ``supply_sensitivity`` in ``signoff run signoff/ring.toml``, ``doc/ring_osc.rst`` (Sign-off)
    * - O7
      - ngspice drops the temperature coefficient of the xhigh_po body, because the kit writes the body as a voltage-dependent resistor. One 10 um segment gave 73,546.6 ohm at 25 C and 73,530.4 ohm at 85 C, where the model's -1.47e-3 per kelvin gives about 8 % less.
      - medium
      - None in the ring, which has no resistor. The relaxation oscillator's period rests on one, so its sign-off must carry the drift another way.
      - ``doc/primitives.rst`` (poly_res)
+   * - O8
+     - Two nets' met3 rows at one height merged where their via landings touched, first ``X3`` with the buffer and then ``SN1`` to ``SN3``. Both were one shape on one layer, so drc passed, and only lvs found them.
+     - medium
+     - Fixed. The ring's router refuses a row whose landings would come within the met3 pitch of another net's row at the same height.
+     - ``tests/test_ring_layout.py`` (rows of two nets, both orders)
+   * - O9
+     - The restored nodes' wiring adds to the supply sensitivity as much as the starved drains do. In the schematic with the extracted loads, taking 6 to 7 fF off ``R1``, ``R2`` and ``X3`` removed 9 to 14 %/V, and taking the starved drains from 4 to 7 fF down to 1 fF removed 11 %/V.
+     - medium
+     - Fixed with O6, by the buffer's move and the shorter restoring inverters. The ring is now balanced on its extracted wiring, and its schematic alone falls by 17 to 23 %/V, so a layout change that moves these loads must be rerun on the extracted cell.
+     - ``doc/ring_osc.rst`` (Supply compensation, Schematic study)

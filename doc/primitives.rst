@@ -227,15 +227,17 @@ Primitives
    * - Primitive
      - What it places
    * - ``current_mirror``
-     - Reference (A) and output (B) units of two fingers around one drain column, in a pattern mirrored about the row's centre, with dummy fingers at both ends. A 2:2 mirror is ``ABBA``, 1:2 is ``BAB``. The pattern is printed.
+     - Reference (A) and output (B, C, ...) units of two fingers around one drain column, in a pattern mirrored about the row's centre, with dummy fingers at both ends. A 2:2 mirror is ``ABBA``, 1:2 is ``BAB``, and four single outputs around one reference give ``DBACE``. An explicit pattern replaces the mirrored one, and ``local_straps`` strap the named drains only over their own units. The pattern is printed.
    * - ``switch_pair``
      - Two switches on one diffusion sharing the source column between them, with dummy fingers. With one finger per switch the row reads dummy, ``OUTP``, ``COM``, ``OUTN``, dummy.
    * - ``unit_array``
      - A unit cell in a common-centroid map of E elements by S segments, a full ring of dummy units of the same cell with every terminal on the source rail, the series chain of each element and the gate and source rails.
    * - ``guard_ring``
-     - A closed tap ring around a box, p+ or n+ in an n-well, drawn as four overlapping strips, with contacts over the corners and along every side at 0.345 um or a little more, li1 and a met1 rail.
+     - A closed tap ring around a box, p+ or n+ in an n-well, drawn as four overlapping strips, with contacts over the corners and along every side at 0.345 um or a little more, li1 and a met1 rail. Bars across the box at given heights close it into several rings.
 
 ``unit_array`` puts segment k of every element in column k, so each element has one segment in every column and its centroid lies on the array's centre in x. The rows are chosen so that they also average to the centre. For an odd count of elements and three segments, the rows of element e are e, (e + 4) mod 9 and 12 minus those two, and further columns come in mirrored pairs. The chain of each element runs from segment 1 (source on ``VSS``) to the last segment, whose drain is the element's port. Each chain node takes its own met2 track in the two columns it joins and its own met3 track between them, so no two nets share a track. The gate rail is one met2 track per column joined by a met3 bus over the bottom dummy row, and the source rail is one met2 track per column, tied to every tap strip, every dummy terminal and the guard ring.
+
+A local strap runs from 0.16 um before its first drain column's centre to 0.16 um past its last, enough for a via1 landing (via.5a) and the met1 area of m1.6. It keeps a switching drain from running beside the row-long straps of the reference, the gate and the other outputs, which in ``ring_osc`` cut the wiring on each starved drain from 16 to 20 fF to 3 to 6 fF.
 
 ``guard_ring`` sits 0.135 um outside the box it is given, which puts its tap exactly at difftap.3 (0.27 um) from a template diffusion or tap that lies at the 0.135 um edge margin. Where a template's diffusion lies deeper inside its outline, the ring is farther from it than the rule.
 

@@ -1,7 +1,7 @@
 Ring oscillator
 ===============
 
-``ring_osc`` is the current-starved LVT ring that clocks the converter at 8.192 MHz. Three starved stages charge and discharge a MiM capacitor each with a copy of the 2 uA reference. A weak inverter of L 3 um squares each capacitor ramp before it drives the next stage, so every starved stage switches on a fast edge. The third ramp is squared by the enable gate, a NAND with ``EN`` followed by an inverter, which closes the ring with an odd count of inversions. While ``EN`` is low the gate holds its output high, so every capacitor is charged, every restored node is low and ``CLK`` is low. The first ``EN`` edge starts the first ramp at once. ``CLK`` is buffered by four inverters from the first restored node.
+``ring_osc`` is the current-starved LVT ring that clocks the converter at 8.192 MHz. Three starved stages charge and discharge a MiM capacitor each with a copy of the 2 uA reference. A weak inverter of L 1 um squares each capacitor ramp before it drives the next stage, so every starved stage switches on a fast edge. The third ramp is squared by the enable gate, a NAND with ``EN`` followed by an inverter, which closes the ring with an odd count of inversions. While ``EN`` is low the gate holds its output high, so every capacitor is charged, every restored node is low and ``CLK`` is low. ``CLK`` is buffered by four inverters from the enable inverter's output ``A1``, which ``EN`` low holds low whatever the ramps do. The first ``EN`` edge raises ``A1`` and ``CLK`` within a few nanoseconds and starts the first ramp.
 
 .. list-table::
    :header-rows: 1
@@ -53,12 +53,16 @@ Devices
      - switch the stage current onto its capacitor
    * - node capacitors
      - ``XC1`` to ``XC3``
-     - 3.9 x 3.9 MiM
-     - about 33 fF each
-   * - restoring inverters and enable NAND
-     - ``XNR``, ``XPR``, ``XNG``, ``XPG``
-     - 0.42 / 3 (NAND pull-down 0.84 / 3)
-     - square the ramps
+     - 5.7 x 4.8 MiM
+     - about 58 fF each
+   * - restoring inverters
+     - ``XNR``, ``XPR``
+     - 0.42 / 1
+     - square the ramps of stages 1 and 2
+   * - enable NAND
+     - ``XNG``, ``XPG``
+     - 0.42 / 1.5 (pull-down 0.84 / 1.5)
+     - squares the third ramp and stops the ring
    * - enable inverter and output buffer
      - ``XNA1``, ``XPA1``, ``XNB1`` to ``XPB4``
      - 0.42 / 0.35 and 0.84 / 0.35, last stage twice that
@@ -67,7 +71,7 @@ Devices
 Supply compensation
 -------------------
 
-A starved stage's ramp takes C x VDD / 2I to reach the next stage's trip point, so the ramps alone make the frequency fall with VDD. The restoring inverters add a delay of their own that falls as VDD rises, because their drive grows with it. With L 3 um and 4.8 x 4.8 um MiM the two balance near 0 %/V at the three corners on the schematic. No resistor share is used. The layout adds 16 to 20 fF to the nodes between each starver and its inverter device, and that undoes the balance (Sign-off).
+A starved stage's ramp takes C x VDD / 2I to reach the next stage's trip point, so the ramps alone make the frequency fall with VDD. The restoring inverters add a delay of their own that falls as VDD rises, because their drive grows with it, and more so the more wiring they drive. The node between each starver and its inverter device adds a share of charge that grows with VDD, because that node rises to about VDD - Vt each time its inverter device turns on, and takes that charge from the node capacitor. No resistor share is used. The balance is set on the extracted cell, where the starved nodes carry 3 to 6 fF and the restored nodes 4 to 8 fF of wiring. On the schematic alone the same sizes fall with VDD by 17 to 23 %/V (Schematic study).
 
 The reason lies in the plain ring of the plan. There the slow ramp of each node drives the next stage's inverter directly. While the ramp crosses the band where both inverter devices are on, both starvers conduct and the output hardly moves, and that band is VDD - Vtn - abs(Vtp) wide. The time spent in it grows with VDD, most where the thresholds are lowest, so the plain ring fell by 143 %/V at ff, 85 C and rose by 44 %/V at ss, -40 C, where the band is closed and the PMOS starvers run out of headroom. A resistor share from VDD into the reference diode moves every corner by about the same +65 to +75 %/V, so it cannot bring both crossings inside 30 %/V.
 
@@ -194,6 +198,56 @@ The three forms were run side by side with ``signoff sim benches/ring_design.tom
 
 The schematic of ``ring_osc`` in this study has 4.8 x 4.8 um MiM. It meets every row at tt, ss and ff with the widest margins of the three, and its crossings are the nearest, but it misses the 30 %/V at both crossings. Earlier sweeps of the same forms on the kit's process corners alone (without the R and C corners) gave the same picture. Plain rings with inverters of L 0.5, 0.7 and 1 um spanned 167, 135 and 120 %/V between the crossings, and restored rings with restoring inverters of L 1, 2, 3, 4, 6 and 8 um spanned 70 to 123 %/V, where a fixed correction needs a span of 60 %/V at most. A stronger restoring inverter moves ff, 85 C up and a weaker one moves ss, -40 C down, and no length brought both inside. The crossings stay listed as missed in the design review.
 
+The sizes of the signed-off cell differ from that study: restoring inverters of L 1 um, the NAND at L 1.5 um, 5.7 x 4.8 um MiM, and ``CLK`` taken from ``A1``. They were chosen on the extracted cell (Sign-off). On the schematic alone they run fast and fall with VDD, as below, from ``signoff sim benches/ring_design.toml ring ring_supply --schematic --corner tt,ss,ff,ss_cold,ff_hot --at vdd=1.08,1.2 --samples 0`` on commit 926c45b. The schematic's duty of 44.9 % at ff is not a row, which is judged on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at 1.08 V (MHz)
+     - f at 1.2 V (MHz)
+     - duty (%)
+     - sensitivity (%/V)
+     - supply at 1.2 V (uA)
+     - start (ns)
+   * - tt
+     - 11.335
+     - 10.812
+     - 46.8
+     - -22.7
+     - 7.36
+     - 1.5
+   * - ss
+     - 9.725
+     - 9.318
+     - 48.9
+     - -16.7
+     - 7.18
+     - 1.9
+   * - ff
+     - 12.871
+     - 12.371
+     - 44.9
+     - -17.2
+     - 7.44
+     - 1.1
+   * - ss -40 C
+     - 9.479
+     - 9.729
+     - 50.7
+     - +39.7
+     - 6.48
+     - 1.6
+   * - ff 85 C
+     - 11.354
+     - 10.040
+     - 45.7
+     - -98.0
+     - 9.31
+     - 1.4
+
+A form with each starver between its inverter device and the node, and the switching device at the rail, was also run on the schematic with 18 fF on the inner nodes, because its inner node only swings by the starver's overdrive. Each switching step of the inner node reached the bias lines through the starvers' gate-to-source capacitance, moved ``IREF`` by up to 100 mV and ``PB`` by up to 80 mV, and slowed the ring to 3.1 MHz at tt with 2.8 um MiM. It was not taken further.
+
 Mismatch budget
 ---------------
 
@@ -205,28 +259,28 @@ Mismatch budget
    * - Mismatch on
      - sigma / mean of the frequency (%)
    * - every device
-     - 1.250
+     - 1.553
    * - bias diodes ``XN0``, ``XN1``, ``XP0``
-     - 1.218
-   * - starvers
-     - 0.392
+     - 1.437
    * - restoring inverters and enable NAND
-     - 0.288
+     - 0.561
+   * - starvers
+     - 0.463
    * - starved inverters
-     - 0.110
-   * - buffer and enable inverter
-     - 0.072
+     - 0.128
    * - capacitors
-     - 0.046
+     - 0.061
+   * - buffer and enable inverter
+     - 0.038
 
-The bias diodes set the spread, because every stage shares their error while the six starvers average theirs. The groups add in quadrature to 1.32 %, near the 1.25 % of the whole. The ring was designed for about 1.6 % against the row's 2 %, and a 40-sample sigma spreads by about 11 %. Run with ``python3 benches/ring_study/mismatch_parts.py 40 4`` on commit 05e3da4.
+The bias diodes set the spread, because every stage shares their error while the six starvers average theirs. The restoring inverters, now at L 1 um, come second. The groups add in quadrature to 1.62 %, near the 1.55 % of the whole. The ring was designed for about 1.6 % against the row's 2 %, and a 40-sample sigma spreads by about 11 %. Run with ``python3 benches/ring_study/mismatch_parts.py 40 2`` on commit 926c45b, on the schematic. The sign-off's 40 samples on the extracted cell gave 1.48 %. On the earlier sizes of commit 05e3da4 (restoring inverters of L 3 um, 4.8 um MiM) the whole gave 1.250 %, the bias diodes 1.218 %, the starvers 0.392 % and the restoring gates 0.288 %.
 
 Layout
 ------
 
-``layout/ring_osc.py`` draws the cell in 101.620 um by 19.790 um, 2,011 um2 with its guard ring against the 2,500 um2 row. The NMOS starvers, the reference diode and its copy share one mirror row on the ``current_mirror`` primitive, five units of two fingers of W 2 um and L 8 um with ``IREF`` as the reference and ``SN1``, ``SN2``, ``PB`` and ``SN3`` as outputs, with a dummy finger at each end. The PMOS bias diode and starvers share a second row, four units of two fingers of W 4 um and L 4 um. The PMOS mirror sits in its own n-well ring above the NMOS row at the left. The logic sits at the right in one NMOS row and one PMOS row between tap strips, cut into one slice per stage, with the buffer columns at the left. Each stage's MiM capacitor lies on met3 and met4 over the NMOS mirror at the same offset from its slice. One p+ ring surrounds the cell, and a bar across it closes the ring around the NMOS mirror too. The mirrors are not common-centroid, because each device is one unit, so a linear gradient across the NMOS row does not cancel over the three stages. Stage 3 drives the enable NAND in place of a restoring inverter, and its node carries 1.7 fF more wiring. Every port is labelled on metal in the top cell. ``signoff run`` passes drc, lvs and pex on ``ring_osc``, ``mim_cap_demo`` and ``poly_res_demo``.
+``layout/ring_osc.py`` draws the cell in 101.620 um by 19.790 um, 2,011 um2 with its guard ring against the 2,500 um2 row. The NMOS starvers, the reference diode and its copy share one mirror row on the ``current_mirror`` primitive, five units of two fingers of W 2 um and L 8 um in the order ``IREF``, ``SN1``, ``SN2``, ``SN3``, ``PB``, with a dummy finger at each end. The PMOS bias diode and starvers share a second row, four units of two fingers of W 4 um and L 4 um in the order ``PB``, ``SP1``, ``SP2``, ``SP3``. The PMOS mirror sits in its own n-well ring above the NMOS row at the left. The logic sits at the right in one NMOS row and one PMOS row between tap strips, one slice per stage nearest the PMOS mirror, then the enable inverter and the buffer. Each stage's MiM capacitor lies on met3 and met4 over the NMOS mirror at the same offset from its slice. One p+ ring surrounds the cell, and a bar across it closes the ring around the NMOS mirror too. Every port is labelled on metal in the top cell. ``signoff run`` passes drc, lvs and pex on ``ring_osc``, ``mim_cap_demo`` and ``poly_res_demo``.
 
-The extracted netlist carries 10 to 12 fF of wiring on each node capacitor, 16 to 20 fF on each node between a starver and its inverter device (``SP1`` to ``SP3``, ``SN1`` to ``SN3``), because the starvers lie in the matched rows, and 51 fF on ``PB``. The node capacitors were cut from 4.8 to 3.9 um to bring the frequency back into its rows.
+The starved drains are strapped only over their own mirror units (``local_straps`` of the primitive), so they do not run beside the row-long straps of ``IREF``, ``PB`` and the gates. ``SN1`` to ``SN3`` reach their inverter devices on met3 rows of 5 to 20 um, and ``SP1`` to ``SP3`` on met4 rows of 25 to 30 um spaced 1.36 um apart. The extracted netlist of commit 926c45b carries 2.8 to 4.0 fF of wiring on ``SN1`` to ``SN3``, 5.1 to 6.0 fF on ``SP1`` to ``SP3``, 8 to 9 fF on each node capacitor and 4 to 8 fF on ``R1``, ``R2``, ``X3`` and ``A1``. Full-length straps had put 16 to 20 fF on each starved drain. The mirrors are not common-centroid, because each device is one unit and the starvers sit in a row beside the reference, so a linear gradient along a row reaches the stages unequally. The met3 rows are checked against each other as they are drawn, because two nets' via landings that touch on one layer merge without a drc error.
 
 Benches
 -------
@@ -240,7 +294,7 @@ The tests in ``tests/test_ring_bench.py`` hold the figures against hand values o
 Sign-off
 --------
 
-``signoff run -j 6 signoff/ring.toml`` on the sizes of commit 69db8a3 ends in ``SIGNOFF FAIL`` with the supply sensitivity the only missed row. With that row in ``signoff/pending`` the run ends in ``SIGNOFF OPEN``. The spec check took 297 s on 6 cores.
+``signoff run -j 4 signoff/ring.toml`` on the tree of commit 926c45b met every row at its corners on the extracted cell. Its spec check took 378 s on 4 cores. The only failure was the pending row for the supply sensitivity, which no longer fails, and the row was then dropped from ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -253,39 +307,39 @@ Sign-off
      - Status
    * - ``frequency_nominal`` (MHz, 1.2 V)
      - 7.782 to 8.602
-     - 8.445
+     - 8.216
      - 
      - 
      - met
    * - ``frequency`` (MHz)
      - 6.144 to 10.24
-     - 7.841
-     - 6.634
-     - 9.062
+     - 8.268
+     - 7.129
+     - 9.332
      - met
    * - ``duty`` (%)
      - 45 to 55
-     - 53.41
-     - 53.76
-     - 53.15
+     - 50.46
+     - 51.82
+     - 49.25
      - met
    * - ``frequency_spread``, 40 samples
      - at most 0.02
-     - 0.0098
+     - 0.0148
      - 
      - 
      - met
    * - ``supply_sensitivity`` (%/V)
      - at most 30
-     - 81.7
-     - 87.8
-     - 82.8
-     - missed, pending
+     - 11.2
+     - 17.8
+     - 13.6
+     - met
    * - ``start_time`` (ns)
      - at most 1,000
-     - 29.9
-     - 36.1
-     - 25.1
+     - 2.9
+     - 3.7
+     - 2.2
      - met
    * - ``idle_toggles``
      - 0
@@ -295,9 +349,9 @@ Sign-off
      - met
    * - ``supply_current`` (uA, 1.2 V)
      - at most 12
-     - 7.24
-     - 6.90
-     - 7.50
+     - 7.41
+     - 7.18
+     - 7.55
      - met
    * - ``area`` (um2)
      - at most 2,500
@@ -306,12 +360,14 @@ Sign-off
      - 
      - met
 
-The sensitivity was +4.3, +13.1 and +2.0 %/V on the schematic. The charge on each starver's inner node is shared onto the node capacitor whenever its inverter device turns on, and that charge grows with VDD, so every ramp starts further along at a higher supply. 18 fF added to those six nodes in the schematic alone gave +53, +65 and +47 %/V, so that wiring explains most of the change. The fix is a layout with each starver beside its inverter device on a shared diffusion, at some cost to the matching of the mirror rows, and it is not built yet.
+The first layout drew every mirror strap the full length of its row, which put 16 to 20 fF on each starved drain and gave 81.7, 87.8 and 82.8 %/V on commit 69db8a3. Local straps and the met3 and met4 rows brought that wiring to 3 to 6 fF, and moving the buffer off ``R1`` cut the load on that restored node. Four extracted runs then set the sizes: restoring inverters of L 2 um and 4.8 x 4.8 um MiM gave 31, 40 and 29 %/V at 6.68 MHz at tt, 1.2 V, restoring inverters of L 1 um with the NAND at L 1.5 um gave 18, 26 and 19 %/V at 9.67 MHz at tt, 1.2 V, 6.1 x 4.8 um MiM gave 9, 15 and 12 %/V at 7.70 MHz at tt, 1.2 V, and 5.7 x 4.8 um MiM gave the figures above. The spread rose from 0.98 % to 1.48 % with the shorter restoring inverters, against the 2 % row.
+
+With ``EN`` low through a supply ramp from 0 to 1.08 V in 100 ns, ``CLK`` peaks at 0.19 V at tt, ss and ff while the supply is below the devices' thresholds, and stays under 10 % of VDD once VDD passes 0.66 to 0.68 V (0.87 V at ss, -40 C and 0.56 V at ff, 85 C). At ff, 85 C it crosses half of the supply once, at 0.38 V on a supply of about 0.5 V. These runs used the sign-off decks of the extracted cell with a ramped supply and ``EN`` held low. No bench of the project holds them, so no row or test covers power-up.
 
 Corner crossings
 ----------------
 
-Both benches were run once outside CI on the extracted cell at the crossings, ss at -40 C with R and C low and ff at 85 C with R and C high, with ``signoff sim benches/ring_design.toml ring ring_supply --corner ss_cold,ff_hot --at vdd=1.08,1.2 --samples 0`` on the sizes of commit 69db8a3.
+Both benches were run once outside CI on the extracted cell at the crossings, ss at -40 C with R and C low and ff at 85 C with R and C high, with ``signoff sim benches/ring_design.toml ring ring_supply --corner ss_cold,ff_hot --at vdd=1.08,1.2 --samples 0`` on the tree of commit 926c45b.
 
 .. list-table::
    :header-rows: 1
@@ -322,31 +378,31 @@ Both benches were run once outside CI on the extracted cell at the crossings, ss
      - ff, 85 C
    * - frequency at 1.08 V (MHz)
      - 6.144 to 10.24
-     - 6.256
-     - 8.358
+     - 6.690
+     - 8.699
    * - frequency at 1.2 V (MHz)
      - 
-     - 7.248
-     - 8.465
+     - 7.079
+     - 8.007
    * - duty (%)
      - 45 to 55
-     - 54.44
-     - 53.32
+     - 53.98
+     - 48.60
    * - supply sensitivity (%/V)
      - at most 30
-     - 158.5
-     - 25.4
+     - 67.4
+     - 59.0
    * - start time (ns)
      - at most 1,000
-     - 39.2
-     - 26.0
+     - 3.5
+     - 2.6
    * - idle toggles
      - 0
      - 0
      - 0
    * - supply current at 1.2 V (uA)
      - at most 12
-     - 6.27
-     - 9.66
+     - 6.47
+     - 9.57
 
-ss at -40 C misses the sensitivity by a factor of five and keeps only 2 % of margin on the frequency, and its duty is within 0.6 % of its bound. These are listed in the design review with the fixes that the review's runs point to (findings O1, O2 and O6). They were not added as corners, because they fail.
+The frequency rises with VDD at ss, -40 C and falls at ff, 85 C, so both crossings miss the sensitivity with opposite signs, as on the schematic (finding O1 of the design review). They were not added as corners, because they fail, and they stay listed as missed.

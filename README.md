@@ -80,6 +80,6 @@ The two times were taken in a clone of commit 49fa6d6 on a machine with 8 cores.
 
 ## Sign-off
 
-`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and CI accepts it, but it is not a sign-off. `signoff run signoff/ring.toml` does the same for `ring_osc` and the two template cells, and ends in `SIGNOFF OPEN`, because the row `ring:spec:supply_sensitivity` is missed on the extracted ring (`doc/ring_osc.rst`, Sign-off). The other rows of `signoff/pending` today name the relaxation oscillator, which is not built yet, one `tool:` row and the row `elkar:loop:sfdr_dwa`, narrowed from the locked loop row, for the stretch row `loop_sfdr_dwa`, which is missed by 0.02 dB and gates nothing, so they cover no failing item. `make` ended in `SIGNOFF PASS dac` in a clone of commit 49fa6d6, and again in a clone of commit f665041 with the shared lock beside it. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
+`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and CI accepts it, but it is not a sign-off. `signoff run signoff/ring.toml` does the same for `ring_osc` and the two template cells, and every row of the ring's specification is met on the extracted cell (`doc/ring_osc.rst`, Sign-off). The rows of `signoff/pending` today name the relaxation oscillator, which is not built yet, one `tool:` row and the row `elkar:loop:sfdr_dwa`, narrowed from the locked loop row, for the stretch row `loop_sfdr_dwa`, which is missed by 0.02 dB and gates nothing, so they cover no failing item. `make` ended in `SIGNOFF PASS dac` in a clone of commit 49fa6d6, and again in a clone of commit f665041 with the shared lock beside it. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
 
 `.ci/run` installs what it needs, runs `make test`, `make build`, `make rules` and sign-off, prints `signoff/pending` and the time of each stage.
