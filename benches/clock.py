@@ -172,5 +172,14 @@ def idle_toggles(columns, vdd, start, stop, name):
     return count
 
 
+def hold_low(columns, vdd, start, stop, name):
+    """Refuse a clock that reaches 10 % of VDD anywhere from start to stop, toggling or not."""
+    _, high = span(columns["time"], columns["v(clk)"], start, stop)
+    if high >= LOW_FRACTION * vdd:
+        raise InputError(f"CLK reaches {high / vdd * 100:.2f} % of VDD {name} ({start * 1e9:.3f} to "
+                         f"{stop * 1e9:.3f} ns), not below {LOW_FRACTION * 100:g} % throughout")
+    return high
+
+
 def supply_current(columns, clock):
     return time_average(columns["time"], columns["supply_amps"], clock.first_s, clock.last_s)
