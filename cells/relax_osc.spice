@@ -16,17 +16,17 @@ XR7 VDD RM31 VSS sky130_fd_pr__res_xhigh_po_0p35 l=21
 XR8 RM31 RM32 VSS sky130_fd_pr__res_xhigh_po_0p35 l=21
 XR9 RM32 VREF VSS sky130_fd_pr__res_xhigh_po_0p35 l=21
 * Hold the reference still against the comparators' kickback.
-XKR VSS VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=16
+XKR VSS VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12
 * ramp sink, steered to the ramping capacitor
 XNSA S IREF NSM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16
 XNSB NSM IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16
 XNCA RA PA S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 XNCB RB PB S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 * ramp capacitors, top plates on the ramps
-XCA RA VDD sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XCB RB VDD sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XKA VSS RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=7
-XKB VSS RB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=7
+XCA RA VDD sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
+XCB RB VDD sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
+XKA VSS RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=7.2
+XKB VSS RB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=7.2
 * reset switches and their half-size dummies
 XPRA RA PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XPDA RA PAN RA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1
@@ -35,18 +35,18 @@ XPDB RB PBN RB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 * comparator bias, a low-density chain for headroom and a long PMOS diode for the loads
 XNBA NB IREF NBM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16
 XNBB NBM IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16
-XPB0 NB NB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4
-XPB1 TB NB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4
-XNT0 TB TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4
-XNL PL TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
+XPB0 NB NB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XPB1 TB NB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XNT0 TB TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2
+XNL PL TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 XPB2 PL PL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 * comparator A
-XNTA TA TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4
+XNTA TA TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2
 XN1A VDD RA TA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
 XN2A OA VREF TA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
 XPLA OA PL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 * comparator B
-XNTB TBB TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4
+XNTB TBB TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2
 XN1B VDD RB TBB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
 XN2B OB VREF TBB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
 XPLB OB PL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
