@@ -1,0 +1,207 @@
+Relaxation oscillator
+=====================
+
+``relax_osc`` is the second clock source of the converter, a relaxation oscillator that runs at 8.3 MHz at tt and 1.2 V. Two capacitors hang from ``VDD``, one on each ramp node ``RA`` and ``RB``. While one ramp runs, a single sink that copies the 2 uA reference discharges it, and the other capacitor is held at ``VDD`` by its reset switch. A comparator on each ramp fires when the ramp crosses the reference level ``VREF``, which a copy of the reference current sets 309 mV below ``VDD`` across a resistor of xhigh_po. A latch of NAND gates then swaps the two sides. The half period is the ramp time, set by the resistor and the ramp capacitance, plus the delay of the comparator and the logic.
+
+``EN`` low holds the latch with ``Q`` high through a third input of its NAND, gates both phases low, so that both capacitors sit at ``VDD`` and ``CLK`` is low, and leaves the sink with no path. The first ``EN`` edge starts ramp A at once, and ``CLK`` rises when ramp A fires, 17 to 32 ns later at the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``VDD``
+     - supply
+     - 1.2 V nominal, 1.08 V for the corners
+   * - ``VSS``
+     - supply
+     - ground and substrate
+   * - ``IREF``
+     - input
+     - 2 uA reference current, sunk by the reference diode
+   * - ``EN``
+     - input
+     - high runs the clock, low stops it with ``CLK`` low
+   * - ``CLK``
+     - output
+     - full-swing clock into 20 fF, the buffered ``QB`` of the latch
+
+Devices
+-------
+
+Every device is a kit device: LVT MOS, ``sky130_fd_pr__cap_mim_m3_1`` and ``sky130_fd_pr__res_xhigh_po_0p35``. No instance carries ``m=``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Instances
+     - W / L (um)
+     - Role
+   * - reference diode
+     - ``XN0A``, ``XN0B``
+     - 4 / 16, two in series
+     - takes ``IREF``
+   * - reference copy and ramp sink
+     - ``XNRA``, ``XNRB`` and ``XNSA``, ``XNSB``
+     - 4 / 16, two in series each
+     - 2 uA into the resistor and 2 uA out of the ramping node, the largest mirror devices
+   * - reference resistor
+     - ``XR1`` to ``XR9``
+     - 0.35 / 21 each
+     - three strings of three segments in parallel, 154.7 kohm
+   * - reference capacitor
+     - ``XKR``
+     - 12 / 12 NMOS gate
+     - holds ``VREF`` against the comparators' kickback
+   * - ramp capacitors
+     - ``XCA``, ``XCB`` and ``XKA``, ``XKB``
+     - 4.36 x 4.36 MiM and a 4 / 7.2 NMOS gate
+     - about 40 fF of MiM and 200 fF of gate on each ramp node
+   * - steering switches
+     - ``XNCA``, ``XNCB``
+     - 1 / 1
+     - connect the sink to the ramping node
+   * - reset switches and dummies
+     - ``XPRA``, ``XPRB`` and ``XPDA``, ``XPDB``
+     - 2 / 1 and 1 / 1
+     - reset a node to ``VDD``, and take back the charge of the switch as it opens
+   * - comparator bias
+     - ``XNBA``, ``XNBB``, ``XPB0``, ``XPB1``, ``XNT0``, ``XNL``, ``XPB2``
+     - 2 / 16 (two in series), 8 / 2, 16 / 2, 8 / 2, 4 / 2, 4 / 4
+     - a 1 uA copy turned into 2 uA tails and 1 uA loads at low drain voltages
+   * - comparator pairs, tails and loads
+     - ``XN1A``, ``XN2A``, ``XNTA``, ``XPLA`` and the same for B
+     - 16 / 1, 8 / 2, 4 / 4
+     - NMOS pair with a PMOS current-source load, the output ``OA`` falls when the ramp crosses ``VREF``
+   * - latch
+     - ``XPQ1`` to ``XNQB2``
+     - 0.42 to 1.68 / 0.35 and 0.5
+     - ``Q = NAND(OB, QB, EN)``, ``QB = NAND(OA, Q)``
+   * - phase gates
+     - ``XPGA1`` to ``XNHB``
+     - 0.42 to 4 / 0.5
+     - ``PA = Q AND EN`` and ``PB = QB AND EN``, with ``PAN`` and ``PBN`` for the dummies
+   * - output buffer
+     - ``XPO1`` to ``XNO2``
+     - 0.42 to 1.68 / 0.5
+     - drives ``CLK`` from ``QB``
+
+Design notes
+------------
+
+Corners and the ramp capacitance
+   The kit's xhigh_po moves by 15 % between its corners and the MiM by about 13 %, so the product of a resistor and a MiM capacitor spans 0.744 to 1.304 of its typical value, a ratio of 1.75, while the frequency row allows 10.24 / 6.144 = 1.67. Each ramp therefore carries an NMOS gate capacitor beside its MiM. The kit's NMOS gate capacitance held within 1 % over tt, ss and ff at -40, 27 and 85 C in a charge measurement over the ramp's window, so it narrows the spread of the ramp time. With about 200 fF of gate against 40 fF of MiM on each ramp, the schematic spans 7.24 to 9.80 MHz at 1.08 V, a ratio of 1.35. The gate capacitance over the ramp's window grows by about 2 % per 100 mV of supply at every corner (a W 5 um, L 5 um gate measured alone), because the bottom of the ramp lies near the threshold, so it pulls the frequency down as the supply rises. That offsets the comparator, which speeds up with the supply at ss and -40 C: in one step of the design, moving capacitance from the MiM (a side of 8.05 um to 6.05 um, then to 4.3 um) to the gate (L of 3 um to 5 um, then to 7 um) brought the sensitivity at ``slow_rc`` from 18.4 to 14.3 %/V and then from 14.7 to 11.5 %/V, with the period held within a few percent. Those were probe runs outside the committed benches.
+
+The resistor's temperature drift in ngspice
+   One 10 um ``sky130_fd_pr__res_xhigh_po_0p35`` alone read 73,539.7, 73,545.5 and 73,529.5 ohm at -40, 27 and 85 C on the kit's typical library, within 0.02 %. The kit writes the body as a resistor whose value depends on the voltage across it, with a model of ``tc1 = -1.47e-3 - 5e-7 rs`` per kelvin (-2.47e-3 at 2,000 ohm per square), and ngspice drops that coefficient, as the design review states in finding O7. The design uses what the simulator does: the resistor has no drift, the frequency's temperature dependence comes from the MOS devices alone, and no temperature compensation is used, because the five corners and both crossings fit the window without one. If the kit's coefficient holds on silicon, the resistor is 17 % higher at -40 C and 14 % lower at 85 C than at 25 C. With the ramp at about three quarters of the half period, an estimate and not a simulation puts ``slow_rc`` near 6.4 MHz and ``fast_rc`` near 10.9 MHz, and the second lies outside the row. That case would need a current with the opposite drift in the resistor branch.
+
+The ramp's start level
+   The sink is steered between the two nodes, so a node under reset carries no sink current, and a half-size dummy PMOS driven in antiphase takes back the charge of the reset switch as it opens. The start level is the ramp's voltage as its phase crosses VDD / 2, measured by ``benches/relax_study/start_level.sp`` on the fourth ramp of each side. It lies 0.5 to 2.1 mV above ``VDD`` and moves by 0.9 to 6.4 mV per volt between 1.03 and 1.13 V at every corner and crossing (table below), against 20 mV per volt.
+
+Comparator headroom and offset
+   The comparator's inputs sit near ``VREF``, about 0.31 V under ``VDD`` at tt and 0.36 V at the slow corners, so its tail keeps little room at 1.03 V and ss, -40 C. The tail is therefore biased apart from the reference mirror: a 1 uA copy feeds a wide PMOS diode, whose mirror feeds a tail diode of W/L 4 in weak inversion, so that neither the copy nor the tail needs more than about 0.1 V. The pair of W/L 16 runs in weak inversion for the lowest gate voltage. The loads are PMOS current sources of W/L 1, biased from their own diode through ``XNL``, so that their gate is a still node and the comparator's only slow node is its output. The swing was cut from 0.45 to 0.31 V to give the tail room at ``slow_rc``, and the offset was budgeted against it. The kit's threshold mismatch gives 1.9 mV for the pair of W 16 um and L 1 um. The load and the tail each shift the threshold by 2 nUt times their relative current error, about 2 mV each at their present sizes (PMOS W 4 um, L 4 um, and NMOS W 8 um, L 2 um), so the estimate comes to about 3.5 mV per comparator, above the 2.5 mV target. The group runs below measure what that costs in frequency.
+
+Reference kickback
+   While a ramp runs, the ramp side of the pair carries the tail current and its source follows the ramp, which pulls ``VREF`` through the gate capacitance of the other side. Without ``XKR`` the reference sat 40 to 80 mV under its DC level at the crossings. With ``XKR`` it sits about 20 mV under it.
+
+Supply current
+   The reference, the resistor branch and the sink take 2 uA each, the comparator bias 1 + 2 + 1 uA and the tails 2 uA each, about 14 uA with the logic at tt. The logic is drawn with L of 0.5 um, except the two latch inputs from the comparators, because a gate of L 0.35 um leaked about 0.25 uA at ff, 85 C. The highest supply current at 1.2 V is 17.9 uA at ``fast_rc``.
+
+Area
+   The design has no layout yet. A footprint of (W + 1 um) by (L + 0.8 um) for each device, dummies at the ends of the mirror row, a factor of 1.6 for routing and spacing and a guard ring 3 um wide give about 3,700 um2, against the 5,000 um2 row: 770 um2 for the mirror row, 250 um2 for the three capacitors' gates, 420 um2 for the comparators and their bias, 220 um2 for the resistor (nine segments at a 0.83 um pitch, 27 um tall), 200 um2 for the switches and logic, and the MiM (two of 5.1 x 4.6 um) over other devices on met3 and met4. The estimate is rough and the layout decides it.
+
+Margin for the layout
+   The layout adds wiring capacitance to the ramp nodes and delay to the comparators and logic, and both lower the frequency. The schematic keeps 4.3 % under 10.24 MHz at the fastest corner, 17.8 % over 6.144 MHz at the slowest, and 3.0 % under and 7.2 % over the nominal row's bounds at tt and 1.2 V. A drop of up to 7 % keeps the nominal row, and the fast corners gain margin by it.
+
+Schematic study
+---------------
+
+The figures were run with ``signoff sim benches/relax_design.toml relax relax_supply --schematic --corner tt,ss,ff,slow_rc,fast_rc,ss_cold,ff_hot --samples 0`` at 1.08 V, the same with ``relax --at vdd=1.2`` at 1.2 V, and ``relax_start --at vdd=1.03,1.13`` for the start level, on commit cacc760. The crossings are ss at -40 C with R and C low (``ss_cold``) and ff at 85 C with R and C high (``ff_hot``). The sensitivity is given with its sign, (f(VDD + 50 mV) - f(VDD - 50 mV)) / f / 0.1 V at 1.08 V, where the row takes its magnitude. The start level is the mean of both ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at 1.08 V (MHz)
+     - f at 1.2 V (MHz)
+     - duty (%)
+     - sensitivity (%/V)
+     - supply at 1.2 V (uA)
+     - start (ns)
+     - start level, 1.03 / 1.13 V (mV over VDD)
+   * - tt
+     - 8.382
+     - 8.341
+     - 50.58
+     - -0.3
+     - 15.36
+     - 23.2
+     - 1.40 / 1.56
+   * - ss
+     - 7.266
+     - 7.260
+     - 50.68
+     - +7.9
+     - 15.23
+     - 28.7
+     - 1.37 / 1.46
+   * - ff
+     - 9.764
+     - 9.705
+     - 50.50
+     - -2.5
+     - 15.36
+     - 19.2
+     - 1.40 / 1.99
+   * - ``slow_rc``
+     - 7.238
+     - 7.244
+     - 50.51
+     - +6.0
+     - 14.06
+     - 31.8
+     - 0.58 / 1.07
+   * - ``fast_rc``
+     - 9.795
+     - 9.695
+     - 50.54
+     - -5.6
+     - 17.90
+     - 17.7
+     - 1.37 / 1.55
+   * - ``ss_cold``
+     - 9.360
+     - 9.406
+     - 50.63
+     - +8.5
+     - 14.43
+     - 22.6
+     - 0.64 / 1.28
+   * - ``ff_hot``
+     - 7.475
+     - 7.396
+     - 50.42
+     - -6.5
+     - 17.13
+     - 25.3
+     - 1.34 / 1.50
+
+Every run had no idle toggles. Against the rows, the frequency spans 7.24 to 9.80 MHz at 1.08 V (6.144 to 10.24 MHz), tt at 1.2 V reads 8.341 MHz (7.782 to 8.602 MHz), the duty lies within 0.7 % of 50 %, the sensitivity reaches 8.5 %/V (15 %/V), the start 32 ns (1,000 ns), and the supply current 17.9 uA (20 uA).
+
+Mismatch budget
+---------------
+
+``signoff sim benches/relax_design.toml relax --schematic --corner tt --samples 40`` on commit cacc760 gave a frequency spread (sigma over mean, n - 1) of 1.39 % over 40 samples at tt and 1.08 V, 8.161 to 8.671 MHz about a mean of 8.379 MHz, against the row's 1.5 %. The duty spread 49.9 to 51.6 %. The plan's budget was 1.2 %, and a 40-sample sigma spreads by about 11 %, so the margin is thin.
+
+``benches/relax_study/mismatch_parts.py`` runs the clock bench at tt with the kit's mismatch on in one device group at a time, giving every other instance ``mult=1e12``, which in this kit's models divides only the mismatch terms of the MOS devices, the resistor and the MiM. The same fixed seeds serve every group.
+
+GROUP_TABLE
+
+Benches
+-------
+
+``benches/relax.sp`` and ``benches/relax_supply.sp`` have the form of the ring's benches: ``EN`` low for 200 ns, high until 3,320 ns for the latest start and thirteen periods at 6.144 MHz, and low for 400 ns, and for the supply bench three transients at the supply and 50 mV either side. ``benches/relax.py`` and ``benches/relax_supply.py`` take the figures from the shared arithmetic of ``benches/clock.py``. A run fails on the ring's conditions and also when ``CLK`` reaches 10 % of ``VDD`` anywhere in the first ``EN``-low interval, toggling or not (finding R30), which ``hold_low`` in ``benches/clock.py`` checks. That function is new, and the ring's scripts do not call it. ``benches/relax_design.toml`` holds the five corners of the specification and the two crossings, with the start-level bench as ``relax_start``.
+
+The tests in ``tests/test_relax_bench.py`` hold the frequency, duty and supply current against a second calculation on synthetic tables, the sensitivity from 8.0 and 8.2 MHz in both orders, duties of 44.9 and 55.1 % as printed, a ``CLK`` that rises at the ``EN`` edge from 60 % of ``VDD``, which fails, levels just inside and just past 10 % before the start, the higher of two bumps in either order, and missing and garbled tables. ``tests/test_relax_study.py`` holds the study script's spread and device groups.
