@@ -12,9 +12,8 @@ Cclk clk 0 20f
 
 Xrelax vdd vss iref en clk relax_osc
 
-* Hold the step to 0.15 ns and reltol to 1e-4. At the default reltol the error of each step adds to the phase,
-* and on a test ring 0.1 ns steps moved the edges of the first 14 periods by up to 1.7 ns. These settings kept
-* them within 18 ps of a run at 2 ps and reltol 1e-6, which is 0.02 % of the shortest period the rows allow.
+* Hold the step to 0.15 ns and reltol to 1e-4, the settings of the ring bench, because at the default reltol
+* the error of each step adds to the phase of the clock.
 .option reltol=1e-4
 
 .control
