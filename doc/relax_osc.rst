@@ -197,7 +197,7 @@ Mismatch budget
 
 ``benches/relax_study/mismatch_parts.py`` runs the clock bench at tt with the kit's mismatch on in one device group at a time, giving every other instance ``mult=1e12``, which in this kit's models divides only the mismatch terms of the MOS devices, the resistor and the MiM. The same fixed seeds serve every group.
 
-GROUP_TABLE
+``python3 benches/relax_study/mismatch_parts.py 20 2`` on commit 03f538b, the schematic of commit cacc760, was started with 20 samples a group to fit the session, and only its first case had finished when this guide was written: every device on gave 1.272 % over samples 1 to 20. The split by group (mirror copies, comparators, resistor, latch and switches, capacitors) is still to be read from that run. The kit-coefficient estimates above put the comparators first (about 3.5 mV against a 0.31 V swing, two comparators a period), then the mirror copies and the resistor (three strings of three segments, 0.35 um by 21 um, 4.64 % over the square root of 66 um2, about 0.57 % in resistance).
 
 Benches
 -------
