@@ -137,11 +137,31 @@ The reviews of the architecture found thirty-three faults in the plan and in the
      - medium
      - The mismatch was switched on one device group at a time before layout. The bias diodes give 1.22 %, the starvers 0.39 % and the restoring gates 0.29 %, and the whole ring 1.25 % over 40 samples at tt, against a design aim of about 1.6 %. With the restoring inverters at L 1 um (commit 926c45b) the schematic gives 1.44 %, 0.46 %, 0.56 % and 1.55 %, and the extracted cell 1.48 % in the sign-off.
      - ``benches/ring_study/mismatch_parts.py`` with ``tests/test_ring_study.py``, ``doc/ring_osc.rst`` (Mismatch budget), row ``frequency_spread`` in ``signoff run signoff/ring.toml``
-   * - R26 to R30
-     - The relaxation oscillator: the reset switch makes the frequency follow VDD, the spread misses 1.5 %, the comparator tail has no headroom, the corners miss the frequency extremes, and the start time can pass without a start.
-     - high and medium
-     - Given in the plan's clock-source section.
-     - open, with the relaxation oscillator
+   * - R26
+     - The reset switch makes the relaxation oscillator's frequency follow VDD, -23 to -25 %/V in the plan's runs, because the ramp's start level moves 84 to 110 mV per volt.
+     - high
+     - One sink is steered to the ramping node, so a node under reset carries none, and a half-size PMOS dummy in antiphase takes back the reset switch's charge. On the schematic of commit cacc760 the start level lies 0.5 to 2.1 mV above VDD and moves 0.9 to 6.4 mV per volt between 1.03 and 1.13 V at the five corners and both crossings, and the sensitivity reads -6.5 to +8.5 %/V. The extracted cell is not built yet.
+     - ``benches/relax_study/start_level.sp`` in ``benches/relax_design.toml`` (``relax_start``), ``doc/relax_osc.rst`` (Schematic study)
+   * - R27
+     - The spread misses 1.5 %, and larger mirrors alone cannot mend it.
+     - high
+     - The reference copy and the sink are the largest mirror devices (two 4 / 16 in series), the comparator pairs are 16 / 1, and the resistor is three strings of three segments. 40 samples at tt on the schematic of commit cacc760 give 1.39 %, above the plan's 1.2 % and under the row. The comparator offset is estimated at 3.5 mV, above the 2.5 mV aim, and the split by group was not finished.
+     - ``benches/relax_study/mismatch_parts.py`` with ``tests/test_relax_study.py``, ``doc/relax_osc.rst``; open until the split and the extracted spread are run
+   * - R28
+     - The comparator tail has no headroom at 1.03 V.
+     - medium
+     - The tails are biased apart from the reference mirror through a 1 uA copy, a wide PMOS diode and a weak-inversion tail diode, so neither copy nor tail needs more than about 0.1 V, and the swing was cut from 0.45 to 0.31 V. The schematic meets every row at ``slow_rc``.
+     - ``doc/relax_osc.rst`` (Design notes), ``benches/relax_design.toml`` at ``slow_rc``
+   * - R29
+     - The corners miss this block's frequency extremes.
+     - medium
+     - ``slow_rc`` and ``fast_rc`` are corners of the limits file. Each ramp carries a 4 / 7.2 NMOS gate beside its MiM, which narrows the corner span to 7.24 to 9.80 MHz at 1.08 V on the schematic. ngspice drops the resistor's temperature coefficient (O7), so that drift is not in these figures, and with the kit's coefficient ``fast_rc`` is estimated, not simulated, near 10.9 MHz.
+     - ``doc/relax_osc.rst`` (Design notes, Schematic study); open for the resistor's drift
+   * - R30
+     - The start time can pass without a start.
+     - medium
+     - ``EN`` low forces the latch through a third NAND input, and a run fails unless ``CLK`` stays below 10 % of VDD through the first ``EN``-low interval (``hold_low`` in ``benches/clock.py``). Starts of 17.7 to 31.8 ns on the schematic.
+     - ``tests/test_relax_bench.py`` (a clock rising at the ``EN`` edge from a high idle level fails the run)
    * - R31
      - The settling figure's worst-of-two-outputs pick, its per-output figures and its band-return interpolation had no case that holds them: a ``min`` for the ``max``, doubled per-output figures and ``+ final`` for ``- final`` each passed every test.
      - medium
