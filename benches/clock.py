@@ -1,6 +1,7 @@
-# Ring oscillator clock arithmetic
+# Oscillator clock arithmetic
 
 import bisect
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,6 +19,9 @@ MEASURED_PERIODS = 10
 SPREAD = 0.05
 STOP_PERIODS = 2
 SUPPLY_STEADY_V = 1e-3
+SIDES = ("low", "nominal", "high")
+STEP_V = 0.1
+STEP_TOLERANCE_V = 1e-3
 
 
 @dataclass
@@ -183,3 +187,109 @@ def hold_low(columns, vdd, start, stop, name):
 
 def supply_current(columns, clock):
     return time_average(columns["time"], columns["supply_amps"], clock.first_s, clock.last_s)
+
+
+# Figures of the clock bench
+
+def clock_figures(columns, name, hold_before_start=False):
+    """Frequency, duty, start, idle toggles and supply current of one run, with its checks."""
+    def report(text):
+        print(f"{name}: {text}", flush=True)
+
+    times = columns["time"]
+    vdd = supply_volts(columns)
+    rise, fall = enable_edges(columns, vdd, expected=2)
+    report(f"VDD {vdd:.4f} V, EN rises at {rise * 1e9:.3f} ns and falls at {fall * 1e9:.3f} ns")
+
+    # refuse a clock standing high before EN, which a latch left in its power-up state would pass for a start
+    if hold_before_start:
+        highest = hold_low(columns, vdd, times[0], rise, "before the start")
+        report(f"CLK stays below {highest / vdd * 100:.2f} % of VDD until EN rises")
+
+    # measure the running clock
+    clock = measure(columns, vdd, rise, fall)
+    report(f"first rising CLK {clock.start_s * 1e9:.3f} ns after EN, 10 periods measured from "
+           f"{clock.first_s * 1e9:.3f} to {clock.last_s * 1e9:.3f} ns")
+
+    # check the stop and both idle intervals
+    fallen, deadline = stop_check(columns, vdd, fall, clock.period_s)
+    before = idle_toggles(columns, vdd, times[0], rise, "before the start")
+    after = idle_toggles(columns, vdd, deadline, times[-1], "after the stop")
+    report(f"CLK below 10 % of VDD {(fallen - fall) * 1e9:.3f} ns after EN falls, {before} crossings before "
+           f"the start and {after} from {deadline * 1e9:.3f} ns on")
+
+    return {
+        "freq_mhz": clock.freq_mhz,
+        "duty_pct": clock.duty_pct,
+        "start_ns": clock.start_s * 1e9,
+        "idle_toggles": before + after,
+        "supply_ua": supply_current(columns, clock) * 1e6,
+    }
+
+
+# Figures of the supply bench
+
+def supply_files(bench):
+    return {side: f"{bench}_{side}.txt" for side in SIDES}
+
+
+def side_frequency(side, columns, name):
+    try:
+        vdd = supply_volts(columns)
+        (rise,) = enable_edges(columns, vdd, expected=1)
+        clock = measure(columns, vdd, rise)
+    except InputError as error:
+        raise InputError(f"{side} supply run: {error}") from None
+    print(f"{name}: {side} supply {vdd:.4f} V: {clock.freq_mhz:.6f} MHz from {clock.first_s * 1e9:.3f} "
+          f"to {clock.last_s * 1e9:.3f} ns", flush=True)
+    return vdd, clock.freq_mhz
+
+
+def sensitivity(supplies, frequencies):
+    """abs(f(VDD + 50 mV) - f(VDD - 50 mV)) / f(VDD) / 0.1 V in %/V, after checking the supplies' steps."""
+    # check the step between the outer supplies and the nominal one between them
+    step = supplies["high"] - supplies["low"]
+    if abs(step - STEP_V) > STEP_TOLERANCE_V:
+        raise InputError(f"the high and low supplies differ by {step * 1e3:.3f} mV, not {STEP_V * 1e3:g} mV "
+                         f"within {STEP_TOLERANCE_V * 1e3:g} mV")
+    offset = supplies["nominal"] - (supplies["high"] + supplies["low"]) / 2
+    if abs(offset) > STEP_TOLERANCE_V:
+        raise InputError(f"the nominal supply {supplies['nominal']:.4f} V lies {offset * 1e3:+.3f} mV from the middle "
+                         f"of the others, past {STEP_TOLERANCE_V * 1e3:g} mV")
+
+    change = abs(frequencies["high"] - frequencies["low"])
+    return 100 * change / frequencies["nominal"] / STEP_V
+
+
+def supply_figures(folder, bench):
+    supplies = {}
+    frequencies = {}
+    for side, name in supply_files(bench).items():
+        path = Path(folder) / name
+        print(f"{bench}: reading {path}", flush=True)
+        supplies[side], frequencies[side] = side_frequency(side, read_waves(path, f"the {side} supply run"), bench)
+    return {
+        "freq_low_mhz": frequencies["low"],
+        "freq_nominal_mhz": frequencies["nominal"],
+        "freq_high_mhz": frequencies["high"],
+        "sensitivity_pct_per_v": sensitivity(supplies, frequencies),
+    }
+
+
+# Post script entry
+
+def post_main(name, compute, environment=None):
+    """Print the figures that compute gives for the run folder as name = value, or the error, and exit 0 or 1."""
+    environment = os.environ if environment is None else environment
+    try:
+        folder = environment.get("SIGNOFF_DIR")
+        if not folder:
+            raise InputError("SIGNOFF_DIR is not set")
+        result = compute(Path(folder))
+    except InputError as error:
+        print(f"{name}: error: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    for key, value in result.items():
+        print(f"{key} = {value}" if key == "idle_toggles" else f"{key} = {value:.6g}")
+    return 0

@@ -270,6 +270,7 @@ def test_missing_table_fails(tmp_path, capsys):
 
 def test_missing_folder_variable_fails(capsys):
     assert relax.main({}) != 0
+    assert relax.main({"SIGNOFF_DIR": ""}) != 0
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 

@@ -465,6 +465,7 @@ def test_missing_table_is_refused(tmp_path, capsys):
 
 def test_missing_folder_variable_is_refused(capsys):
     assert ring.main({}) != 0
+    assert ring.main({"SIGNOFF_DIR": ""}) != 0
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 

@@ -1,6 +1,7 @@
 # Ring oscillator mismatch budget script
 
 import importlib.util
+import re
 import statistics
 from pathlib import Path
 
@@ -61,5 +62,11 @@ def test_every_device_falls_in_one_group():
     names = [line.split()[0] for line in mismatch_parts.SCHEMATIC.read_text().splitlines() if line.startswith("X")]
     for name in names:
         groups = [group for group, pattern in mismatch_parts.GROUPS.items()
-                  if mismatch_parts.re.fullmatch(pattern, name)]
+                  if re.fullmatch(pattern, name)]
         assert len(groups) == 1, f"{name} falls in {groups}"
+
+
+def test_variant_of_every_group_keeps_every_device():
+    print("ring study: mismatch on in every group at once")
+    lines = mismatch_parts.variant(list(mismatch_parts.GROUPS)).splitlines()
+    assert not [line for line in lines if line.endswith(mismatch_parts.NO_MISMATCH)]

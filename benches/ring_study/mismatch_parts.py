@@ -1,18 +1,15 @@
 # Ring oscillator mismatch budget by device group
 
-import re
-import statistics
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import mismatch_groups
+from mismatch_groups import NO_MISMATCH
+
 SCHEMATIC = ROOT / "cells" / "ring_osc.spice"
 OUT = ROOT / "build" / "ring_study"
-
-# The kit's threshold and capacitor mismatch terms divide by sqrt(mult), and mult scales nothing else in these
-# models, so a huge mult removes one instance's mismatch and leaves its operating point alone.
-NO_MISMATCH = "mult=1e12"
 
 GROUPS = {
     "bias diodes": r"X(N0|N1|P0)",
@@ -25,42 +22,15 @@ GROUPS = {
 
 
 def variant(keep):
-    """The schematic with mismatch left on only in the groups named in keep."""
-    lines = []
-    for line in SCHEMATIC.read_text().splitlines():
-        name = line.split()[0] if line.strip() else ""
-        if name.startswith("X") and not any(re.fullmatch(GROUPS[group], name) for group in keep):
-            line += " " + NO_MISMATCH
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def main(samples=40, jobs=4):
-    OUT.mkdir(parents=True, exist_ok=True)
-    cases = [("all", list(GROUPS))] + [(group, [group]) for group in GROUPS]
-    for label, keep in cases:
-        slug = label.replace(" ", "_")
-        path = OUT / f"ring_osc_{slug}.spice"
-        path.write_text(variant(keep))
-        print(f"mismatch_parts: {label}, {samples} samples at tt", flush=True)
-        run = subprocess.run(["signoff", "sim", "benches/ring_design.toml", "ring", "--schematic", "--corner", "tt",
-                              "--samples", str(samples), "-j", str(jobs), "-D", f"schematic={path.relative_to(ROOT)}",
-                              "--out", str((OUT / slug).relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
-        if run.returncode:
-            sys.exit(f"mismatch_parts: the run for {label} failed\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        print(f"{slug}_sigma_pct = {100 * spread(OUT / slug, samples):.3f}", flush=True)
+    return mismatch_groups.variant(SCHEMATIC, GROUPS, keep)
 
 
 def spread(folder, samples):
-    """sigma/mean of the frequency over the sample runs, with the n - 1 estimate of sigma."""
-    values = []
-    for index in range(1, samples + 1):
-        log = folder / "spec" / "ring" / f"tt_sample_{index}" / "post.log"
-        found = re.search(r"^freq_mhz = ([-+\d.eE]+)$", log.read_text(), re.M) if log.is_file() else None
-        if not found:
-            sys.exit(f"mismatch_parts: {log} holds no frequency")
-        values.append(float(found.group(1)))
-    return statistics.stdev(values) / statistics.fmean(values)
+    return mismatch_groups.spread(folder, "ring", samples)
+
+
+def main(samples=40, jobs=4):
+    mismatch_groups.run_groups(SCHEMATIC, GROUPS, "benches/ring_design.toml", "ring", OUT, samples, jobs)
 
 
 if __name__ == "__main__":
