@@ -22,7 +22,7 @@ The sizes of the unit come from `cells/sizing.toml`, which `make sizing` writes 
 
 ## Benches
 
-Each bench is an ngspice deck in `benches/` with a Python post script beside it where the figures need more than a measure. `signoff/dac.toml` and `signoff/ring.toml` run them on the extracted cells at tt, ss and ff, and `benches/design.toml` and `benches/ring_design.toml` hold the same corners with the two crossings (ss at -40 C, ff at 85 C) for runs while designing. `benches/ring_study/` holds the plan's two ring forms that the ring's schematic study compared, and the script of its mismatch budget.
+Each bench is an ngspice deck in `benches/` with a Python post script beside it where the figures need more than a measure. `signoff/dac.toml` and `signoff/ring.toml` run them on the extracted cells at tt, ss and ff, and `benches/design.toml` and `benches/ring_design.toml` hold the same corners with the two crossings (ss at -40 C, ff at 85 C) for runs while designing. `benches/ring_study/` holds the plan's two ring forms that the ring's schematic study compared, and the script of its mismatch budget. `benches/relax_design.toml` holds the relaxation oscillator's five corners and the crossings for its schematic runs, and `benches/relax_study/` its mismatch budget and the ramp's start-level bench.
 
 | Bench | Cell | Stimulus and figures |
 |---|---|---|
@@ -34,6 +34,8 @@ Each bench is an ngspice deck in `benches/` with a Python post script beside it 
 | `loop` | `dac8` | the element currents of each of 40 samples at tt from the static operating points, through the third-order CIFB loop with each DEM scheme: in-band SNDR, SFDR and the second and third harmonics |
 | `ring` | `ring_osc` | `EN` low for 200 ns, high to 3320 ns, low for 400 ns: frequency, duty, start time, idle toggles and supply current over ten periods after the first three |
 | `ring_supply` | `ring_osc` | three transients at the supply and 50 mV either side: the supply sensitivity of the frequency |
+| `relax`, `relax_supply` | `relax_osc` | the same two benches for the relaxation oscillator; `relax` also fails a run whose `CLK` is not below 10 % of VDD until `EN` rises |
+| `relax_start` | `relax_osc` | the ramps' start level against VDD, at 1.03 and 1.13 V (design only) |
 | `startup` | `dac8` | code 8 with the 2 uA reference switched on at 20 ns: the time until the full scale settles within 80 nA |
 | `veriloga_*` | `dac8` | the static, compliance, settling and supply benches run on the extracted block and on the Verilog-A model: the model's worst departure over its tolerance |
 | `dip` | `dac_unit` | one unit on `dac_drv` and one on plain inverters: the switch common-node dip (design only) |
@@ -80,6 +82,6 @@ The two times were taken in a clone of commit 49fa6d6 on a machine with 8 cores.
 
 ## Sign-off
 
-`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and CI accepts it, but it is not a sign-off. `signoff run signoff/ring.toml` does the same for `ring_osc` and the two template cells, and every row of the ring's specification is met on the extracted cell (`doc/ring_osc.rst`, Sign-off). The rows of `signoff/pending` today name the relaxation oscillator, which is not built yet, one `tool:` row and the row `elkar:loop:sfdr_dwa`, narrowed from the locked loop row, for the stretch row `loop_sfdr_dwa`, which is missed by 0.02 dB and gates nothing, so they cover no failing item. `make` ended in `SIGNOFF PASS dac` in a clone of commit 49fa6d6, and again in a clone of commit f665041 with the shared lock beside it. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
+`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and CI accepts it, but it is not a sign-off. `signoff run signoff/ring.toml` does the same for `ring_osc` and the two template cells, and every row of the ring's specification is met on the extracted cell (`doc/ring_osc.rst`, Sign-off). The rows of `signoff/pending` today name the relaxation oscillator, whose schematic and benches are built (`doc/relax_osc.rst`) and whose layout and sign-off are not, one `tool:` row and the row `elkar:loop:sfdr_dwa`, narrowed from the locked loop row, for the stretch row `loop_sfdr_dwa`, which is missed by 0.02 dB and gates nothing, so they cover no failing item. `make` ended in `SIGNOFF PASS dac` in a clone of commit 49fa6d6, and again in a clone of commit f665041 with the shared lock beside it. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
 
 `.ci/run` installs what it needs, runs `make test`, `make build`, `make rules` and sign-off, prints `signoff/pending` and the time of each stage.
