@@ -145,8 +145,8 @@ The reviews of the architecture found thirty-three faults in the plan and in the
    * - R27
      - The spread misses 1.5 %, and larger mirrors alone cannot mend it.
      - high
-     - The reference copy and the sink are the largest mirror devices (two 4 / 16 in series), the comparator pairs are 16 / 1, and the resistor is three strings of three segments. 40 samples at tt on the schematic of commit cacc760 give 1.39 %, above the plan's 1.2 % and under the row. The comparator offset is estimated at 3.5 mV, above the 2.5 mV aim, and the split by group was not finished.
-     - ``benches/relax_study/mismatch_parts.py`` with ``tests/test_relax_study.py``, ``doc/relax_osc.rst``; open until the split and the extracted spread are run
+     - The reference copy and the sink are the largest mirror devices (two 4 / 16 in series), the comparator pairs are 16 / 1, and the resistor is three strings of three segments. 40 samples at tt on the schematic of commit cacc760 give 1.39 %, above the plan's 1.2 % and under the row. The comparator offset is estimated at 3.5 mV, above the 2.5 mV aim. The split by group on 40 samples (commit 4d48229) gives the comparators and their bias 1.38 %, the resistor 0.44 %, the mirror copies 0.36 %, the latch and switches 0.16 % and the capacitors 0.01 %, so the comparators miss their budget by more than twice.
+     - ``benches/relax_study/mismatch_parts.py`` with ``tests/test_relax_study.py``, ``doc/relax_osc.rst`` (Mismatch budget); open for the comparators and until the extracted spread is run
    * - R28
      - The comparator tail has no headroom at 1.03 V.
      - medium

@@ -197,7 +197,27 @@ Mismatch budget
 
 ``benches/relax_study/mismatch_parts.py`` runs the clock bench at tt with the kit's mismatch on in one device group at a time, giving every other instance ``mult=1e12``, which in this kit's models divides only the mismatch terms of the MOS devices, the resistor and the MiM. The same fixed seeds serve every group.
 
-``python3 benches/relax_study/mismatch_parts.py 20 2`` on commit 03f538b, the schematic of commit cacc760, was started with 20 samples a group to fit the session, and only its first case had finished when this guide was written: every device on gave 1.272 % over samples 1 to 20. The split by group (mirror copies, comparators, resistor, latch and switches, capacitors) is still to be read from that run. The kit-coefficient estimates above put the comparators first (about 3.5 mV against a 0.31 V swing, two comparators a period), then the mirror copies and the resistor (three strings of three segments, 0.35 um by 21 um, 4.64 % over the square root of 66 um2, about 0.57 % in resistance).
+``python3 benches/relax_study/mismatch_parts.py 40 4`` on commit 4d48229, the schematic of commit cacc760, gave the split below over 40 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - sigma / mean of the frequency (%)
+   * - every device
+     - 1.395
+   * - comparators and their bias
+     - 1.381
+   * - resistor
+     - 0.443
+   * - mirror copies
+     - 0.364
+   * - latch and switches
+     - 0.162
+   * - capacitors
+     - 0.010
+
+The groups add in quadrature to 1.50 %, near the 1.40 % of the whole. The comparators rule the spread, more than twice the plan's budget of about 0.6 % for each source, while the mirror copies and the resistor sit within it. The comparators' threshold rests on the ratio of each load's current to half its tail's, and the bias chain that sets both ratios is shared by the two comparators, so its error moves both half periods the same way and does not average. A comparator whose trip point rests on its pair alone, with a mirror load, is the fix that this points to, and it is not built.
 
 Benches
 -------
