@@ -217,7 +217,7 @@ Mismatch budget
    * - capacitors
      - 0.010
 
-The groups add in quadrature to 1.50 %, near the 1.40 % of the whole. The comparators rule the spread, more than twice the plan's budget of about 0.6 % for each source, while the mirror copies and the resistor sit within it. The comparators' threshold rests on the ratio of each load's current to half its tail's, and the bias chain that sets both ratios is shared by the two comparators, so its error moves both half periods the same way and does not average. A comparator whose trip point rests on its pair alone, with a mirror load, is the fix that this points to, and it is not built.
+The groups add in quadrature to 1.50 %, near the 1.40 % of the whole. The comparators rule the spread, more than twice the plan's budget of about 0.6 % for each source, while the mirror copies and the resistor sit within it. The comparators' threshold rests on the ratio of each load's current to half its tail's, and the bias chain that sets both ratios is shared by the two comparators, so its error moves both half periods the same way and does not average. A comparator whose trip point rests on its pair alone, with a mirror load, is the fix that this points to, and it is not built. A split of the comparator group over 20 samples (a probe script outside the committed benches, on the same schematic) gave the pairs 0.32 %, the loads 0.21 %, the tails 0.60 % and the bias chain 0.96 %. The load-to-tail ratio rests on ``XNL`` and ``XPB2`` in the bias chain, and both comparators share them. Scaling W and L together, ``XNL`` to 12 / 6, ``XPB2`` and the loads to 8 / 8, and the tails and ``XNT0`` to 16 / 4, brought the 40-sample spread to 0.98 % on the schematic, but the larger output and tail nodes slowed the comparators, and the frequency fell by 10 % (7.54 MHz at tt), with 12.2 %/V at ``slow_rc``. Keeping the loads at 4 / 4 gave 7.83 MHz and 14.1 %/V at ``slow_rc``. Neither is taken, because the layout was being drawn on the present sizes.
 
 Benches
 -------
