@@ -387,8 +387,8 @@ A review of the restored ring, given only the specification and the plan, worked
    * - O3
      - With ``EN`` low, ``CLK`` goes high at power-up until the reference has charged the starvers' gates, for 60 to 337 ns after a 100 ns supply ramp at every corner, and crosses mid-supply twice at ss, -40 C on a 5 us ramp.
      - medium
-     - Fixed in commit 926c45b. ``CLK`` is buffered from the enable inverter's output ``A1``, which ``EN`` low holds low through the NAND whatever the bias and the ramps do. With a 100 ns supply ramp ``CLK`` peaks at 0.19 V while the supply is under the thresholds and stays under 10 % of VDD once VDD passes 0.56 to 0.87 V at the five corners, and it crosses half of a 0.5 V supply once at ff, 85 C. The bench starts from the operating point, so no row covers it.
-     - power-up runs of the extracted cell outside the benches, ``doc/ring_osc.rst`` (Sign-off)
+     - Fixed in commit 926c45b. ``CLK`` is buffered from the enable inverter's output ``A1``, which ``EN`` low holds low through the NAND whatever the bias and the ramps do. With a 100 ns supply ramp ``CLK`` peaks at 9.9 to 34.9 % of the final supply while the supply is under the thresholds, never crosses half of it, and stays under 10 % from 51.5 to 62.7 ns on at the five corners. No row covers power-up.
+     - ``benches/ring_powerup.sp`` with ``benches/powerup.py`` and ``tests/test_powerup.py``, ``doc/ring_osc.rst`` (Sign-off)
    * - O4
      - When ``EN`` falls 0.87 to 0.90 of a period after a rising edge, one more full-swing pulse of 0.16 to 0.24 of the high time leaves ``CLK``, and a high phase cut by ``EN`` can be as short as 0.53 of normal. ``CLK`` is below 10 % of VDD within 0.29 periods at every phase, so the bench's stop check passes.
      - medium
@@ -419,3 +419,8 @@ A review of the restored ring, given only the specification and the plan, worked
      - medium
      - Fixed with O6, by the buffer's move and the shorter restoring inverters. The ring is now balanced on its extracted wiring, and its schematic alone falls by 17 to 23 %/V, so a layout change that moves these loads must be rerun on the extracted cell.
      - ``doc/ring_osc.rst`` (Supply compensation, Schematic study)
+   * - O10
+     - With ``EN`` held low through a 100 ns supply ramp, the relaxation oscillator's ``CLK`` rises to the full supply and stays high until 118 to 205 ns at the five corners and both crossings (schematic of commit cacc760), because the comparators' outputs lie low until their bias has come up, which sets ``QB`` high although ``EN`` holds ``Q``. The clock bench starts from the operating point, where ``EN`` low holds ``CLK`` low.
+     - medium
+     - Open. Gating the output with ``EN`` in a static gate, or holding ``QB`` low from ``EN`` as ``Q`` is held, keeps ``CLK`` low at power-up. Not built, because the layout was being drawn on the present schematic.
+     - ``benches/relax_powerup.sp`` with ``benches/powerup.py`` in ``benches/relax_design.toml``, ``doc/relax_osc.rst`` (Benches)

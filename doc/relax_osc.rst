@@ -222,6 +222,8 @@ The groups add in quadrature to 1.50 %, near the 1.40 % of the whole. The compar
 Benches
 -------
 
+``benches/relax_powerup.sp`` ramps the supply from 0 to 1.08 V in 100 ns with ``EN`` held low, and ``benches/powerup.py`` gives the highest ``CLK`` over the final supply, its rising crossings of half that supply and the last moment it stood above 10 % of it. On the schematic of commit cacc760 (``signoff sim benches/relax_design.toml relax_powerup --schematic --corner tt,ss,ff,slow_rc,fast_rc,ss_cold,ff_hot --samples 0``) ``CLK`` rises to the full supply once at every corner and stays above 10 % until 152, 153 and 155 ns at tt, ss and ff, 205 and 118 ns at ``slow_rc`` and ``fast_rc``, and 202 and 119 ns at the crossings. The comparators' outputs lie low until their bias has come up, which sets ``QB`` high although ``EN`` holds ``Q``. This is finding O10 of the design review, and it is open. The clock bench starts from the operating point, where ``EN`` low holds ``CLK`` low, so its rows do not see it.
+
 ``benches/relax.sp`` and ``benches/relax_supply.sp`` have the form of the ring's benches: ``EN`` low for 200 ns, high until 3,320 ns for the latest start and thirteen periods at 6.144 MHz, and low for 400 ns, and for the supply bench three transients at the supply and 50 mV either side. ``benches/relax.py`` and ``benches/relax_supply.py`` take the figures from the shared arithmetic of ``benches/clock.py``. A run fails on the ring's conditions and also when ``CLK`` reaches 10 % of ``VDD`` anywhere in the first ``EN``-low interval, toggling or not (finding R30), which ``hold_low`` in ``benches/clock.py`` checks. That function is new, and the ring's scripts do not call it. ``benches/relax_design.toml`` holds the five corners of the specification and the two crossings, with the start-level bench as ``relax_start``.
 
 The tests in ``tests/test_relax_bench.py`` hold the frequency, duty and supply current against a second calculation on synthetic tables, the sensitivity from 8.0 and 8.2 MHz in both orders, duties of 44.9 and 55.1 % as printed, a ``CLK`` that rises at the ``EN`` edge from 60 % of ``VDD``, which fails, levels just inside and just past 10 % before the start, the higher of two bumps in either order, and missing and garbled tables. ``tests/test_relax_study.py`` holds the study script's spread and device groups.

@@ -362,7 +362,7 @@ Sign-off
 
 The first layout drew every mirror strap the full length of its row, which put 16 to 20 fF on each starved drain and gave 81.7, 87.8 and 82.8 %/V on commit 69db8a3. Local straps and the met3 and met4 rows brought that wiring to 3 to 6 fF, and moving the buffer off ``R1`` cut the load on that restored node. Four extracted runs then set the sizes: restoring inverters of L 2 um and 4.8 x 4.8 um MiM gave 31, 40 and 29 %/V at 6.68 MHz at tt, 1.2 V, restoring inverters of L 1 um with the NAND at L 1.5 um gave 18, 26 and 19 %/V at 9.67 MHz at tt, 1.2 V, 6.1 x 4.8 um MiM gave 9, 15 and 12 %/V at 7.70 MHz at tt, 1.2 V, and 5.7 x 4.8 um MiM gave the figures above. The spread rose from 0.98 % to 1.48 % with the shorter restoring inverters, against the 2 % row.
 
-With ``EN`` low through a supply ramp from 0 to 1.08 V in 100 ns, ``CLK`` peaks at 0.19 V at tt, ss and ff while the supply is below the devices' thresholds, and stays under 10 % of VDD once VDD passes 0.66 to 0.68 V (0.87 V at ss, -40 C and 0.56 V at ff, 85 C). At ff, 85 C it crosses half of the supply once, at 0.38 V on a supply of about 0.5 V. These runs used the sign-off decks of the extracted cell with a ramped supply and ``EN`` held low. No bench of the project holds them, so no row or test covers power-up.
+``benches/ring_powerup.sp`` ramps the supply from 0 to 1.08 V in 100 ns with ``EN`` held low and runs to 1,000 ns, and ``benches/powerup.py`` gives the highest ``CLK`` over the final supply, its rising crossings of half that supply and the last moment it stood above 10 % of it. On the extracted cell (``signoff sim benches/ring_design.toml ring_powerup --corner tt,ss,ff,ss_cold,ff_hot --samples 0`` on the cell of commit 926c45b) ``CLK`` peaks at 17.3, 16.7 and 17.2 % at tt, ss and ff, 9.9 % at ss, -40 C and 34.9 % at ff, 85 C, while the supply is below the devices' thresholds, never crosses half the final supply, and stays under 10 % from 60.9, 62.7, 61.1, 0 and 51.5 ns on. The bench is for design runs, and no row judges it.
 
 Corner crossings
 ----------------

@@ -1,0 +1,26 @@
+ring oscillator power-up bench
+* supply ramped from 0 V to {vdd} in 100 ns, with the reference drawn from it
+Vdd vdd 0 pwl(0 0 100n {vdd})
+Iref vdd iref 2u
+Vss vss 0 0
+
+* enable held low throughout
+Ven en 0 0
+
+* clock load
+Cclk clk 0 20f
+
+Xring vdd vss iref en clk ring_osc
+
+.option reltol=1e-4
+
+.control
+echo "ring_powerup: supply ramp of 100 ns with EN low, 1000 ns in all"
+tran 0.2n 1000n 0 0.2n
+
+set wr_vecnames
+set wr_singlescale
+wrdata ring_powerup.txt v(clk) v(vdd)
+echo "ring_powerup: wrote ring_powerup.txt"
+.endc
+.end

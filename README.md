@@ -36,6 +36,7 @@ Each bench is an ngspice deck in `benches/` with a Python post script beside it 
 | `ring_supply` | `ring_osc` | three transients at the supply and 50 mV either side: the supply sensitivity of the frequency |
 | `relax`, `relax_supply` | `relax_osc` | the same two benches for the relaxation oscillator; `relax` also fails a run whose `CLK` is not below 10 % of VDD until `EN` rises |
 | `relax_start` | `relax_osc` | the ramps' start level against VDD, at 1.03 and 1.13 V (design only) |
+| `ring_powerup`, `relax_powerup` | `ring_osc`, `relax_osc` | the supply ramped over 100 ns with `EN` low: the highest `CLK`, its crossings of half the supply and when it last stood above 10 % (design only) |
 | `startup` | `dac8` | code 8 with the 2 uA reference switched on at 20 ns: the time until the full scale settles within 80 nA |
 | `veriloga_*` | `dac8` | the static, compliance, settling and supply benches run on the extracted block and on the Verilog-A model: the model's worst departure over its tolerance |
 | `dip` | `dac_unit` | one unit on `dac_drv` and one on plain inverters: the switch common-node dip (design only) |
