@@ -422,5 +422,5 @@ A review of the restored ring, given only the specification and the plan, worked
    * - O10
      - With ``EN`` held low through a 100 ns supply ramp, the relaxation oscillator's ``CLK`` rises to the full supply and stays high until 118 to 205 ns at the five corners and both crossings (schematic of commit cacc760), because the comparators' outputs lie low until their bias has come up, which sets ``QB`` high although ``EN`` holds ``Q``. The clock bench starts from the operating point, where ``EN`` low holds ``CLK`` low.
      - medium
-     - Open. A trial on the schematic with the buffer's first inverter made a NAND of ``QB`` and ``EN`` (two devices more) kept ``CLK`` under 4 % of the supply through the ramp at all seven corners, and moved the frequency by at most 0.1 % and the sensitivity by at most 0.1 %/V. It is not in the cell yet, because the layout was being drawn on the present schematic.
+     - Open. A trial on the schematic with the buffer's first inverter made a NAND of ``QB`` and ``EN`` (two devices more) kept ``CLK`` under 4 % of the supply through the ramp at all seven corners, and moved the frequency by at most 0.12 % and the sensitivity by at most 0.2 %/V against the cell's figures of commit cacc760. It is not in the cell yet, because the layout was being drawn on the present schematic.
      - ``benches/relax_powerup.sp`` with ``benches/powerup.py`` in ``benches/relax_design.toml``, ``doc/relax_osc.rst`` (Benches)
