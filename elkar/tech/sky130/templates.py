@@ -124,7 +124,10 @@ def mos_lvt_parameters(params):
     source = params.get("source", "S")
     if source not in nets:
         raise ValueError(f"source net {source!r} is not one of the column nets {nets}")
-    if any(left == right for left, right in zip(nets, nets[1:])):
+    tied = params.get("tied_fingers", False)
+    if not isinstance(tied, bool):
+        raise ValueError(f"tied_fingers = {tied!r} must be True or False")
+    if not tied and any(left == right for left, right in zip(nets, nets[1:])):
         raise ValueError(f"nets = {nets} put one net on both sides of a finger")
     if set(gates) & set(nets):
         raise ValueError(f"gates = {gates} share a name with the column nets {nets}")
