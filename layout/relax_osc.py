@@ -230,52 +230,21 @@ def instance_met2(instance, layout):
 
 
 class Channels(Router):
-    """The ring's Router, with a wider end clearance between two nets' verticals on one track.
-
-    A template's met2 jumper is kept as an obstacle of its own net, which a vertical of that net may cross.
-    """
-
-    def __init__(self, design):
-        super().__init__(design)
-        self.jumpers = []
-
-    def avoid_net(self, net, boxes):
-        self.jumpers += [(net, box) for box in boxes]
+    """The ring's Router, with a wider end clearance between two nets' verticals on one track."""
 
     def vertical(self, net, x, straps=(), rows=(), reach=()):
-        saved = self.obstacles
-        self.obstacles = saved + [box for other, box in self.jumpers if other != net]
-        try:
-            return self.checked_vertical(net, x, straps, rows, reach)
-        finally:
-            self.obstacles = saved
-
-    def checked_vertical(self, net, x, straps, rows, reach):
         ys = [centre_y(box) for box in straps] + list(rows) + list(reach)
         y0, y1 = min(ys), max(ys)
         for other, ox, oy0, oy1 in self.verticals:
-            if other != net and abs(ox - x) < MET2_PITCH_NM and oy0 < y1 + TRACK_END_CLEARANCE_NM \
-                    and y0 < oy1 + TRACK_END_CLEARANCE_NM:
+            if abs(ox - x) >= MET2_PITCH_NM:
+                continue
+
+            # refuse two nets' ends on one track, and two verticals of one net a part of a pitch apart
+            if other != net and oy0 < y1 + TRACK_END_CLEARANCE_NM and y0 < oy1 + TRACK_END_CLEARANCE_NM:
                 raise ValueError(f"{net} at x = {x} nm ends too near {other} at x = {ox} nm")
+            if other == net and ox != x and oy0 < y1 + MET2_PITCH_NM and y0 < oy1 + MET2_PITCH_NM:
+                raise ValueError(f"{net} at x = {x} nm lands its vias beside its own at x = {ox} nm")
         return super().vertical(net, x, straps, rows, reach)
-
-
-def jumper_nets(instance, device_layout):
-    """A MOS instance's met2 jumpers, each with the net of the strap it climbs to."""
-    straps = {net_of(key): cells.box_of(pin) for key, pin in instance.pins.items()}
-    source = straps[device_layout_source(instance)]
-    tagged = []
-    for box in instance_met2(instance, device_layout):
-        reached = [(abs(centre_y(strap) - centre_y(source)), net) for net, strap in straps.items()
-                   if box[1] <= centre_y(strap) <= box[3] and strap[0] <= box[0] and box[2] <= strap[2]]
-        if not reached:
-            raise ValueError(f"{instance.name}: a met2 jumper at {box} reaches no strap")
-        tagged.append((max(reached)[1], box))
-    return tagged
-
-
-def device_layout_source(instance):
-    return instance.params["source"]
 
 
 def candidates(box, centre_x, limit=60):
@@ -297,7 +266,6 @@ def route_net(router, net, pins, tracks, keepouts):
     for y in sorted(tracks, key=lambda track: abs(track - target)):
         trial = Channels(Design(name="trial", libname="trial"))
         trial.verticals, trial.rows, trial.obstacles = list(router.verticals), list(router.rows), router.obstacles
-        trial.jumpers = router.jumpers
         plan = []
         for pin in sorted(pins, key=lambda pin: pin["box"][2] - pin["box"][0]):
             xs = [pin["x"]] if "x" in pin else candidates(pin["box"], centre_x)
@@ -359,8 +327,7 @@ def build():
         for device in devices:
             instance = place(design, device, x, bottom if orientation == "R0" else top, orientation)
             device_layout = layout_of(device["polarity"], device["params"])
-            for net, box in jumper_nets(instance, device_layout):
-                router.avoid_net(net, [box])
+            router.avoid(instance_met2(instance, device_layout))
             instances[device["name"]] = (instance, device, orientation)
             x += device_layout["size"][0] + gap_after(name, device)
         row_boxes[name] = (0, bottom, width, top)
