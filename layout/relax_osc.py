@@ -70,7 +70,7 @@ BIAS_MIRROR = {"name": "XBIAS", "polarity": "p", "finger_width_um": 4.0, "length
                "outputs": ["TB"], "reference_units": 1, "output_units": [2], "gate": "NB_G", "source": "VDD"}
 LOAD_MIRROR = {"name": "XLOADS", "polarity": "p", "finger_width_um": 2.0, "length_um": 4.0, "reference": "PL",
                "outputs": ["OA", "OB"], "reference_units": 1, "output_units": [1, 1], "gate": "PL_G",
-               "source": "VDD"}
+               "source": "VDD", "local": ["OA", "OB"]}
 COMPARATORS = [comparator_pair("XPAIRA", "RA", "OA", "TA"), comparator_pair("XPAIRB", "RB", "OB", "TBB")]
 LOGIC_PMOS = [
     mos("XPQ1", "p", 1.68, 0.35, ["VDD", "Q"], ["OB"]),
@@ -101,20 +101,23 @@ LOGIC_NMOS = [
     mos("XNHB", "n", 0.42, 0.5, ["VSS", "PB"], ["PBN"]),
     mos("XNO1", "n", 0.42, 0.5, ["VSS", "O1"], ["QB"]),
     mos("XNO2", "n", 0.84, 0.5, ["VSS", "CLK"], ["O1"]),
+]
+RAMP_NMOS = [
+    mos("XKA", "n", 4.0, 7.2, ["VSS", "VSS"], ["RA"], tied_fingers=True),
     mos("XNCA", "n", 1.0, 1.0, ["S", "RA"], ["PA"]),
     mos("XNCB", "n", 1.0, 1.0, ["S", "RB"], ["PB"]),
-    mos("XKA", "n", 4.0, 7.2, ["VSS", "VSS"], ["RA"], tied_fingers=True),
     mos("XKB", "n", 4.0, 7.2, ["VSS", "VSS"], ["RB"], tied_fingers=True),
-    mos("XKR", "n", 6.0, 12.0, ["VSS", "VSS", "VSS"], ["VREF", "VREF"], tied_fingers=True),
 ]
-MIRROR_ROWS = {"B_N": [TAIL_MIRROR], "B_P": [BIAS_MIRROR, LOAD_MIRROR]}
+REFERENCE_CAPACITOR = mos("XKR", "n", 6.0, 12.0, ["VSS", "VSS", "VSS"], ["VREF", "VREF"], tied_fingers=True)
+# The comparators, their loads, the resets and the ramp switches and gates sit at the left, over the capacitors,
+# which keeps the ramps and the comparator outputs short
 ROWS = [
     ("A1", "n", "R0", LONG_ROW_1),
     ("A2", "n", "MX", LONG_ROW_2),
-    ("B_N", "n", "R0", COMPARATORS),
-    ("B_P", "p", "MX", RESETS),
+    ("B_N", "n", "R0", COMPARATORS + [TAIL_MIRROR]),
+    ("B_P", "p", "MX", RESETS + [LOAD_MIRROR, BIAS_MIRROR]),
     ("C_P", "p", "R0", LOGIC_PMOS),
-    ("C_N", "n", "MX", LOGIC_NMOS),
+    ("C_N", "n", "MX", RAMP_NMOS + LOGIC_NMOS + [REFERENCE_CAPACITOR]),
 ]
 
 # The logic rows leave wider gaps between their small devices, for the verticals that pass between them
@@ -143,13 +146,14 @@ def mirror_params(spec):
     instance = current_mirror(None, None, None, spec["polarity"], spec["finger_width_um"], spec["length_um"],
                               reference_units=spec["reference_units"], output_units=spec["output_units"],
                               dummies=1, reference_net=spec["reference"], output_net=spec["outputs"],
-                              gate_net=spec["gate"], source_net=spec["source"], name=spec["name"])
+                              gate_net=spec["gate"], source_net=spec["source"], name=spec["name"],
+                              local_straps=spec.get("local", False))
     return {"name": spec["name"], "polarity": spec["polarity"], "params": dict(instance.params),
             "mirror": True}
 
 
 def row_devices(name, devices):
-    return [mirror_params(spec) for spec in MIRROR_ROWS.get(name, [])] + list(devices)
+    return [mirror_params(device) if "reference" in device else device for device in devices]
 
 
 def gap_after(name, device):
@@ -230,9 +234,25 @@ def instance_met2(instance, layout):
 
 
 class Channels(Router):
-    """The ring's Router, with a wider end clearance between two nets' verticals on one track."""
+    """The ring's Router, with a wider end clearance between two nets' verticals on one track.
+
+    A template's met2 jumper is an obstacle except to a vertical of its own net whose via lands on the jumper's.
+    """
+
+    def __init__(self, design):
+        super().__init__(design)
+        self.jumpers = []
 
     def vertical(self, net, x, straps=(), rows=(), reach=()):
+        saved = self.obstacles
+        self.obstacles = saved + [box for other, box in self.jumpers
+                                  if other != net or x != (box[0] + box[2]) // 2]
+        try:
+            return self.spaced_vertical(net, x, straps, rows, reach)
+        finally:
+            self.obstacles = saved
+
+    def spaced_vertical(self, net, x, straps, rows, reach):
         ys = [centre_y(box) for box in straps] + list(rows) + list(reach)
         y0, y1 = min(ys), max(ys)
         for other, ox, oy0, oy1 in self.verticals:
@@ -245,6 +265,20 @@ class Channels(Router):
             if other == net and ox != x and oy0 < y1 + MET2_PITCH_NM and y0 < oy1 + MET2_PITCH_NM:
                 raise ValueError(f"{net} at x = {x} nm lands its vias beside its own at x = {ox} nm")
         return super().vertical(net, x, straps, rows, reach)
+
+
+def jumper_nets(instance, device_layout):
+    """A MOS instance's met2 jumpers, each with the net of the strap it climbs to."""
+    straps = {key: cells.box_of(pin) for key, pin in instance.pins.items()}
+    source_y = centre_y(straps[instance.params["source"]])
+    tagged = []
+    for box in instance_met2(instance, device_layout):
+        reached = [(abs(centre_y(strap) - source_y), net) for net, strap in straps.items()
+                   if box[1] <= centre_y(strap) <= box[3] and strap[0] <= box[0] and box[2] <= strap[2]]
+        if not reached:
+            raise ValueError(f"{instance.name}: a met2 jumper at {box} reaches no strap")
+        tagged.append((net_of(max(reached)[1]), box))
+    return tagged
 
 
 def candidates(box, centre_x, limit=60):
@@ -266,6 +300,7 @@ def route_net(router, net, pins, tracks, keepouts):
     for y in sorted(tracks, key=lambda track: abs(track - target)):
         trial = Channels(Design(name="trial", libname="trial"))
         trial.verticals, trial.rows, trial.obstacles = list(router.verticals), list(router.rows), router.obstacles
+        trial.jumpers = router.jumpers
         plan = []
         for pin in sorted(pins, key=lambda pin: pin["box"][2] - pin["box"][0]):
             xs = [pin["x"]] if "x" in pin else candidates(pin["box"], centre_x)
@@ -327,7 +362,7 @@ def build():
         for device in devices:
             instance = place(design, device, x, bottom if orientation == "R0" else top, orientation)
             device_layout = layout_of(device["polarity"], device["params"])
-            router.avoid(instance_met2(instance, device_layout))
+            router.jumpers += jumper_nets(instance, device_layout)
             instances[device["name"]] = (instance, device, orientation)
             x += device_layout["size"][0] + gap_after(name, device)
         row_boxes[name] = (0, bottom, width, top)
