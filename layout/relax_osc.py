@@ -55,7 +55,7 @@ def comparator_pair(name, ramp, output, tail):
     """Two W 16 um pairs on one diffusion as ABBA ABBA, four fingers of W 4 um each, the tail shared."""
     nets = ["VDD", tail, output, tail, "VDD", tail, output, tail, "VDD"]
     gates = [ramp, "VREF", "VREF", ramp] * 2
-    return mos(name, "n", 4.0, 1.0, nets, gates, source=tail, dummies=1)
+    return mos(name, "n", 4.0, 1.0, nets, gates, source=tail, dummies=1, local_nets=[output])
 
 
 # Rows from the bottom: (name, polarity, orientation, devices)
@@ -73,10 +73,10 @@ LOAD_MIRROR = {"name": "XLOADS", "polarity": "p", "finger_width_um": 2.0, "lengt
                "source": "VDD", "local": ["OA", "OB"]}
 COMPARATORS = [comparator_pair("XPAIRA", "RA", "OA", "TA"), comparator_pair("XPAIRB", "RB", "OB", "TBB")]
 LOGIC_PMOS = [
-    mos("XPQ1", "p", 1.68, 0.35, ["VDD", "Q"], ["OB"]),
-    mos("XPQ23", "p", 0.84, 0.5, ["VDD", "Q", "VDD"], ["QB", "EN"]),
     mos("XPQB1", "p", 1.68, 0.35, ["VDD", "QB"], ["OA"]),
     mos("XPQB2", "p", 0.84, 0.5, ["VDD", "QB"], ["Q"]),
+    mos("XPQ1", "p", 1.68, 0.35, ["VDD", "Q"], ["OB"]),
+    mos("XPQ23", "p", 0.84, 0.5, ["VDD", "Q", "VDD"], ["QB", "EN"]),
     mos("XPGA", "p", 0.84, 0.5, ["VDD", "PAN", "VDD"], ["Q", "EN"]),
     mos("XPHA", "p", 4.0, 0.5, ["VDD", "PA"], ["PAN"]),
     mos("XPGB", "p", 0.84, 0.5, ["VDD", "PBN", "VDD"], ["QB", "EN"]),
@@ -91,10 +91,10 @@ RESETS = [
     mos("XPRB", "p", 2.0, 1.0, ["VDD", "RB"], ["PB"]),
 ]
 LOGIC_NMOS = [
-    mos("XNQ1", "n", 0.42, 0.5, ["Q1", "Q"], ["OB"]),
-    mos("XNQ23", "n", 0.84, 0.5, ["VSS", "Q2", "Q1"], ["EN", "QB"]),
     mos("XNQB1", "n", 0.42, 0.5, ["QB1", "QB"], ["OA"]),
     mos("XNQB2", "n", 0.84, 0.5, ["VSS", "QB1"], ["Q"]),
+    mos("XNQ1", "n", 0.42, 0.5, ["Q1", "Q"], ["OB"]),
+    mos("XNQ23", "n", 0.84, 0.5, ["VSS", "Q2", "Q1"], ["EN", "QB"]),
     mos("XNGA", "n", 1.68, 0.5, ["VSS", "GA", "PAN"], ["EN", "Q"]),
     mos("XNHA", "n", 0.42, 0.5, ["VSS", "PA"], ["PAN"]),
     mos("XNGB", "n", 1.68, 0.5, ["VSS", "GB", "PBN"], ["EN", "QB"]),
@@ -109,19 +109,19 @@ RAMP_NMOS = [
     mos("XKB", "n", 4.0, 7.2, ["VSS", "VSS"], ["RB"], tied_fingers=True),
 ]
 REFERENCE_CAPACITOR = mos("XKR", "n", 6.0, 12.0, ["VSS", "VSS", "VSS"], ["VREF", "VREF"], tied_fingers=True)
-# The comparators, their loads, the resets and the ramp switches and gates sit at the left, over the capacitors,
-# which keeps the ramps and the comparator outputs short
+# The comparators, their loads and the latch stand in one column at the left, which keeps the comparator
+# outputs short; the resets and the ramp devices stand right of the latch over the capacitors
 ROWS = [
     ("A1", "n", "R0", LONG_ROW_1),
     ("A2", "n", "MX", LONG_ROW_2),
     ("B_N", "n", "R0", COMPARATORS + [TAIL_MIRROR]),
-    ("B_P", "p", "MX", RESETS + [LOAD_MIRROR, BIAS_MIRROR]),
+    ("B_P", "p", "MX", [LOAD_MIRROR] + RESETS + [BIAS_MIRROR]),
     ("C_P", "p", "R0", LOGIC_PMOS),
-    ("C_N", "n", "MX", RAMP_NMOS + LOGIC_NMOS + [REFERENCE_CAPACITOR]),
+    ("C_N", "n", "MX", LOGIC_NMOS + RAMP_NMOS + [REFERENCE_CAPACITOR]),
 ]
 
 # The logic rows leave wider gaps between their small devices, for the verticals that pass between them
-LOGIC_GAPS_NM = {"C_P": 4 * MET2_PITCH_NM, "C_N": 2 * MET2_PITCH_NM}
+LOGIC_GAPS_NM = {"C_P": 2 * MET2_PITCH_NM, "C_N": 2 * MET2_PITCH_NM}
 LOGIC_WIDTH_MAX_UM = 2.5
 
 # Tap rows sit below these rows' bottoms; ptap under A1 and B_N, ntap under C_P, ptap over C_N
@@ -428,7 +428,7 @@ def build():
     cap_y = row_boxes["A1"][1] + 1000
     capacitors, keepouts, cap_pins = {}, [], defaultdict(list)
     for index, (instance_name, ramp) in enumerate((("XCA", "RA"), ("XCB", "RB"))):
-        cap_x = 2000 + index * cap_pitch
+        cap_x = snap_up(cells.box_of(instances["XPRA"][0])[0], templates.PLACEMENT_X_NM) + index * cap_pitch
         capacitor = sky130.mim_cap.generate(name=instance_name, params=CAPACITOR)
         capacitor.xy = np.array([cap_x, cap_y])
         design.append(capacitor)

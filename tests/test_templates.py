@@ -130,3 +130,16 @@ def test_layer_map_agrees_with_the_kit():
         kit[f"{name}.{purpose or 'drawing'}"] = (int(layer), int(datatype))
     for (name, purpose), numbers in layers.GDS_LAYERS.items():
         assert kit.get(f"{name}.{purpose}") == numbers, f"{name}.{purpose}"
+
+
+def test_tied_fingers_admit_one_net_on_both_sides():
+    print("asking for a finger with S on both sides, tied and not")
+    tied = sky130.nmos_lvt.generate(name="M1", params={"finger_width_um": 1.0, "length_um": 0.5,
+                                                       "nets": ["S", "S"], "tied_fingers": True})
+    assert set(tied.pins) == {"S", "G"}
+    with pytest.raises(ValueError, match="both sides of a finger"):
+        sky130.nmos_lvt.generate(name="M1", params={"finger_width_um": 1.0, "length_um": 0.5,
+                                                    "nets": ["S", "S"], "tied_fingers": False})
+    with pytest.raises(ValueError, match="tied_fingers = 'yes' must be True or False"):
+        sky130.nmos_lvt.generate(name="M1", params={"finger_width_um": 1.0, "length_um": 0.5,
+                                                    "nets": ["S", "S"], "tied_fingers": "yes"})
