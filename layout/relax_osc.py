@@ -41,6 +41,7 @@ LONG_LENGTH_UM = 16.0
 CAPACITOR = {"width_um": 4.36, "length_um": 4.36}
 RESISTOR = {"length_um": 21.0, "segments": 3, "parallel": 3}
 RESISTOR_MARGIN_NM = 2000
+CAP_TOP_MARGIN_NM = 500
 
 
 def mos(name, polarity, width_um, length_um, nets, gates, source=None, **extra):
@@ -341,7 +342,14 @@ def route_net(router, net, pins, tracks, keepouts):
     raise ValueError(f"{net}: no met3 track joins its {len(pins)} pins, the pin at {worst} failing most")
 
 
-def build():
+class Unrouted(ValueError):
+    def __init__(self, net, message):
+        super().__init__(message)
+        self.net = net
+
+
+def build(first=()):
+    """The cell, routed with the nets in first ahead of the others; refused if a net finds no track."""
     design = Design(name="relax_osc", libname=LIBRARY)
     router = Channels(design)
     tap = nm(TAP_HEIGHT_UM)
@@ -421,14 +429,15 @@ def build():
             cells.wire(design, "met1", (strap[0], strap[3], strap[2], rail[1]))
         dropped.add((name, source))
 
-    # place the ramp capacitors side by side over the first long row, top plates to pads above them
+    # place each ramp capacitor over its gate capacitor, the top plates reached from pads below
     cap_layout = templates.mim_cap_layout(CAPACITOR)
-    cap_pitch = snap_up(cap_layout["size"][0] + nm(rules.CAPM_2B_BOTTOM_PLATE_SPACE_UM) + 2 * MET2_PITCH_NM,
-                        templates.PLACEMENT_X_NM)
-    cap_y = row_boxes["A1"][1] + 1000
+    cap_y = row_boxes["C_N"][3] - cap_layout["size"][1] - CAP_TOP_MARGIN_NM
+    cap_y -= cap_y % rules.GRID_NM
     capacitors, keepouts, cap_pins = {}, [], defaultdict(list)
-    for index, (instance_name, ramp) in enumerate((("XCA", "RA"), ("XCB", "RB"))):
-        cap_x = snap_up(cells.box_of(instances["XPRA"][0])[0], templates.PLACEMENT_X_NM) + index * cap_pitch
+    for instance_name, ramp, gate in (("XCA", "RA", "XKA"), ("XCB", "RB", "XKB")):
+        below = cells.box_of(instances[gate][0])
+        cap_x = (below[0] + below[2] - cap_layout["size"][0]) // 2
+        cap_x -= cap_x % rules.GRID_NM
         capacitor = sky130.mim_cap.generate(name=instance_name, params=CAPACITOR)
         capacitor.xy = np.array([cap_x, cap_y])
         design.append(capacitor)
@@ -440,9 +449,10 @@ def build():
         top = cells.box_of(capacitor.pins["TOP"])
         pad_x = (top[0] + top[2]) // 2
         pad_x -= pad_x % rules.GRID_NM
-        pad_y = snap_up(capm[3] + PAD_CLEARANCE_NM + VIA2_M3_HALF_NM)
+        pad_y = capm[1] - PAD_CLEARANCE_NM - VIA2_M3_HALF_NM
+        pad_y -= pad_y % rules.GRID_NM
         cells.via(design, pad_x, pad_y, "met2", "met4")
-        cells.wire(design, "met4", (pad_x - MET4_HALF_NM, top[3] - MET4_HALF_NM, pad_x + MET4_HALF_NM, pad_y))
+        cells.wire(design, "met4", (pad_x - MET4_HALF_NM, pad_y, pad_x + MET4_HALF_NM, top[1] + MET4_HALF_NM))
         router.rows.append((ramp, pad_y, pad_x, pad_x))
         cap_pins[ramp].append({"kind": "point", "box": (pad_x, pad_y, pad_x, pad_y), "x": pad_x, "y": pad_y})
         strip = cells.box_of(capacitor.pins["BOT"])
@@ -467,13 +477,17 @@ def build():
     # route the nets with the most pins first, one met3 row each
     tracks = list(range(MET3_ROW_PITCH_NM // 2, rows_top, MET3_ROW_PITCH_NM))
     rows = {}
-    for net in sorted(pins, key=lambda net: (-len(pins[net]), net)):
+    order = list(first) + sorted((net for net in pins if net not in first), key=lambda net: (-len(pins[net]), net))
+    for net in order:
         # skip the inner node of a merged pair, which its own template joins
         if len(pins[net]) < 2:
             if net in PORTS:
                 raise ValueError(f"port {net} has only one pin")
             continue
-        rows[net] = route_net(router, net, pins[net], tracks, keepouts)
+        try:
+            rows[net] = route_net(router, net, pins[net], tracks, keepouts)
+        except ValueError as error:
+            raise Unrouted(net, str(error)) from None
         print(f"routed {net}: {len(pins[net])} pins on the row at y = {centre_y(rows[net]) / 1000:.3f} um")
 
     # close a p+ ring around everything and tie the p+ tap rows to its sides
@@ -500,9 +514,23 @@ def build():
     return design
 
 
+def routed(attempts=12):
+    """Build the cell, moving each net that found no track to the front of the order, up to attempts times."""
+    first = []
+    for attempt in range(attempts):
+        try:
+            return build(first)
+        except Unrouted as error:
+            if error.net in first:
+                raise
+            print(f"attempt {attempt + 1}: {error}; routing {error.net} earlier")
+            first.insert(0, error.net)
+    raise ValueError(f"no routing order found in {attempts} attempts")
+
+
 def main():
     print_floorplan()
-    cells.write_cell(GDS, build())
+    cells.write_cell(GDS, routed())
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ def report(text):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     report("building relax_osc")
-    design = relax_osc.build()
+    design = relax_osc.routed()
     path = cells.write_cell(tmp_path_factory.mktemp("relax") / "relax_osc.gds", design)
     layout = kdb.Layout()
     layout.read(str(path))
