@@ -74,12 +74,12 @@ LOAD_MIRROR = {"name": "XLOADS", "polarity": "p", "finger_width_um": 2.0, "lengt
                "source": "VDD", "local": ["OA", "OB"]}
 COMPARATORS = [comparator_pair("XPAIRA", "RA", "OA", "TA"), comparator_pair("XPAIRB", "RB", "OB", "TBB")]
 LOGIC_PMOS = [
-    mos("XPQB1", "p", 1.68, 0.35, ["VDD", "QB"], ["OA"]),
-    mos("XPQB2", "p", 0.84, 0.5, ["VDD", "QB"], ["Q"]),
-    mos("XPQ1", "p", 1.68, 0.35, ["VDD", "Q"], ["OB"]),
-    mos("XPQ23", "p", 0.84, 0.5, ["VDD", "Q", "VDD"], ["QB", "EN"]),
     mos("XPGA", "p", 0.84, 0.5, ["VDD", "PAN", "VDD"], ["Q", "EN"]),
     mos("XPHA", "p", 4.0, 0.5, ["VDD", "PA"], ["PAN"]),
+    mos("XPQ1", "p", 1.68, 0.35, ["VDD", "Q"], ["OB"]),
+    mos("XPQ23", "p", 0.84, 0.5, ["VDD", "Q", "VDD"], ["QB", "EN"]),
+    mos("XPQB1", "p", 1.68, 0.35, ["VDD", "QB"], ["OA"]),
+    mos("XPQB2", "p", 0.84, 0.5, ["VDD", "QB"], ["Q"]),
     mos("XPGB", "p", 0.84, 0.5, ["VDD", "PBN", "VDD"], ["QB", "EN"]),
     mos("XPHB", "p", 4.0, 0.5, ["VDD", "PB"], ["PBN"]),
     mos("XPO1", "p", 0.84, 0.5, ["VDD", "O1"], ["QB"]),
@@ -92,12 +92,12 @@ RESETS = [
     mos("XPRB", "p", 2.0, 1.0, ["VDD", "RB"], ["PB"]),
 ]
 LOGIC_NMOS = [
-    mos("XNQB1", "n", 0.42, 0.5, ["QB1", "QB"], ["OA"]),
-    mos("XNQB2", "n", 0.84, 0.5, ["VSS", "QB1"], ["Q"]),
-    mos("XNQ1", "n", 0.42, 0.5, ["Q1", "Q"], ["OB"]),
-    mos("XNQ23", "n", 0.84, 0.5, ["VSS", "Q2", "Q1"], ["EN", "QB"]),
     mos("XNGA", "n", 1.68, 0.5, ["VSS", "GA", "PAN"], ["EN", "Q"]),
     mos("XNHA", "n", 0.42, 0.5, ["VSS", "PA"], ["PAN"]),
+    mos("XNQ1", "n", 0.42, 0.5, ["Q1", "Q"], ["OB"]),
+    mos("XNQ23", "n", 0.84, 0.5, ["VSS", "Q2", "Q1"], ["EN", "QB"]),
+    mos("XNQB1", "n", 0.42, 0.5, ["QB1", "QB"], ["OA"]),
+    mos("XNQB2", "n", 0.84, 0.5, ["VSS", "QB1"], ["Q"]),
     mos("XNGB", "n", 1.68, 0.5, ["VSS", "GB", "PBN"], ["EN", "QB"]),
     mos("XNHB", "n", 0.42, 0.5, ["VSS", "PB"], ["PBN"]),
     mos("XNO1", "n", 0.42, 0.5, ["VSS", "O1"], ["QB"]),
@@ -122,7 +122,7 @@ ROWS = [
 ]
 
 # The logic rows leave wider gaps between their small devices, for the verticals that pass between them
-LOGIC_GAPS_NM = {"C_P": 2 * MET2_PITCH_NM, "C_N": 2 * MET2_PITCH_NM}
+LOGIC_GAPS_NM = {"C_P": MET2_PITCH_NM, "C_N": MET2_PITCH_NM}
 LOGIC_WIDTH_MAX_UM = 2.5
 
 # Tap rows sit below these rows' bottoms; ptap under A1 and B_N, ntap under C_P, ptap over C_N
