@@ -23,8 +23,8 @@ XNSB NSM IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16
 XNCA RA PA S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 XNCB RB PB S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 * ramp capacitors, top plates on the ramps
-XCA RA VDD sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
-XCB RB VDD sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
+XCA RA VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCB RB VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XKA VSS RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=7.2
 XKB VSS RB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=7.2
 * reset switches and their half-size dummies

@@ -38,7 +38,7 @@ CAP_KEEPOUT_NM = PAD_CLEARANCE_NM + VIA2_M3_HALF_NM + 200
 
 # Long mirror pairs: every device is one finger of two L 16 um gates in series, as drawn in the schematic
 LONG_LENGTH_UM = 16.0
-CAPACITOR = {"width_um": 4.36, "length_um": 4.36}
+CAPACITOR = {"width_um": 2.0, "length_um": 2.0}
 RESISTOR = {"length_um": 21.0, "segments": 3, "parallel": 3}
 RESISTOR_MARGIN_NM = 2000
 CAP_TOP_MARGIN_NM = 500
