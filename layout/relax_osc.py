@@ -113,21 +113,21 @@ REFERENCE_CAPACITOR = mos("XKR", "n", 6.0, 12.0, ["VSS", "VSS", "VSS"], ["VREF",
 # The comparators, their loads and the latch stand in one column at the left, which keeps the comparator
 # outputs short; the resets and the ramp devices stand right of the latch over the capacitors
 ROWS = [
-    ("A1", "n", "R0", LONG_ROW_1),
-    ("A2", "n", "MX", LONG_ROW_2),
-    ("B_N", "n", "R0", COMPARATORS + [TAIL_MIRROR]),
-    ("B_P", "p", "MX", [LOAD_MIRROR] + RESETS + [BIAS_MIRROR]),
-    ("C_P", "p", "R0", LOGIC_PMOS),
-    ("C_N", "n", "MX", LOGIC_NMOS + RAMP_NMOS + [REFERENCE_CAPACITOR]),
+    ("reference_pairs", "n", "R0", LONG_ROW_1),
+    ("sink_pairs", "n", "MX", LONG_ROW_2),
+    ("comparators", "n", "R0", COMPARATORS + [TAIL_MIRROR]),
+    ("loads", "p", "MX", [LOAD_MIRROR] + RESETS + [BIAS_MIRROR]),
+    ("logic_pmos", "p", "R0", LOGIC_PMOS),
+    ("logic_nmos", "n", "MX", LOGIC_NMOS + RAMP_NMOS + [REFERENCE_CAPACITOR]),
 ]
 
 # The logic rows leave wider gaps between their small devices, for the verticals that pass between them
-LOGIC_GAPS_NM = {"C_P": MET2_PITCH_NM, "C_N": MET2_PITCH_NM}
+LOGIC_GAPS_NM = {"logic_pmos": MET2_PITCH_NM, "logic_nmos": MET2_PITCH_NM}
 LOGIC_WIDTH_MAX_UM = 2.5
 
-# Tap rows sit below these rows' bottoms; ptap under A1 and B_N, ntap under C_P, ptap over C_N
-TAPS_BELOW = {"A1": "p", "B_N": "p", "C_P": "n"}
-TAPS_ABOVE = {"C_N": "p"}
+# A p+ tap row under the reference pairs and the comparators, the n+ one under the logic PMOS, a p+ one on top
+TAPS_BELOW = {"reference_pairs": "p", "comparators": "p", "logic_pmos": "n"}
+TAPS_ABOVE = {"logic_nmos": "p"}
 
 
 def template_of(polarity):
@@ -193,7 +193,7 @@ def floorplan():
 def resistor_left(table):
     """The resistor stands right of every row that it sits beside: the long rows, the comparators and both wells."""
     widths = {name: width for name, width, _ in table}
-    beside = max(widths[name] for name in ("A1", "A2", "B_N", "B_P", "C_P"))
+    beside = max(widths[name] for name in ("reference_pairs", "sink_pairs", "comparators", "loads", "logic_pmos"))
     return snap_up(beside + RESISTOR_MARGIN_NM, templates.PLACEMENT_X_NM)
 
 
@@ -206,7 +206,7 @@ def print_floorplan():
     table, width, height, area = floorplan()
     print("relax_osc floorplan:")
     for name, row_width, row_height in table:
-        print(f"  {name:9s} width = {row_width / 1000:7.3f} um  height = {row_height / 1000:6.3f} um")
+        print(f"  {name:15s} width = {row_width / 1000:7.3f} um  height = {row_height / 1000:6.3f} um")
     print(f"  estimate  {width / 1000:.3f} um x {height / 1000:.3f} um inside the ring, {area:.0f} um2 "
           f"against {AREA_LIMIT_UM2} um2")
     return area
@@ -385,7 +385,7 @@ def build(first=()):
     resistor_x = resistor_left(table)
     resistor_y = RESISTOR_MARGIN_NM
     resistor_top = resistor_y + resistor_layout["size"][1] + RESISTOR_MARGIN_NM
-    if resistor_top > row_boxes["C_P"][1]:
+    if resistor_top > row_boxes["logic_pmos"][1]:
         raise ValueError(f"the resistor reaches {resistor_top} nm, into the logic PMOS row")
     resistor = sky130.poly_res.generate(name="XRES", params=RESISTOR)
     resistor.xy = np.array([resistor_x, resistor_y])
@@ -400,7 +400,7 @@ def build(first=()):
             instance = sky130.ptap.generate(name=f"XPTAP{index}", params=params)
             instance.xy = np.array([0, rail_y])
         else:
-            width = max(row_boxes["B_P"][2], row_boxes["C_P"][2])
+            width = max(row_boxes["loads"][2], row_boxes["logic_pmos"][2])
             params = {"width_um": width / 1000, "height_um": TAP_HEIGHT_UM}
             instance = sky130.ntap.generate(name=f"XNTAP{index}", params=params)
             instance.xy = np.array([0, rail_y])
@@ -409,8 +409,8 @@ def build(first=()):
     ntap_rail = next(cells.box_of(instance.pins["TAP"]) for kind, instance in tap_instances if kind == "n")
 
     # cover both PMOS rows and the n+ tap with one well
-    well_x1 = max(row_boxes["B_P"][2], row_boxes["C_P"][2]) + NTAP_WELL_REACH_NM
-    cells.wire(design, "nwell", (-NTAP_WELL_REACH_NM, row_boxes["B_P"][1], well_x1, row_boxes["C_P"][3]))
+    well_x1 = max(row_boxes["loads"][2], row_boxes["logic_pmos"][2]) + NTAP_WELL_REACH_NM
+    cells.wire(design, "nwell", (-NTAP_WELL_REACH_NM, row_boxes["loads"][1], well_x1, row_boxes["logic_pmos"][3]))
 
     # tie the sources on VSS and VDD to the tap rail beside them
     taps_by_y = sorted((cells.box_of(instance.pins["TAP"]), kind) for kind, instance in tap_instances)
@@ -431,7 +431,7 @@ def build(first=()):
 
     # place each ramp capacitor over its gate capacitor, the top plates reached from pads below
     cap_layout = templates.mim_cap_layout(CAPACITOR)
-    cap_y = row_boxes["C_N"][3] - cap_layout["size"][1] - CAP_TOP_MARGIN_NM
+    cap_y = row_boxes["logic_nmos"][3] - cap_layout["size"][1] - CAP_TOP_MARGIN_NM
     cap_y -= cap_y % rules.GRID_NM
     capacitors, keepouts, cap_pins = {}, [], defaultdict(list)
     for instance_name, ramp, gate in (("XCA", "RA", "XKA"), ("XCB", "RB", "XKB")):
