@@ -87,9 +87,10 @@ def test_comparator_pairs_are_matched(built):
         report(f"{pair.name}: gates {gates}")
         assert gates.count(ramp) == gates.count("VREF") == 4
         assert centroid(gates, ramp) == centroid(gates, "VREF")
-    plain = [{key: value for key, value in pair.params.items() if key not in ("nets", "gates", "source")}
+    plain = [{key: value for key, value in pair.params.items() if key not in ("nets", "gates", "source", "local_nets")}
              for pair in pairs]
     assert plain[0] == plain[1]
+    assert [net == "VDD" for net in pairs[0].params["nets"]] == [net == "VDD" for net in pairs[1].params["nets"]]
     assert cells.box_of(pairs[0])[1] == cells.box_of(pairs[1])[1]
 
 
@@ -117,6 +118,9 @@ def test_two_nets_on_one_track_keep_their_ends_apart():
         routes.vertical(first, 2000, [low], rows=[5000])
         with pytest.raises(ValueError, match="ends too near"):
             routes.vertical(second, 2000, rows=[5000 + clearance - 5, 9000])
+        routes = channels()
+        routes.vertical(first, 2000, rows=[5000 + clearance, 9000])
+        routes.vertical(second, 2000, [low], rows=[5000])
         routes = channels()
         routes.vertical(first, 2000, rows=[5000 + clearance - 5, 9000])
         with pytest.raises(ValueError, match="ends too near"):
@@ -169,3 +173,23 @@ def test_a_net_that_cannot_reach_any_track_is_refused():
             {"kind": "strap", "box": (8000, 5000, 9000, 5260), "y": 5130}]
     with pytest.raises(ValueError, match="no met3 track"):
         relax_osc.route_net(routes, "A", pins, [5000, 10000], [])
+
+
+def test_a_net_takes_the_track_nearest_its_pins_in_either_order():
+    pins = [{"kind": "strap", "box": (1000, 5000, 3000, 5260), "y": 5130},
+            {"kind": "strap", "box": (8000, 5000, 9000, 5260), "y": 5130}]
+    for tracks in ([5000 + 2 * relax_osc.MET3_ROW_PITCH_NM, 5000], [5000, 5000 + 2 * relax_osc.MET3_ROW_PITCH_NM]):
+        report(f"tracks {tracks} for pins at y = 5130 nm")
+        row = relax_osc.route_net(channels(), "A", pins, tracks, [])
+        assert (row[1] + row[3]) // 2 == 5000
+
+
+def test_resistor_stands_clear_of_the_rows_beside_it(built):
+    design, _ = built
+    resistor = cells.box_of(design.virtual_instances["XRES"])
+    beside = [cells.box_of(instance) for name, instance in design.virtual_instances.items()
+              if name.startswith("X") and name not in ("XRES", "XRING", "XCA", "XCB") and "TAP" not in name]
+    beside = [box for box in beside if box[1] < resistor[3] and resistor[1] < box[3]]
+    reach = max(box[2] for box in beside)
+    report(f"resistor from x = {resistor[0]} nm, devices beside it reach x = {reach} nm")
+    assert resistor[0] - reach >= relax_osc.RESISTOR_MARGIN_NM
