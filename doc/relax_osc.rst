@@ -57,8 +57,8 @@ Every device is a kit device: LVT MOS, ``sky130_fd_pr__cap_mim_m3_1`` and ``sky1
      - holds ``VREF`` against the comparators' kickback
    * - ramp capacitors
      - ``XCA``, ``XCB`` and ``XKA``, ``XKB``
-     - 4.36 x 4.36 MiM and a 4 / 7.2 NMOS gate
-     - about 40 fF of MiM and 200 fF of gate on each ramp node
+     - 2 x 2 MiM and a 4 / 7.2 NMOS gate
+     - about 10 fF of MiM and 200 fF of gate on each ramp node, the MiM recentred for the extracted wiring
    * - steering switches
      - ``XNCA``, ``XNCB``
      - 1 / 1
@@ -110,7 +110,7 @@ Supply current
    The reference, the resistor branch and the sink take 2 uA each, the comparator bias 1 + 2 + 1 uA and the tails 2 uA each, about 14 uA with the logic at tt. The logic is drawn with L of 0.5 um, except the two latch inputs from the comparators, because a gate of L 0.35 um leaked about 0.25 uA at ff, 85 C. The highest supply current at 1.2 V is 17.9 uA at ``fast_rc``.
 
 Area
-   The design has no layout yet. A footprint of (W + 1 um) by (L + 0.8 um) for each device, dummies at the ends of the mirror row, a factor of 1.6 for routing and spacing and a guard ring 3 um wide give about 3,700 um2, against the 5,000 um2 row: 770 um2 for the mirror row, 250 um2 for the three capacitors' gates, 420 um2 for the comparators and their bias, 220 um2 for the resistor (nine segments at a 0.83 um pitch, 27 um tall), 200 um2 for the switches and logic, and the MiM (two of 5.1 x 4.6 um) over other devices on met3 and met4. The estimate is rough and the layout decides it.
+   The drawn cell is 80.73 um by 49.26 um, 3,977 um2 against the 5,000 um2 row. The section Layout gives its rows.
 
 Margin for the layout
    The layout adds wiring capacitance to the ramp nodes and delay to the comparators and logic, and both lower the frequency. The schematic keeps 4.3 % under 10.24 MHz at the fastest corner, 17.8 % over 6.144 MHz at the slowest, and 3.0 % under and 7.2 % over the nominal row's bounds at tt and 1.2 V. A drop of up to 7 % keeps the nominal row, and the fast corners gain margin by it.

@@ -514,16 +514,16 @@ def build(first=()):
     return design
 
 
-def routed(attempts=12):
+def routed(attempts=20):
     """Build the cell, moving each net that found no track to the front of the order, up to attempts times."""
     first = []
     for attempt in range(attempts):
         try:
             return build(first)
         except Unrouted as error:
+            print(f"attempt {attempt + 1}: {error}; routing {error.net} first")
             if error.net in first:
-                raise
-            print(f"attempt {attempt + 1}: {error}; routing {error.net} earlier")
+                first.remove(error.net)
             first.insert(0, error.net)
     raise ValueError(f"no routing order found in {attempts} attempts")
 
