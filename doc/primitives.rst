@@ -6,7 +6,7 @@ Every ELKAR block is drawn from a few templates and four primitives, all on layg
 Templates
 ---------
 
-``nmos_lvt`` and ``pmos_lvt`` draw one diffusion row of LVT fingers with their straps on met1 tracks. Both refuse a length below 0.35 um or above 20 um and a finger width below 0.42 um. A longer channel is drawn as a series ``stack`` on the same diffusion.
+``nmos_lvt`` and ``pmos_lvt`` draw one diffusion row of LVT fingers with their straps on met1 tracks. Both refuse a length below 0.35 um or above 20 um and a finger width below 0.42 um. A longer channel is drawn as a series ``stack`` on the same diffusion. A finger with one net on both sides, as a MOS capacitor or a dummy switch, is refused unless ``tied_fingers`` is set.
 
 By default the contact columns alternate between ``S`` and ``D`` and every gate is ``G``. You can name the net of every contact column (``nets``) and of every finger (``gates``), which is how a mirror puts two drains on one diffusion and a switch pair two gates. The ``source`` net runs down to the strap below the diffusion. Every other column net gets a strap above it, the first reached on met1 and the others through a met2 jumper, and the gate straps come last. A gate net may not share a name with a column net, so a diode is closed by the generator with a wire. Dummy fingers at the row ends are tied to the outer column.
 

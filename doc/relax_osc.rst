@@ -199,6 +199,136 @@ Mismatch budget
 
 ``python3 benches/relax_study/mismatch_parts.py 20 2`` on commit 03f538b, the schematic of commit cacc760, was started with 20 samples a group to fit the session, and only its first case had finished when this guide was written: every device on gave 1.272 % over samples 1 to 20. The split by group (mirror copies, comparators, resistor, latch and switches, capacitors) is still to be read from that run. The kit-coefficient estimates above put the comparators first (about 3.5 mV against a 0.31 V swing, two comparators a period), then the mirror copies and the resistor (three strings of three segments, 0.35 um by 21 um, 4.64 % over the square root of 66 um2, about 0.57 % in resistance).
 
+Layout
+------
+
+``layout/relax_osc.py`` writes ``build/gds/relax_osc.gds``. Before it draws, it prints the floorplan from the templates' sizes, and the table below is that print. The rows stack from the bottom, with a p+ tap row under the reference pairs and under the comparators, the n+ tap row between the two PMOS rows and a p+ tap row on top, each 0.68 um tall, all inside one p+ guard ring. The two PMOS rows share one n-well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Width (um)
+     - Height (um)
+   * - reference pairs
+     - ``XNRA``, ``XNRB`` and ``XN0A``, ``XN0B``, two stacked fingers on one VSS column
+     - 65.78
+     - 7.48
+   * - sink pairs
+     - ``XNSA``, ``XNSB``, and ``XNBA``, ``XNBB`` at W 2 um beside them
+     - 66.70
+     - 6.80
+   * - comparators
+     - the two pairs, and the tail mirror ``XNT0``, ``XNL``, ``XNTA``, ``XNTB``
+     - 65.78
+     - 8.16
+   * - loads
+     - the load mirror ``XPB2``, ``XPLA``, ``XPLB``, the resets and their dummies, the bias mirror ``XPB0``, ``XPB1``
+     - 63.48
+     - 7.48
+   * - logic PMOS
+     - latch, phase gates and buffer
+     - 20.70
+     - 6.80
+   * - logic NMOS
+     - latch, phase gates, buffer, ``XNCA``, ``XNCB``, ``XKA``, ``XKB`` and ``XKR``
+     - 68.54
+     - 7.48
+   * - resistor
+     - ``XR1`` to ``XR9``, right of the lower rows
+     - 7.39
+     - 26.02
+
+The rows and taps come to 78.39 um by 46.92 um inside the ring and 3,944 um2 with it. The drawn cell is 80.73 um by 49.26 um, 3,977 um2, against the 5,000 um2 row.
+
+The long mirror devices were planned first, because they set the width. Each schematic device is one series pair of W 4 um, L 16 um gates, and LVS merges parallel devices but not series MOS chains. A unit of ``current_mirror`` is two fingers about one drain, which would draw each device as two chains of W 2 um in parallel, each with its own inner node, and that does not match the schematic device for device. The long pairs are therefore drawn on the ``nmos_lvt`` template with ``stack = 2``, one finger per device, so that two devices share one VSS column. The reference diode stands beside the resistor copy, and the sink and the comparator-bias copy stand in the row above, mirrored about the tap row between them. The reference is thus beside one copy and not among its copies, and dummies of L 16 um were left out because they would add 32 um to each row. The mirrors of L 2 um and 4 um are on ``current_mirror``, which needed no ``stack`` argument: the tail mirror (pattern ACDBDCA with the reference ``TB`` at the ends), the bias mirror (BAB) and the load mirror (BAC, the outputs on local straps).
+
+Each comparator pair is drawn on one diffusion as ABBA ABBA, four fingers of W 4 um per device about a shared tail column, so that the ramp and ``VREF`` gates have one centroid. Both pairs have the same fingers and stand at one height. Each ramp MiM stands over its own gate capacitor, both at one height and with the same pad below for the top plate, and the layout test compares met3, met4, capm, via2 and via3 within 1.7 um of each. The MOS capacitors and the reset dummies use the template option ``tied_fingers``, which admits one net on both sides of a finger and is off by default.
+
+The nets are joined by met2 verticals and one met3 row each, on the ring's ``Router``. A subclass keeps two nets' verticals on one track 0.76 um apart at their ends, because the via2 landing reaches past the vertical's own end, keeps one net's verticals a whole pitch apart, and lets a vertical cross a template jumper only on the jumper's own via. Each net takes the free track nearest its pins, and a net that finds none is moved to the front of the order and the cell is built again.
+
+Sign-off
+--------
+
+``signoff run signoff/relax.toml --only drc,lvs,pex`` passes: no DRC violation, 67 devices and 5 ports matched, and 417.4 fF with 4,845 resistors of wiring in the RC extraction. The wiring on the nets that set the period, summed over every capacitor of the extracted netlist that touches the net, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - of it to VDD and VSS (fF)
+   * - ``RA``
+     - 23.9
+     - 13.8
+   * - ``RB``
+     - 24.7
+     - 11.7
+   * - ``OA``
+     - 8.8
+     - 3.2
+   * - ``OB``
+     - 12.4
+     - 4.8
+   * - ``VREF``
+     - 47.8
+     - 24.6
+
+The first extraction, with the ramp MiM at 4.36 um, ran at 5.99 MHz at tt and 1.08 V against 8.38 MHz for the schematic. Gathering the comparators, their loads and the latch into one column and each ramp's devices under its MiM brought it to 6.53 MHz. Probe runs on copies of that extracted netlist, each with the wiring capacitance of one group of nets removed, gave 7.10 MHz without the ramps' wiring, 7.06 MHz without the comparator outputs', 7.03 MHz without the latch and phase nets' and 6.72 MHz without the bias nodes'. Those were not committed benches. The ramp MiM was then recentred at the template's smallest side of 2 um in the schematic and the layout, which moves the schematic at tt to 9.21 MHz at 1.08 V and 9.16 MHz at 1.2 V. A probe run of the extracted cell with the wiring of every signal net removed gave 8.68 MHz at tt and 1.2 V, so the device junctions cost about 5 % and the wiring about 18 %.
+
+``signoff sim signoff/relax.toml relax relax_supply --corner tt,ss,ff,slow_rc,fast_rc --at vdd=1.08,1.2 --samples 0 -j 4`` ran the extracted cell in 14 min 41 s on four cores. The duty and start are given at 1.08 V, and the sensitivity as the bench prints it, without its sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at 1.08 V (MHz)
+     - f at 1.2 V (MHz)
+     - duty (%)
+     - sensitivity at 1.08 V (%/V)
+     - supply at 1.2 V (uA)
+     - start (ns)
+   * - tt
+     - 7.167
+     - 7.136
+     - 51.43
+     - 1.2
+     - 16.28
+     - 31.1
+   * - ss
+     - 6.364
+     - 6.357
+     - 51.58
+     - 8.1
+     - 16.01
+     - 36.7
+   * - ff
+     - 8.121
+     - 8.079
+     - 51.37
+     - 0.6
+     - 16.42
+     - 27.1
+   * - ``slow_rc``
+     - 6.071
+     - 6.125
+     - 51.66
+     - 14.9
+     - 14.74
+     - 41.7
+   * - ``fast_rc``
+     - 8.409
+     - 8.308
+     - 51.22
+     - 6.9
+     - 19.24
+     - 24.1
+
+Every run had no idle toggles. Against the rows, the duty lies between 50.95 and 51.66 % (45 to 55 %), the sensitivity reaches 14.9 %/V at ``slow_rc`` (15 %/V), the start 42 ns (1,000 ns) and the supply current 19.2 uA at ``fast_rc`` (20 uA). The frequency misses two rows. At tt and 1.2 V it reads 7.136 MHz, 8.3 % under the nominal row's 7.782 MHz, and at ``slow_rc`` and 1.08 V it reads 6.071 MHz, 1.2 % under 6.144 MHz. The ramp MiM is already at its smallest side, so the layout cannot recentre the frequency further. Closing the gap takes a schematic change, such as a shorter gate capacitor ``XKA`` and ``XKB``, whose 200 fF sets most of the ramp, or a smaller delay in the comparators and the latch.
+
+One ``relax`` run on the extracted cell took 85 s on one core at tt and 1.08 V (``signoff sim signoff/relax.toml relax --corner tt --samples 0 -j 1``, 174 s for its two runs at 1.08 and 1.2 V), and 83 to 113 s in the run above, against about 16 s for the schematic. The 40 samples of the spread row would take about 15 minutes on four cores. The spread was not run on the extracted cell.
+
 Benches
 -------
 
