@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import numpy as np
 from laygo2.object.database import Design
 
-from elkar.primitives import current_mirror, guard_ring
+from elkar.primitives import current_mirror, guard_ring, ring_margin_nm
 from elkar.primitives.guard_ring import RAIL_WIDTH_NM
 from elkar.tech import sky130
 from elkar.tech.sky130 import cells, templates
@@ -149,8 +149,7 @@ def mirror_params(spec):
                               dummies=1, reference_net=spec["reference"], output_net=spec["outputs"],
                               gate_net=spec["gate"], source_net=spec["source"], name=spec["name"],
                               local_straps=spec.get("local", False))
-    return {"name": spec["name"], "polarity": spec["polarity"], "params": dict(instance.params),
-            "mirror": True}
+    return {"name": spec["name"], "polarity": spec["polarity"], "params": dict(instance.params)}
 
 
 def row_devices(name, devices):
@@ -185,7 +184,7 @@ def floorplan():
     rows_width = max(width for name, width, _ in table[:-1])
     inner_width = max(rows_width, resistor_left(table) + resistor[0] + RESISTOR_MARGIN_NM)
     inner_height = sum(height for _, _, height in table[:-1]) + taps
-    margin = 2 * (RING_INSET_NM // 2 + guard_ring_margin())
+    margin = 2 * (RING_INSET_NM // 2 + ring_margin_nm("p"))
     area = (inner_width + margin) * (inner_height + margin) / 1e6
     return table, inner_width, inner_height, area
 
@@ -195,11 +194,6 @@ def resistor_left(table):
     widths = {name: width for name, width, _ in table}
     beside = max(widths[name] for name in ("reference_pairs", "sink_pairs", "comparators", "loads", "logic_pmos"))
     return snap_up(beside + RESISTOR_MARGIN_NM, templates.PLACEMENT_X_NM)
-
-
-def guard_ring_margin():
-    from elkar.primitives import ring_margin_nm
-    return ring_margin_nm("p")
 
 
 def print_floorplan():
