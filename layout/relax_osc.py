@@ -33,6 +33,11 @@ RING_INSET_NM = 1000
 # on one track keep this much more than a pitch between their ends
 TRACK_END_CLEARANCE_NM = MET2_PITCH_NM + 300
 
+# The via2 landing on met3 is stretched to m3.6's area, so two nets' rows at one height keep their end vias
+# two landings and an m3.2 space apart; the ring's Router allows less
+MET3_LANDING_HALF_NM = templates.via_stack_layout({"from_layer": "met2", "to_layer": "met3"})["pins"]["TOP"][2]
+ROW_END_CLEARANCE_NM = 2 * MET3_LANDING_HALF_NM + nm(rules.M3_2_SPACE_UM)
+
 # Magic checks capm.11 against the via2 landing of a met3 row, so rows keep clear of each capacitor by this much
 CAP_KEEPOUT_NM = PAD_CLEARANCE_NM + VIA2_M3_HALF_NM + 200
 
@@ -229,7 +234,7 @@ def instance_met2(instance, layout):
 
 
 class Channels(Router):
-    """The ring's Router, with a wider end clearance between two nets' verticals on one track.
+    """The ring's Router, with wider end clearances between two nets' verticals on one track and rows at one height.
 
     A template's met2 jumper is an obstacle except to a vertical of its own net whose via lands on the jumper's.
     """
@@ -260,6 +265,14 @@ class Channels(Router):
             if other == net and ox != x and oy0 < y1 + MET2_PITCH_NM and y0 < oy1 + MET2_PITCH_NM:
                 raise ValueError(f"{net} at x = {x} nm lands its vias beside its own at x = {ox} nm")
         return super().vertical(net, x, straps, rows, reach)
+
+    def row(self, net, y, x0, x1):
+        x0, x1 = min(x0, x1), max(x0, x1)
+        for other, oy, ox0, ox1 in self.rows:
+            if other != net and abs(oy - y) < MET3_ROW_PITCH_NM and ox0 < x1 + ROW_END_CLEARANCE_NM \
+                    and x0 < ox1 + ROW_END_CLEARANCE_NM:
+                raise ValueError(f"{net} row at y = {y} nm ends too near {other} from x = {ox0} to {ox1} nm")
+        return super().row(net, y, x0, x1)
 
 
 def jumper_nets(instance, device_layout):

@@ -193,3 +193,20 @@ def test_resistor_stands_clear_of_the_rows_beside_it(built):
     reach = max(box[2] for box in beside)
     report(f"resistor from x = {resistor[0]} nm, devices beside it reach x = {reach} nm")
     assert resistor[0] - reach >= relax_osc.RESISTOR_MARGIN_NM
+
+
+def test_two_nets_rows_at_one_height_keep_their_end_vias_apart():
+    clearance = relax_osc.ROW_END_CLEARANCE_NM
+    report(f"two nets' rows at one height, ends {clearance} nm and {clearance - 5} nm apart, in both orders")
+    for first, second in (((0, 5000), (5000 + clearance, 9000)), ((5000 + clearance, 9000), (0, 5000))):
+        routes = channels()
+        routes.row("A", 10000, *first)
+        routes.row("B", 10000, *second)
+    for first, second in (((0, 5000), (5000 + clearance - 5, 9000)), ((5000 + clearance - 5, 9000), (0, 5000))):
+        routes = channels()
+        routes.row("A", 10000, *first)
+        with pytest.raises(ValueError, match="ends too near A"):
+            routes.row("B", 10000, *second)
+    routes = channels()
+    routes.row("A", 10000, 0, 5000)
+    routes.row("B", 10000 + relax_osc.MET3_ROW_PITCH_NM, 0, 5000)
