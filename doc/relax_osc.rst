@@ -246,7 +246,7 @@ The long mirror devices were planned first, because they set the width. Each sch
 
 Each comparator pair is drawn on one diffusion as ABBA ABBA, four fingers of W 4 um per device about a shared tail column, so that the ramp and ``VREF`` gates have one centroid. Both pairs have the same fingers and stand at one height. Each ramp MiM stands over its own gate capacitor, both at one height and with the same pad below for the top plate, and the layout test compares met3, met4, capm, via2 and via3 within 1.7 um of each. The MOS capacitors and the reset dummies use the template option ``tied_fingers``, which admits one net on both sides of a finger and is off by default.
 
-The nets are joined by met2 verticals and one met3 row each, on the ring's ``Router``. A subclass keeps two nets' verticals on one track 0.76 um apart at their ends, because the via2 landing reaches past the vertical's own end, keeps one net's verticals a whole pitch apart, and lets a vertical cross a template jumper only on the jumper's own via. Each net takes the free track nearest its pins, and a net that finds none is moved to the front of the order and the cell is built again.
+The nets are joined by met2 verticals and one met3 row each, on the ring's ``Router``. A subclass keeps two nets' verticals on one track 0.76 um apart at their ends and two nets' rows at one height 1.03 um apart at their end vias, because the via2 landings reach past the wires' own ends. It also keeps one net's verticals a whole pitch apart, and lets a vertical cross a template jumper only on the jumper's own via. The ring's ``Router`` alone would pass rows whose end landings stand 0.09 um apart, which a trial order of this cell's nets drew and DRC refused. Each net takes the free track nearest its pins, and a net that finds none is moved to the front of the order and the cell is built again.
 
 Sign-off
 --------
