@@ -217,7 +217,129 @@ Mismatch budget
    * - capacitors
      - 0.010
 
-The groups add in quadrature to 1.50 %, near the 1.40 % of the whole. The comparators rule the spread, more than twice the plan's budget of about 0.6 % for each source, while the mirror copies and the resistor sit within it. The comparators' threshold rests on the ratio of each load's current to half its tail's, and the bias chain that sets both ratios is shared by the two comparators, so its error moves both half periods the same way and does not average. A comparator whose trip point rests on its pair alone, with a mirror load, is the fix that this points to, and it is not built. A split of the comparator group over 20 samples (a probe script outside the committed benches, on the same schematic) gave the pairs 0.32 %, the loads 0.21 %, the tails 0.60 % and the bias chain 0.96 %. The load-to-tail ratio rests on ``XNL`` and ``XPB2`` in the bias chain, and both comparators share them. Scaling W and L together, ``XNL`` to 12 / 6, ``XPB2`` and the loads to 8 / 8, and the tails and ``XNT0`` to 16 / 4, brought the 40-sample spread to 0.98 % on the schematic, but the larger output and tail nodes slowed the comparators, and the frequency fell by 10 % (7.54 MHz at tt), with 12.2 %/V at ``slow_rc``. Keeping the loads at 4 / 4 gave 7.83 MHz and 14.1 %/V at ``slow_rc``. Neither is taken, because the layout was being drawn on the present sizes.
+The groups add in quadrature to 1.50 %, near the 1.40 % of the whole. The comparators rule the spread, more than twice the plan's budget of about 0.6 % for each source, while the mirror copies and the resistor sit within it. The comparators' threshold rests on the ratio of each load's current to half its tail's, and the bias chain that sets both ratios is shared by the two comparators, so its error moves both half periods the same way and does not average. A comparator whose trip point rests on its pair alone, with a mirror load, is the fix that this points to, and the subsection below studies it without building it into the cell. A split of the comparator group over 20 samples (a probe script outside the committed benches, on the same schematic) gave the pairs 0.32 %, the loads 0.21 %, the tails 0.60 % and the bias chain 0.96 %. The load-to-tail ratio rests on ``XNL`` and ``XPB2`` in the bias chain, and both comparators share them. Scaling W and L together, ``XNL`` to 12 / 6, ``XPB2`` and the loads to 8 / 8, and the tails and ``XNT0`` to 16 / 4, brought the 40-sample spread to 0.98 % on the schematic, but the larger output and tail nodes slowed the comparators, and the frequency fell by 10 % (7.54 MHz at tt), with 12.2 %/V at ``slow_rc``. Keeping the loads at 4 / 4 gave 7.83 MHz and 14.1 %/V at ``slow_rc``. Neither is taken, because the layout was being drawn on the present sizes.
+
+Mirror-load comparator
+~~~~~~~~~~~~~~~~~~~~~~
+
+``cells/relax_osc.spice`` is unchanged. ``benches/relax_study/mirror_load.spice`` is a study form, a subcircuit ``relax_osc`` with the cell's ports that the design benches run in place of the cell through ``-D schematic=``. In it each comparator's pair drives a PMOS current mirror, with the diode on the ramp side and the output on the reference side, so that ``OA`` and ``OB`` still fall when the ramp crosses ``VREF`` and the latch needs no inverter. The trip point then rests on the pair and the mirror, and the tail's current sets only the speed. The tails keep their own low-voltage bias (finding R28). The rest is the cell's, except the ramp capacitors, which were scaled down to recentre the frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Cell, W / L (um)
+     - Study form, W / L (um)
+   * - pairs ``XN1A``, ``XN2A`` and the same for B
+     - 16 / 1, ramp side drains to ``VDD``
+     - 16 / 1, ramp side drains into the mirror diode
+   * - loads ``XPLA``, ``XPLB``
+     - 4 / 4, current sources from ``XPB2``
+     - 64 / 0.75, mirror outputs
+   * - mirror diodes ``XPMA``, ``XPMB``
+     - none
+     - 64 / 0.75
+   * - load bias ``XNL``, ``XPB2``
+     - 4 / 2 and 4 / 4
+     - none
+   * - ramp MiM ``XCA``, ``XCB``
+     - 4.36 x 4.36
+     - 4.04 x 4.04
+   * - ramp gates ``XKA``, ``XKB``
+     - 4 / 7.2
+     - 4 / 6.2
+
+With the cell's capacitors, a probe with a mirror of 32 / 1 read 7.93 MHz at tt and 1.2 V, 2 % over the nominal row's lower bound, and the wider mirror of the form is slower still. The MiM area and the gate area were therefore both scaled to 0.86 of the cell's, which keeps the gate's share of the ramp capacitance and brings tt at 1.2 V to 8.36 MHz. The ramp side of the pair now drains into the diode, which sits 0.37 V under ``VDD`` at tt and 0.59 V at ss, -40 C with the whole tail current at the top of a ramp. At ss, -40 C that leaves the ramp-side device 25 mV from drain to source, in triode, and its channel loads the ramp. The mirror is therefore wide and short, for the lowest diode voltage, and the pair keeps its size. In probe runs outside the committed benches, with the cell's ramp capacitors, mirrors of 4 / 4 and 16 / 2 lowered the frequency at tt and 1.08 V by 19 % and 8 % against the cell, and pairs of 24 / 1 and 32 / 1 with mirrors of the same size raised the sensitivity at ``slow_rc`` to 16 and 19 %/V.
+
+A second probe gave the offset, as the sigma of the input at which the output crosses ``VDD`` / 2, from a DC sweep of 200 copies of one comparator with an ideal 2 uA tail and the reference input at 0.77 V. It read 2.45 mV at tt, 2.40 mV at ss, -40 C and 2.51 mV at ff, 85 C, at 1.08 V, with the pair alone at 1.98 mV and the mirror alone at 1.62 mV at tt. The form meets the 2.5 mV target and no more, since a 200-copy sigma spreads by about 5 %. A mirror of 96 / 0.75 gave 2.32 mV and lowered the frequency by another 6 %. The four mirror devices are 64 um wide, and by the area estimate of the design notes they add about 500 um2 to the cell, for about 4,200 um2 against the 5,000 um2 row.
+
+The output node is slower than the present comparator's, because the diode is a second moving node where the present loads hang from a still bias gate. In transient probes at 1.08 V, averaged over eight to ten edges, ``OA`` reached ``VDD`` / 2 17.0 ns after the ramp crossed ``VREF`` at tt and 15.4 ns at ``slow_rc``, against 11.6 and 10.7 ns for the cell, and it fell from 80 to 50 % of ``VDD`` in 7.9 and 7.6 ns, against 6.3 and 5.5 ns. At tt the ramp passed ``VREF`` by 129 mV before the output switched, against 80 mV, and the ramp took 40.2 ns of the 59.5 ns half period, against 45.5 of 60.1 ns.
+
+The figures below were run on commit 519d3fb with ``signoff sim benches/relax_design.toml relax relax_supply --schematic -D schematic=benches/relax_study/mirror_load.spice --corner tt,ss,ff,slow_rc,fast_rc,ss_cold,ff_hot --samples 0`` at 1.08 V and the same ``relax`` bench with ``--at vdd=1.2`` at 1.2 V. The sensitivity is signed, as in the schematic study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at 1.08 V (MHz)
+     - f at 1.2 V (MHz)
+     - duty (%)
+     - sensitivity (%/V)
+     - supply at 1.2 V (uA)
+     - start (ns)
+   * - tt
+     - 8.411
+     - 8.363
+     - 50.54
+     - -1.3
+     - 14.54
+     - 24.6
+   * - ss
+     - 7.318
+     - 7.301
+     - 50.63
+     - +5.6
+     - 14.37
+     - 29.9
+   * - ff
+     - 9.780
+     - 9.716
+     - 50.47
+     - -3.0
+     - 14.60
+     - 20.7
+   * - ``slow_rc``
+     - 7.165
+     - 7.230
+     - 50.47
+     - +13.8
+     - 13.31
+     - 33.9
+   * - ``fast_rc``
+     - 9.494
+     - 9.384
+     - 50.44
+     - -7.3
+     - 16.92
+     - 20.0
+   * - ``ss_cold``
+     - 8.916
+     - 9.050
+     - 50.56
+     - +18.3
+     - 13.62
+     - 26.8
+   * - ``ff_hot``
+     - 7.526
+     - 7.432
+     - 50.35
+     - -9.1
+     - 16.24
+     - 26.2
+
+Every run had no idle toggles. At the five corners of the specification every row that a schematic can show holds. The frequency spans 7.17 to 9.78 MHz at 1.08 V, 16.6 % over 6.144 MHz and 4.5 % under 10.24 MHz, tt at 1.2 V reads 8.363 MHz, and the supply current peaks at 16.9 uA. The sensitivity reaches +13.8 %/V at ``slow_rc``, against +6.0 %/V for the cell, and +18.3 %/V at ``ss_cold``, against +8.5 %/V, which is above 15 %/V but is a crossing and not a corner of the specification. Two causes add. The longer comparator delay is a larger share of the half period, and the ramp-side device of the pair, in triode at the top of the ramp, leaves triode earlier at a higher supply, since its threshold rises with its source voltage through the body effect. That cancels the growth of the gate capacitor with the supply, which the cell relies on. In a transient probe at ``slow_rc``, the ramp time grew by 0.11 ns from 1.03 to 1.13 V, against 0.47 ns for the cell, and by 0.40 ns with the body of that device tied to its source, a change that only shows the cause and is not part of the form.
+
+``signoff sim benches/relax_design.toml relax --schematic -D schematic=benches/relax_study/mirror_load.spice --corner tt --samples 40`` on the same commit gave a frequency spread of 1.07 % over 40 samples at tt and 1.08 V, 8.267 to 8.664 MHz about a mean of 8.407 MHz, against 1.395 % for the cell. The duty spread 49.7 to 51.2 %. The split below used the functions of ``benches/mismatch_groups.py`` in a scratch script with the groups of ``benches/relax_study/mismatch_parts.py``, except that the comparator group holds the pairs, mirrors, tails and tail bias. It ran 40 samples at tt with the same seeds, and the first row is the 40-sample run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - sigma / mean of the frequency (%)
+   * - every device
+     - 1.073
+   * - comparators, their tails and tail bias
+     - 0.957
+   * - resistor
+     - 0.384
+   * - mirror copies
+     - 0.332
+   * - latch and switches
+     - 0.227
+   * - capacitors
+     - 0.010
+
+The groups add in quadrature to 1.11 %, near the 1.07 % of the whole. The comparator group falls from 1.381 % in the cell to 0.957 % and still rules the spread. A split of that group over 20 samples, in a second scratch script on the same seeds, gave the pairs and mirrors 0.415 %, the tails 0.240 % and the tail bias chain (``XNBA``, ``XNBB``, ``XPB0``, ``XPB1``, ``XNT0``) 0.939 %. The trip point no longer rests on the tail, but the comparator's delay is now about 17 ns of each half period and rests on the tail current. Both comparators take that current from the same bias chain, so its error moves both half periods the same way and does not average. Larger devices in the bias chain are the next step that this points to, and they were not tried.
 
 Benches
 -------

@@ -39,13 +39,13 @@ XNBB NBM IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16
 XPB0 NB NB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2
 XPB1 TB NB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 XNT0 TB TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2
-* comparator A
+* comparator A with mirror load
 XNTA TA TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2
 XN1A DA RA TA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
 XN2A OA VREF TA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
 XPMA DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.75
 XPLA OA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.75
-* comparator B
+* comparator B with mirror load
 XNTB TBB TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2
 XN1B DB RB TBB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
 XN2B OB VREF TBB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1

@@ -22,7 +22,7 @@ The sizes of the unit come from `cells/sizing.toml`, which `make sizing` writes 
 
 ## Benches
 
-Each bench is an ngspice deck in `benches/` with a Python post script beside it where the figures need more than a measure. `signoff/dac.toml` and `signoff/ring.toml` run them on the extracted cells at tt, ss and ff, and `benches/design.toml` and `benches/ring_design.toml` hold the same corners with the two crossings (ss at -40 C, ff at 85 C) for runs while designing. `benches/ring_study/` holds the plan's two ring forms that the ring's schematic study compared, and the script of its mismatch budget. `benches/relax_design.toml` holds the relaxation oscillator's five corners and the crossings for its schematic runs, and `benches/relax_study/` its mismatch budget and the ramp's start-level bench.
+Each bench is an ngspice deck in `benches/` with a Python post script beside it where the figures need more than a measure. `signoff/dac.toml` and `signoff/ring.toml` run them on the extracted cells at tt, ss and ff, and `benches/design.toml` and `benches/ring_design.toml` hold the same corners with the two crossings (ss at -40 C, ff at 85 C) for runs while designing. `benches/ring_study/` holds the plan's two ring forms that the ring's schematic study compared, and the script of its mismatch budget. `benches/relax_design.toml` holds the relaxation oscillator's five corners and the crossings for its schematic runs, and `benches/relax_study/` its mismatch budget, the ramp's start-level bench and a study form with mirror-load comparators.
 
 | Bench | Cell | Stimulus and figures |
 |---|---|---|
