@@ -25,8 +25,8 @@ XNCB RB PB S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 * ramp capacitors, top plates on the ramps
 XCA RA VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCB RB VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XKA VSS RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=7.2
-XKB VSS RB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=7.2
+XKA VSS RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=6
+XKB VSS RB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=6
 * reset switches and their half-size dummies
 XPRA RA PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XPDA RA PAN RA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1

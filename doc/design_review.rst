@@ -156,7 +156,7 @@ The reviews of the architecture found thirty-three faults in the plan and in the
      - The corners miss this block's frequency extremes.
      - medium
      - ``slow_rc`` and ``fast_rc`` are corners of the limits file. Each ramp carries a 4 / 7.2 NMOS gate beside its MiM, which narrows the corner span to 7.24 to 9.80 MHz at 1.08 V on the schematic. ngspice drops the resistor's temperature coefficient (O7), so that drift is not in these figures, and with the kit's coefficient ``fast_rc`` is estimated, not simulated, near 10.9 MHz.
-     - ``doc/relax_osc.rst`` (Design notes, Schematic study); open for the resistor's drift
+     - ``doc/relax_osc.rst`` (Design notes, Schematic study, Sign-off); open for the resistor's drift, and on the extracted cell the gate length trades ``slow_rc``'s sensitivity (16.7 %/V at L 6 um) against the frequency rows (7.136 MHz at tt, 1.2 V at L 7.2 um)
    * - R30
      - The start time can pass without a start.
      - medium
@@ -392,7 +392,7 @@ A review of the restored ring, given only the specification and the plan, worked
    * - O4
      - When ``EN`` falls 0.87 to 0.90 of a period after a rising edge, one more full-swing pulse of 0.16 to 0.24 of the high time leaves ``CLK``, and a high phase cut by ``EN`` can be as short as 0.53 of normal. ``CLK`` is below 10 % of VDD within 0.29 periods at every phase, so the bench's stop check passes.
      - medium
-     - Open. With ``CLK`` taken from ``A1`` since commit 926c45b, ``EN`` falling during a high phase now ends that phase within the buffer's delay, so a short high pulse remains possible. A clock-gating latch that takes ``EN`` while ``CLK`` is low and stops the ring from the latched enable removes it, and is not built.
+     - Open. With ``CLK`` taken from ``A1`` since commit 926c45b, ``EN`` falling during a high phase now ends that phase within the buffer's delay, so a short high pulse remains possible. A clock-gating latch that takes ``EN`` while ``CLK`` is low and stops the ring from the latched enable removes it, and is not built. A trial on the schematic that stops the ring from ``EN`` or ``A1`` (a NOR and an inverter, six devices, so the ring runs on until ``A1`` has fallen) kept every high phase within 0.1 % of its normal width with ``EN`` falling at ten phases of a period at tt, and its power-up runs stayed under 24 % of the supply with no crossing at five corners. It is not in the cell, because it needs the layout redrawn and signed off again.
      - none yet
    * - O5
      - At ss, -40 C and 1.03 V the PMOS bias leaves the copy ``XN1`` 0.195 V against its 0.127 V saturation voltage, so it carries 1.83 uA, and the PMOS starver has 0.193 V against 0.142 V when the stage switches.

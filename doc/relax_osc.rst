@@ -57,7 +57,7 @@ Every device is a kit device: LVT MOS, ``sky130_fd_pr__cap_mim_m3_1`` and ``sky1
      - holds ``VREF`` against the comparators' kickback
    * - ramp capacitors
      - ``XCA``, ``XCB`` and ``XKA``, ``XKB``
-     - 2 x 2 MiM and a 4 / 7.2 NMOS gate
+     - 2 x 2 MiM and a 4 / 6 NMOS gate
      - about 10 fF of MiM and 200 fF of gate on each ramp node, the MiM recentred for the extracted wiring
    * - steering switches
      - ``XNCA``, ``XNCB``
@@ -469,6 +469,56 @@ The first extraction, with the ramp MiM at 4.36 um, ran at 5.99 MHz at tt and 1.
 
 Every run had no idle toggles. Against the rows, the duty lies between 50.95 and 51.66 % (45 to 55 %), the sensitivity reaches 14.9 %/V at ``slow_rc`` (15 %/V), the start 42 ns (1,000 ns) and the supply current 19.2 uA at ``fast_rc`` (20 uA). The frequency misses two rows. At tt and 1.2 V it reads 7.136 MHz, 8.3 % under the nominal row's 7.782 MHz, and at ``slow_rc`` and 1.08 V it reads 6.071 MHz, 1.2 % under 6.144 MHz. The ramp MiM is already at its smallest side, so the layout cannot recentre the frequency further. Closing the gap takes a schematic change, such as a shorter gate capacitor ``XKA`` and ``XKB``, whose 200 fF sets most of the ramp, or a smaller delay in the comparators and the latch.
 
+The gate capacitors ``XKA`` and ``XKB`` were then shortened from L 7.2 to 6 um in the schematic and the layout, and drc, lvs and pex pass again. ``signoff sim signoff/relax.toml relax relax_supply --corner tt,ss,ff,slow_rc,fast_rc --samples 0 -j 4`` and ``relax --corner tt --at vdd=1.2`` on the extracted cell gave the figures below, with the sizes this guide gives (gate L 6 um, MiM 2 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at 1.08 V (MHz)
+     - f at 1.2 V (MHz)
+     - duty (%)
+     - sensitivity at 1.08 V (%/V)
+     - supply at 1.2 V (uA)
+     - start (ns)
+   * - tt
+     - 7.897
+     - 7.872
+     - 51.56
+     - 2.5
+     - 16.53
+     - 28.4
+   * - ss
+     - 7.026
+     - 7.022
+     - 51.75
+     - 8.5
+     - 16.25
+     - 33.3
+   * - ff
+     - 8.935
+     - 8.897
+     - 51.46
+     - 0.7
+     - 16.69
+     - 24.9
+   * - ``slow_rc``
+     - 6.674
+     - 6.744
+     - 51.87
+     - 16.7
+     - 14.92
+     - 38.1
+   * - ``fast_rc``
+     - 9.259
+     - 9.157
+     - 51.30
+     - 5.7
+     - 19.58
+     - 22.3
+
+Every frequency row is now met, tt at 1.2 V with 1.2 % over its floor, and the sensitivity at ``slow_rc`` misses 15 %/V with 16.7 %/V. Less gate capacitance leaves less of the ramp's supply compensation (Design notes), so the two rows trade against each other through this one size. Three recorded attempts bound it: the gate at L 7.2 um with 4.36 um MiM (5.99 MHz at tt, 1.08 V), at L 7.2 um with 2 um MiM (7.136 MHz at tt, 1.2 V and 14.9 %/V at ``slow_rc``), and at L 6 um (7.872 MHz and 16.7 %/V). The relaxation oscillator stays under its pending row. The spread and a full ``signoff run`` were not run on the extracted cell, and no CI stage runs it yet. A faster comparator, which the mirror-load study above does not give, is what the block needs next.
+
 One ``relax`` run on the extracted cell took 85 s on one core at tt and 1.08 V (``signoff sim signoff/relax.toml relax --corner tt --samples 0 -j 1``, 174 s for its two runs at 1.08 and 1.2 V), and 83 to 113 s in the run above, against about 16 s for the schematic. The 40 samples of the spread row would take about 15 minutes on four cores. The spread was not run on the extracted cell.
 
 Benches
@@ -476,6 +526,6 @@ Benches
 
 ``benches/relax_powerup.sp`` ramps the supply from 0 to 1.08 V in 100 ns with ``EN`` held low, and ``benches/powerup.py`` gives the highest ``CLK`` over the final supply, its rising crossings of half that supply and the last moment it stood above 10 % of it. On the schematic of commit cacc760 (``signoff sim benches/relax_design.toml relax_powerup --schematic --corner tt,ss,ff,slow_rc,fast_rc,ss_cold,ff_hot --samples 0``) ``CLK`` rises to the full supply once at every corner and stays above 10 % until 152, 153 and 155 ns at tt, ss and ff, 205 and 118 ns at ``slow_rc`` and ``fast_rc``, and 202 and 119 ns at the crossings. The comparators' outputs lie low until their bias has come up, which sets ``QB`` high although ``EN`` holds ``Q``. This is finding O10 of the design review, and it is open. The clock bench starts from the operating point, where ``EN`` low holds ``CLK`` low, so its rows do not see it.
 
-``benches/relax.sp`` and ``benches/relax_supply.sp`` have the form of the ring's benches: ``EN`` low for 200 ns, high until 3,320 ns for the latest start and thirteen periods at 6.144 MHz, and low for 400 ns, and for the supply bench three transients at the supply and 50 mV either side. ``benches/relax.py`` and ``benches/relax_supply.py`` take the figures from the shared arithmetic of ``benches/clock.py``. A run fails on the ring's conditions and also when ``CLK`` reaches 10 % of ``VDD`` anywhere in the first ``EN``-low interval, toggling or not (finding R30), which ``hold_low`` in ``benches/clock.py`` checks. That function is new, and the ring's scripts do not call it. ``benches/relax_design.toml`` holds the five corners of the specification and the two crossings, with the start-level bench as ``relax_start``.
+``benches/relax.sp`` and ``benches/relax_supply.sp`` have the form of the ring's benches: ``EN`` low for 200 ns, high until 3,320 ns for the latest start and thirteen periods at 6.144 MHz, and low for 400 ns, and for the supply bench three transients at the supply and 50 mV either side. ``benches/relax.py`` and ``benches/relax_supply.py`` take the figures from the shared arithmetic of ``benches/clock.py``. A run fails on the ring's conditions and also when ``CLK`` reaches 10 % of ``VDD`` anywhere in the first ``EN``-low interval, toggling or not (finding R30), which ``hold_low`` in ``benches/clock.py`` checks. That function is new, and the ring's scripts do not ask for it. ``benches/relax_design.toml`` holds the five corners of the specification and the two crossings, with the start-level bench as ``relax_start``.
 
 The tests in ``tests/test_relax_bench.py`` hold the frequency, duty and supply current against a second calculation on synthetic tables, the sensitivity from 8.0 and 8.2 MHz in both orders, duties of 44.9 and 55.1 % as printed, a ``CLK`` that rises at the ``EN`` edge from 60 % of ``VDD``, which fails, levels just inside and just past 10 % before the start, the higher of two bumps in either order, and missing and garbled tables. ``tests/test_relax_study.py`` holds the study script's spread and device groups.

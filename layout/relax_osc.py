@@ -109,10 +109,10 @@ LOGIC_NMOS = [
     mos("XNO2", "n", 0.84, 0.5, ["VSS", "CLK"], ["O1"]),
 ]
 RAMP_NMOS = [
-    mos("XKA", "n", 4.0, 7.2, ["VSS", "VSS"], ["RA"], tied_fingers=True),
+    mos("XKA", "n", 4.0, 6.0, ["VSS", "VSS"], ["RA"], tied_fingers=True),
     mos("XNCA", "n", 1.0, 1.0, ["S", "RA"], ["PA"]),
     mos("XNCB", "n", 1.0, 1.0, ["S", "RB"], ["PB"]),
-    mos("XKB", "n", 4.0, 7.2, ["VSS", "VSS"], ["RB"], tied_fingers=True),
+    mos("XKB", "n", 4.0, 6.0, ["VSS", "VSS"], ["RB"], tied_fingers=True),
 ]
 REFERENCE_CAPACITOR = mos("XKR", "n", 6.0, 12.0, ["VSS", "VSS", "VSS"], ["VREF", "VREF"], tied_fingers=True)
 # The comparators, their loads and the latch stand in one column at the left, which keeps the comparator

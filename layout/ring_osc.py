@@ -78,6 +78,12 @@ NTAP_WELL_REACH_NM = nm(rules.DIFFTAP_10_NTAP_NWELL_ENCLOSURE_UM) - templates.ED
 if RING_SPACE_NM < nm(rules.DIFFTAP_11_PTAP_NWELL_SPACE_UM):
     raise ValueError("the guard ring sits closer to a well than difftap.11")
 
+# The via2 landings stand past a wire's end: on met2 by 185 nm past the vertical's own end, and on met3 stretched
+# to m3.6's area, so two nets' verticals on one track and two nets' rows at one height keep these end clearances
+TRACK_END_CLEARANCE_NM = MET2_PITCH_NM + 300
+MET3_LANDING_HALF_NM = templates.via_stack_layout({"from_layer": "met2", "to_layer": "met3"})["pins"]["TOP"][2]
+ROW_END_CLEARANCE_NM = 2 * MET3_LANDING_HALF_NM + nm(rules.M3_2_SPACE_UM)
+
 # The capacitor's top plate is reached from a met3 pad capm.11 (as Magic checks it) above its capm
 PAD_CLEARANCE_NM = nm(rules.CAPM_11_MAGIC_M3_SPACE_UM)
 
@@ -132,7 +138,8 @@ class Router:
         ys = [centre_y(box) for box in straps] + list(rows) + list(reach)
         y0, y1 = min(ys), max(ys)
         for other, ox, oy0, oy1 in self.verticals:
-            if abs(ox - x) < MET2_PITCH_NM and oy0 < y1 + MET2_PITCH_NM and y0 < oy1 + MET2_PITCH_NM and other != net:
+            if abs(ox - x) < MET2_PITCH_NM and oy0 < y1 + TRACK_END_CLEARANCE_NM and y0 < oy1 + TRACK_END_CLEARANCE_NM \
+                    and other != net:
                 raise ValueError(f"{net} at x = {x} nm runs into {other} at x = {ox} nm")
         for box in self.obstacles:
             if box[0] - MET2_PITCH_NM < x < box[2] + MET2_PITCH_NM and box[1] < y1 + 300 and y0 < box[3] + 300:
@@ -149,7 +156,7 @@ class Router:
     def row(self, net, y, x0, x1):
         """A met3 row, refused where its via landings would reach another net's row at the same height."""
         x0, x1 = min(x0, x1), max(x0, x1)
-        reach = VIA2_M2_HALF_NM + nm(rules.MET3_PITCH_UM)
+        reach = ROW_END_CLEARANCE_NM
         for other, oy, ox0, ox1 in self.rows:
             if other != net and abs(oy - y) < MET3_ROW_PITCH_NM and ox0 < x1 + reach and x0 < ox1 + reach:
                 raise ValueError(f"{net} row at y = {y} nm runs into {other} from x = {ox0} to {ox1} nm")

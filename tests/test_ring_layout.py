@@ -106,7 +106,7 @@ def test_router_keeps_clear_of_template_met2():
 
 
 def test_router_refuses_rows_of_two_nets_that_meet():
-    reach = ring_osc.VIA2_M2_HALF_NM + ring_osc.MET3_ROW_PITCH_NM
+    reach = ring_osc.ROW_END_CLEARANCE_NM
     report(f"two met3 rows at one height, their ends {reach} nm and {reach - 5} nm apart")
     routes = router()
     routes.row("A", 10000, 0, 5000)
@@ -120,7 +120,7 @@ def test_router_refuses_rows_of_two_nets_that_meet():
 
 
 def test_router_refuses_a_row_that_meets_another_from_the_left():
-    reach = ring_osc.VIA2_M2_HALF_NM + ring_osc.MET3_ROW_PITCH_NM
+    reach = ring_osc.ROW_END_CLEARANCE_NM
     report(f"a met3 row placed left of an earlier one, {reach} nm and {reach - 5} nm short of it")
     routes = router()
     routes.row("A", 10000, 5000 + reach, 9000)
