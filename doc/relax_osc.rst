@@ -517,7 +517,7 @@ The gate capacitors ``XKA`` and ``XKB`` were then shortened from L 7.2 to 6 um i
      - 19.58
      - 22.3
 
-Every frequency row is now met, tt at 1.2 V with 1.2 % over its floor, and the sensitivity at ``slow_rc`` misses 15 %/V with 16.7 %/V. Less gate capacitance leaves less of the ramp's supply compensation (Design notes), so the two rows trade against each other through this one size. Three recorded attempts bound it: the gate at L 7.2 um with 4.36 um MiM (5.99 MHz at tt, 1.08 V), at L 7.2 um with 2 um MiM (7.136 MHz at tt, 1.2 V and 14.9 %/V at ``slow_rc``), and at L 6 um (7.872 MHz and 16.7 %/V). The relaxation oscillator stays under its pending row. The spread and a full ``signoff run`` were not run on the extracted cell, and no CI stage runs it yet. A faster comparator, which the mirror-load study above does not give, is what the block needs next.
+Every frequency row is now met, tt at 1.2 V with 1.2 % over its floor, and the sensitivity at ``slow_rc`` misses 15 %/V with 16.7 %/V. Less gate capacitance leaves less of the ramp's supply compensation (Design notes), so the two rows trade against each other through this one size. Three recorded attempts bound it: the gate at L 7.2 um with 4.36 um MiM (5.99 MHz at tt, 1.08 V), at L 7.2 um with 2 um MiM (7.136 MHz at tt, 1.2 V and 14.9 %/V at ``slow_rc``), and at L 6 um (7.872 MHz and 16.7 %/V). The relaxation oscillator stays under its pending row. ``signoff run -j 6 signoff/relax.toml`` on these sizes then ran every row on the extracted cell, in 17 min 6 s on six cores (1,025 s for the spec check). It met every row but two: the sensitivity, 16.65 %/V at ``slow_rc``, and the spread, 0.01531 over 40 samples at tt against 0.015. On two cores that run would take about 50 minutes, more than CI has left after the DAC and the ring, so CI has no stage for it yet. A faster comparator, which the mirror-load study above does not give, is what the block needs next.
 
 One ``relax`` run on the extracted cell took 85 s on one core at tt and 1.08 V (``signoff sim signoff/relax.toml relax --corner tt --samples 0 -j 1``, 174 s for its two runs at 1.08 and 1.2 V), and 83 to 113 s in the run above, against about 16 s for the schematic. The 40 samples of the spread row would take about 15 minutes on four cores. The spread was not run on the extracted cell.
 
