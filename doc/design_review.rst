@@ -1,7 +1,7 @@
 Design review
 =============
 
-The reviews of the architecture found thirty-three faults in the plan and in the built top cell, the work on the views five more, the loop study one and the ring oscillator's study seven, most of them ways in which a failing block could pass its checks or CI could overrun. The table gives each one with its failing case, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, medium where it costs time or clarity, and low where it leaves a figure unmeasured.
+The reviews of the architecture found thirty-three faults in the plan and in the built top cell, the work on the views five more, the loop study one and the ring oscillator's study ten, most of them ways in which a failing block could pass its checks or CI could overrun. The table gives each one with its failing case, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, medium where it costs time or clarity, and low where it leaves a figure unmeasured.
 
 .. list-table::
    :header-rows: 1

@@ -17,6 +17,7 @@ ELKAR (Element Layout Kit for Arrays and Rings) is a Python layout-primitive lib
 | `mim_cap_demo` | one 5 um by 5 um `mim_cap`, for the ring oscillator's sign-off | `TOP BOT` |
 | `poly_res_demo` | four 10 um `poly_res` segments in series, in a p+ guard ring | `A B VSS` |
 | `ring_osc` | the 8.192 MHz clock: three current-starved stages with MiM node capacitors, restored by weak inverters, an enable NAND and an output buffer, in guard rings (`doc/ring_osc.rst`) | `VDD VSS IREF EN CLK` |
+| `relax_osc` | the second clock source: two ramps on MiM and NMOS gate capacitors, a poly-resistor reference, two comparators and a NAND latch, in a guard ring; not signed off (`doc/relax_osc.rst`) | `VDD VSS IREF EN CLK` |
 
 The sizes of the unit come from `cells/sizing.toml`, which `make sizing` writes from fresh ngspice runs (`elkar/sizing/`). The SPICE schematics in `cells/` are written to the same numbers, and a test holds them equal. The layout generators in `layout/` read the file at run time and write `build/gds/<cell>.gds`.
 
@@ -83,6 +84,6 @@ The two times were taken in a clone of commit 49fa6d6 on a machine with 8 cores.
 
 ## Sign-off
 
-`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and CI accepts it, but it is not a sign-off. `signoff run signoff/ring.toml` does the same for `ring_osc` and the two template cells, and every row of the ring's specification is met on the extracted cell (`doc/ring_osc.rst`, Sign-off). The rows of `signoff/pending` today name the relaxation oscillator, whose schematic and benches are built (`doc/relax_osc.rst`) and whose layout and sign-off are not, one `tool:` row and the row `elkar:loop:sfdr_dwa`, narrowed from the locked loop row, for the stretch row `loop_sfdr_dwa`, which is missed by 0.02 dB and gates nothing, so they cover no failing item. `make` ended in `SIGNOFF PASS dac` in a clone of commit 49fa6d6, and again in a clone of commit f665041 with the shared lock beside it. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
+`signoff run signoff/dac.toml` runs the kit's DRC decks (KLayout and Magic), LVS with Magic and Netgen, RC extraction with Magic, and the project's benches on the extracted netlists at the tt, ss and ff corners, with fixed-seed Monte Carlo. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and CI accepts it, but it is not a sign-off. `signoff run signoff/ring.toml` does the same for `ring_osc` and the two template cells, and every row of the ring's specification is met on the extracted cell (`doc/ring_osc.rst`, Sign-off). The rows of `signoff/pending` today name the relaxation oscillator, whose schematic, benches and layout are built (`doc/relax_osc.rst`) and whose sign-off on the extracted cell misses its supply sensitivity at `slow_rc` and its spread, one `tool:` row and the row `elkar:loop:sfdr_dwa`, narrowed from the locked loop row, for the stretch row `loop_sfdr_dwa`, which is missed by 0.02 dB and gates nothing, so they cover no failing item. `make` ended in `SIGNOFF PASS dac` in a clone of commit 49fa6d6, and again in a clone of commit f665041 with the shared lock beside it. The specification is `signoff/dac.limits.toml`, an exact copy of the locked file, and `signoff/pending` lists what is not built or not met yet.
 
 `.ci/run` installs what it needs, runs `make test`, `make build`, `make rules` and sign-off, prints `signoff/pending` and the time of each stage.
