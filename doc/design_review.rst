@@ -1,7 +1,7 @@
 Design review
 =============
 
-The reviews of the architecture found thirty-three faults in the plan and in the built top cell, the work on the views five more, the loop study one and the ring oscillator's study ten, most of them ways in which a failing block could pass its checks or CI could overrun. The table gives each one with its failing case, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, medium where it costs time or clarity, and low where it leaves a figure unmeasured.
+The reviews of the architecture found thirty-three faults in the plan and in the built top cell, the work on the views five more, the loop study one and the oscillators' studies ten, most of them ways in which a failing block could pass its checks or CI could overrun. The table gives each one with its failing case, the fix or the reason for none, and the test or run in this tree that covers it. A finding whose part is not built yet stays open and names the part it comes with. Severity is high where the fault would let a failing block pass or stop CI, medium where it costs time or clarity, and low where it leaves a figure unmeasured.
 
 .. list-table::
    :header-rows: 1
@@ -360,10 +360,10 @@ Findings of the loop study
      - None in the block, because a stretch row gates nothing and the element errors behind it are the sized mismatch. The miss stands in ``signoff/pending`` as the row ``elkar:loop:sfdr_dwa``, narrowed from the locked loop row, with its best figure, and the sign-off prints it as missed on every run.
      - the ``loop`` bench, ``signoff/pending``, ``doc/dem.rst`` (Converter loop study)
 
-Findings of the ring oscillator study
--------------------------------------
+Findings of the oscillator studies
+---------------------------------
 
-A review of the restored ring, given only the specification and the plan, worked its cases through the schematic before the layout, at the three corners, both crossings and both crossings with the capacitor corner the other way. Findings O6 and O7 came from the first extracted runs, O8 and O9 from the second layout.
+A review of the restored ring, given only the specification and the plan, worked its cases through the schematic before the layout, at the three corners, both crossings and both crossings with the capacitor corner the other way. Findings O6 and O7 came from the first extracted runs, O8 and O9 from the second layout, and O10 from the relaxation oscillator's power-up bench.
 
 .. list-table::
    :header-rows: 1
