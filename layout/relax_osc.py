@@ -17,7 +17,8 @@ from elkar.tech import sky130
 from elkar.tech.sky130 import cells, templates
 from elkar.tech.sky130.rules import nm, snap_up
 from ring_osc import (MET2_PITCH_NM, MET3_HALF_NM, MET3_ROW_PITCH_NM, MET4_HALF_NM, NTAP_WELL_REACH_NM,
-                      PAD_CLEARANCE_NM, VIA1_M1_HALF_NM, VIA2_M3_HALF_NM, Router, centre_y)
+                      PAD_CLEARANCE_NM, ROW_END_CLEARANCE_NM, TRACK_END_CLEARANCE_NM, VIA1_M1_HALF_NM,
+                      VIA2_M3_HALF_NM, Router, centre_y)
 
 GDS = ROOT / "build" / "gds" / "relax_osc.gds"
 LIBRARY = "elkar_relax"
@@ -28,15 +29,6 @@ PORTS = ("VDD", "VSS", "IREF", "EN", "CLK")
 TAP_HEIGHT_UM = 0.68
 GAP_NM = 460
 RING_INSET_NM = 1000
-
-# The via2 landing on met2 reaches 185 nm past its cut, past the vertical's own end, so two nets' verticals
-# on one track keep this much more than a pitch between their ends
-TRACK_END_CLEARANCE_NM = MET2_PITCH_NM + 300
-
-# The via2 landing on met3 is stretched to m3.6's area, so two nets' rows at one height keep their end vias
-# two landings and an m3.2 space apart; the ring's Router allows less
-MET3_LANDING_HALF_NM = templates.via_stack_layout({"from_layer": "met2", "to_layer": "met3"})["pins"]["TOP"][2]
-ROW_END_CLEARANCE_NM = 2 * MET3_LANDING_HALF_NM + nm(rules.M3_2_SPACE_UM)
 
 # Magic checks capm.11 against the via2 landing of a met3 row, so rows keep clear of each capacitor by this much
 CAP_KEEPOUT_NM = PAD_CLEARANCE_NM + VIA2_M3_HALF_NM + 200
@@ -234,7 +226,7 @@ def instance_met2(instance, layout):
 
 
 class Channels(Router):
-    """The ring's Router, with wider end clearances between two nets' verticals on one track and rows at one height.
+    """The ring's Router, keeping one net's own verticals a pitch apart.
 
     A template's met2 jumper is an obstacle except to a vertical of its own net whose via lands on the jumper's.
     """
@@ -259,20 +251,10 @@ class Channels(Router):
             if abs(ox - x) >= MET2_PITCH_NM:
                 continue
 
-            # refuse two nets' ends on one track, and two verticals of one net a part of a pitch apart
-            if other != net and oy0 < y1 + TRACK_END_CLEARANCE_NM and y0 < oy1 + TRACK_END_CLEARANCE_NM:
-                raise ValueError(f"{net} at x = {x} nm ends too near {other} at x = {ox} nm")
+            # refuse two verticals of one net a part of a pitch apart; the Router keeps two nets' ends apart
             if other == net and ox != x and oy0 < y1 + MET2_PITCH_NM and y0 < oy1 + MET2_PITCH_NM:
                 raise ValueError(f"{net} at x = {x} nm lands its vias beside its own at x = {ox} nm")
         return super().vertical(net, x, straps, rows, reach)
-
-    def row(self, net, y, x0, x1):
-        x0, x1 = min(x0, x1), max(x0, x1)
-        for other, oy, ox0, ox1 in self.rows:
-            if other != net and abs(oy - y) < MET3_ROW_PITCH_NM and ox0 < x1 + ROW_END_CLEARANCE_NM \
-                    and x0 < ox1 + ROW_END_CLEARANCE_NM:
-                raise ValueError(f"{net} row at y = {y} nm ends too near {other} from x = {ox0} to {ox1} nm")
-        return super().row(net, y, x0, x1)
 
 
 def jumper_nets(instance, device_layout):

@@ -116,14 +116,14 @@ def test_two_nets_on_one_track_keep_their_ends_apart():
         routes.vertical(second, 2000, rows=[5000 + clearance, 9000])
         routes = channels()
         routes.vertical(first, 2000, [low], rows=[5000])
-        with pytest.raises(ValueError, match="ends too near"):
+        with pytest.raises(ValueError, match="runs into"):
             routes.vertical(second, 2000, rows=[5000 + clearance - 5, 9000])
         routes = channels()
         routes.vertical(first, 2000, rows=[5000 + clearance, 9000])
         routes.vertical(second, 2000, [low], rows=[5000])
         routes = channels()
         routes.vertical(first, 2000, rows=[5000 + clearance - 5, 9000])
-        with pytest.raises(ValueError, match="ends too near"):
+        with pytest.raises(ValueError, match="runs into"):
             routes.vertical(second, 2000, [low], rows=[5000])
 
 
@@ -205,7 +205,7 @@ def test_two_nets_rows_at_one_height_keep_their_end_vias_apart():
     for first, second in (((0, 5000), (5000 + clearance - 5, 9000)), ((5000 + clearance - 5, 9000), (0, 5000))):
         routes = channels()
         routes.row("A", 10000, *first)
-        with pytest.raises(ValueError, match="ends too near A"):
+        with pytest.raises(ValueError, match="runs into A"):
             routes.row("B", 10000, *second)
     routes = channels()
     routes.row("A", 10000, 0, 5000)
